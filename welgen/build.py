@@ -1,0 +1,22 @@
+"""Write the views of the named cells: python -m welgen.build CELL FOLDER"""
+
+import argparse
+import sys
+
+from .blocks import classe_base
+
+CELLS = dict(classe_base.CELLS)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m welgen.build")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("folder")
+    args = parser.parse_args(argv)
+    stem = CELLS[args.cell].write(args.folder)
+    print(f"wrote {stem}.spice, .gds, .lef")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+import dataclasses
+
+import klayout.db as db
+
+from .. import tech
+from ..cell import Primitive, SizeError, box, cuts, need_length
+
+RING_PREFIX = "guard_ring"
+
+
+@dataclasses.dataclass(frozen=True)
+class GuardRing(Primitive):
+    """A closed p+ substrate ring with Metal1 on top, tied to vss.
+
+    The opening is inner_width by inner_height, with its lower left corner
+    at the cell's origin.
+    """
+
+    name: str = RING_PREFIX
+    inner_width: float = 10.0
+    inner_height: float = 10.0
+    width: float = 0.8
+
+    def check(self):
+        if not self.name.startswith(RING_PREFIX):
+            raise SizeError(f"{self.name}: a guard ring's cell name starts with '{RING_PREFIX}'")
+        need_length(self.name, "width", self.width, least=self.min_width())
+        need_length(self.name, "inner_width", self.inner_width)
+        need_length(self.name, "inner_height", self.inner_height)
+
+    @staticmethod
+    def min_width():
+        return tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]
+
+    @property
+    def ports(self):
+        return ("vss",)
+
+    def devices(self):
+        return []
+
+    def must_hold(self, width, height, clearance=0.0):
+        """Refuse contents of width by height um that leave less than clearance to the ring."""
+        if width + 2 * clearance > self.inner_width + 1e-9 or height + 2 * clearance > self.inner_height + 1e-9:
+            raise SizeError(
+                f"{self.name}: an opening of {self.inner_width} x {self.inner_height} um cannot hold "
+                f"{width} x {height} um with {clearance} um clearance")
+
+    def sides(self):
+        """The four sides, in database units: left, right, bottom, top."""
+        w = tech.to_dbu(self.width)
+        x = tech.to_dbu(self.inner_width)
+        y = tech.to_dbu(self.inner_height)
+        return [
+            (-w, -w, 0, y + w),
+            (x, -w, x + w, y + w),
+            (0, -w, x, 0),
+            (0, y, x, y + w),
+        ]
+
+    def outer(self):
+        w = tech.to_dbu(self.width)
+        return (-w, -w, tech.to_dbu(self.inner_width) + w, tech.to_dbu(self.inner_height) + w)
+
+    def draw_into(self, cell):
+        size = tech.to_dbu(tech.RULES["Cnt.a"])
+        space = tech.to_dbu(tech.RULES["Cnt.b"])
+        enclosure = tech.to_dbu(tech.RULES["Cnt.c"])
+        implant = tech.to_dbu(tech.RULES["pSD.c1"])
+        for index, side in enumerate(self.sides()):
+            left, bottom, right, top = side
+            box(cell, tech.ACTIV, *side)
+            box(cell, tech.PSD, left - implant, bottom - implant, right + implant, top + implant)
+            box(cell, tech.METAL1, *side)
+            area = db.Box(*side)
+            if index >= 2:
+                # keep the cuts of the top and bottom sides clear of the corner columns
+                area = db.Box(left + space, bottom, right - space, top)
+            cuts(cell, tech.CONT, area, size, space, enclosure)

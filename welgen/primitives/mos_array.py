@@ -1,0 +1,142 @@
+import dataclasses
+
+import klayout.db as db
+
+from .. import tech
+from ..cell import Primitive, SizeError, box, cuts, need_count, need_length
+
+DRAIN_STRIP = 600             # Metal2 over each drain, dbu
+
+PCELLS = {"sg13_hv_nmos": ("nmosHV", tech.HV_NMOS_LMIN_UM), "sg13_lv_nmos": ("nmos", 0.13)}
+
+
+def spice_um(value):
+    return f"{value:.6g}u"
+
+
+@dataclasses.dataclass(frozen=True)
+class MosArray(Primitive):
+    """One multi-finger kit transistor with its gate, source and drain buses.
+
+    Even strips are sources and odd strips drains, so both ends are sources.
+    The gate poly is joined by a bar above the diffusion under a Metal1 bus.
+    Sources join a Metal1 bus below; drains rise on Metal2 to a bus on top.
+    """
+
+    name: str = "mos_array"
+    model: str = "sg13_hv_nmos"
+    finger_width: float = 10.0
+    fingers: int = 2
+    length: float = 0.45
+    gate_bus: float = 1.0
+    source_bus: float = 1.0
+    drain_bus: float = 1.0
+
+    def check(self):
+        if self.model not in PCELLS:
+            raise SizeError(f"{self.name}: no PCell for model {self.model!r}")
+        least_length = PCELLS[self.model][1]
+        need_length(self.name, "length", self.length, least=least_length)
+        need_length(self.name, "finger_width", self.finger_width, least=tech.HV_NMOS_WMIN_UM)
+        if self.finger_width < 0.3 and round(self.finger_width * 1000) % 10:
+            raise SizeError(f"{self.name}: a finger under 0.3 um must be a multiple of 10 nm")
+        need_count(self.name, "fingers", self.fingers, least=2)
+        if self.fingers % 2:
+            raise SizeError(f"{self.name}: fingers = {self.fingers} must be even, so that both ends are sources")
+        for field in ("gate_bus", "source_bus", "drain_bus"):
+            need_length(self.name, field, getattr(self, field), least=0.5)
+
+    @property
+    def width(self):
+        return self.finger_width * self.fingers
+
+    @property
+    def ports(self):
+        return ("d", "g", "s", "b")
+
+    def device_line(self, drain, gate, source, bulk, index=1):
+        return (f"XM{index} {drain} {gate} {source} {bulk} {self.model} "
+                f"w={spice_um(self.width)} l={spice_um(self.length)} ng={self.fingers}")
+
+    def devices(self):
+        return [self.device_line("d", "g", "s", "b")]
+
+    # GEOMETRY
+
+    def pcell(self, layout):
+        name = PCELLS[self.model][0]
+        return layout.create_cell(name, "SG13_dev", {
+            "model": self.model,
+            "w": spice_um(self.width),
+            "l": spice_um(self.length),
+            "ng": str(self.fingers),
+        })
+
+    def geometry(self, device):
+        """Boxes of the buses and strips, in database units, from the drawn PCell."""
+        layout = device.layout()
+
+        def shapes(layer):
+            index = layout.find_layer(*layer)
+            return sorted((s.bbox() for s in device.shapes(index).each() if s.is_box() or s.is_polygon()),
+                          key=lambda b: (b.left, b.bottom))
+
+        active = db.Region(device.begin_shapes_rec(layout.find_layer(*tech.ACTIV))).bbox()
+        gates = shapes(tech.GATPOLY)
+        strips = [b for b in shapes(tech.METAL1)]
+        if len(gates) != self.fingers or len(strips) != self.fingers + 1:
+            raise RuntimeError(f"{self.name}: the PCell drew {len(gates)} gates and {len(strips)} strips")
+
+        half = 125                            # strip half width, room for Via1
+        gap = 300                             # bus to diffusion, over M1.e
+        top = active.top
+        gate_bus = tech.to_dbu(self.gate_bus)
+        source_bus = tech.to_dbu(self.source_bus)
+        drain_bus = tech.to_dbu(self.drain_bus)
+        left = strips[0].center().x - half
+        right = strips[-1].center().x + half
+        geometry = {
+            "active": active,
+            "gates": gates,
+            "strips": [db.Box(s.center().x - half, s.bottom, s.center().x + half, s.top) for s in strips],
+            "poly_bar": db.Box(gates[0].left, top + 180, gates[-1].right, top + gap + gate_bus),
+            "gate_bus": db.Box(gates[0].left, top + gap, gates[-1].right, top + gap + gate_bus),
+            "source_bus": db.Box(left, -gap - source_bus, right, -gap),
+        }
+        drain_bottom = top + gap + gate_bus + 400
+        geometry["drain_bus"] = db.Box(left, drain_bottom, right, drain_bottom + drain_bus)
+        geometry["oxide"] = db.Box(active.left - 270, active.bottom - 520,
+                                   active.right + 270, geometry["poly_bar"].top + 340)
+        return geometry
+
+    def draw_into(self, cell):
+        layout = cell.layout()
+        device = self.pcell(layout)
+        cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+        g = self.geometry(device)
+        top = g["active"].top
+
+        # GATE
+        box(cell, tech.GATPOLY, *_edges(g["poly_bar"]))
+        box(cell, tech.METAL1, *_edges(g["gate_bus"]))
+        middle = g["gate_bus"].center().y
+        row = db.Box(g["gate_bus"].left, middle - 150, g["gate_bus"].right, middle + 150)
+        cuts(cell, tech.CONT, row, 160, 180, 70)
+        if self.model == "sg13_hv_nmos":
+            box(cell, tech.THICKGATEOX, *_edges(g["oxide"]))
+
+        # SOURCES AND DRAINS
+        box(cell, tech.METAL1, *_edges(g["source_bus"]))
+        box(cell, tech.METAL2, *_edges(g["drain_bus"]))
+        for index, strip in enumerate(g["strips"]):
+            if index % 2 == 0:
+                box(cell, tech.METAL1, strip.left, g["source_bus"].top, strip.right, top)
+            else:
+                box(cell, tech.METAL1, strip.left, 0, strip.right, top)
+                middle = strip.center().x
+                cuts(cell, tech.VIA1, db.Box(middle - 95, 60, middle + 95, top - 60), 190, 220, 0)
+                box(cell, tech.METAL2, middle - DRAIN_STRIP // 2, 0, middle + DRAIN_STRIP // 2, g["drain_bus"].bottom)
+
+
+def _edges(b):
+    return b.left, b.bottom, b.right, b.top

@@ -1,0 +1,146 @@
+"""SG13G2 layers, the rules the primitives draw to, and the kit's PCell library."""
+
+import os
+import sys
+from functools import lru_cache
+
+KIT = "ihp-sg13g2"
+DBU = 0.001                   # um per database unit
+GRID = 5                      # manufacturing grid, in database units
+
+# LAYERS (GDS layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL3 = (30, 0)
+MIM = (36, 0)
+THICKGATEOX = (44, 0)
+METAL4 = (50, 0)
+TEXT = (63, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+
+PIN_DATATYPE = 2
+LABEL_DATATYPE = 25
+
+METALS = {
+    "Metal1": METAL1,
+    "Metal2": METAL2,
+    "Metal3": METAL3,
+    "Metal4": METAL4,
+    "Metal5": METAL5,
+    "TopMetal1": TOPMETAL1,
+    "TopMetal2": TOPMETAL2,
+}
+
+# Layers that make a device, used to find what a guard ring must enclose
+DEVICE_LAYERS = (ACTIV, GATPOLY, NSD, THICKGATEOX)
+
+# RULES, in um (main rules of the kit's DRC deck)
+RULES = {
+    "Act.a": 0.15,            # Activ width
+    "Act.b": 0.21,            # Activ space
+    "Gat.b": 0.18,            # GatPoly space
+    "Gat.d": 0.07,            # GatPoly to Activ
+    "Cnt.a": 0.16,            # Cont size
+    "Cnt.b": 0.18,            # Cont space
+    "Cnt.c": 0.07,            # Activ enclosure of Cont
+    "Cnt.d": 0.07,            # GatPoly enclosure of Cont
+    "Cnt.e": 0.14,            # Cont on GatPoly to Activ
+    "pSD.c1": 0.03,           # pSD enclosure of P+ Activ
+    "M1.a": 0.16,
+    "M1.b": 0.18,
+    "M1.e": 0.22,             # wide Metal1 (over 0.3 um, run over 1 um)
+    "M2.a": 0.20,
+    "M2.e": 0.24,
+    "V1.a": 0.19,
+    "V1.b": 0.22,
+    "V1.c": 0.01,             # Metal1 enclosure of Via1
+    "V1.c1": 0.05,            # Metal1 end enclosure of Via1
+    "V2.a": 0.19,
+    "V2.b": 0.22,
+    "Vx.c": 0.005,            # Metal2 to Metal5 enclosure of Via1 to Via4
+    "Vx.c1": 0.05,            # their end enclosure
+    "TV1.a": 0.42,
+    "TV1.b": 0.42,
+    "TV1.c": 0.10,            # Metal5 enclosure of TopVia1
+    "TV1.d": 0.42,            # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1.64,
+    "TM1.b": 1.64,
+    "MIM.c": 0.60,            # Metal5 enclosure of MIM
+    "TGO.f": 0.86,
+    "LU.b": 20.0,             # N+ Activ to a substrate tie
+}
+
+CMIM_MAX_PF = 8.0             # one cap_cmim
+CMIM_MIN_SIDE_UM = 1.14
+CMIM_FF_PER_UM2 = 1.5
+CMIM_FF_PER_UM = 0.04         # perimeter term of the kit's cap_cmim model
+
+HV_NMOS_LMIN_UM = 0.45
+HV_NMOS_WMIN_UM = 0.30
+
+
+def to_dbu(um):
+    """Database units of a length in um, refused when it is off the 5 nm grid."""
+    value = round(um / DBU)
+    if abs(value * DBU - um) > 1e-9 or value % GRID:
+        raise ValueError(f"{um} um is off the {GRID * DBU * 1000:.0f} nm grid")
+    return value
+
+
+def on_grid(um):
+    try:
+        to_dbu(um)
+    except ValueError:
+        return False
+    return True
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    kit = os.path.join(root, KIT)
+    if not os.path.isdir(kit):
+        raise RuntimeError(f"{KIT} is not installed under {root}")
+    return kit
+
+
+@lru_cache(maxsize=None)
+def pcell_library():
+    """The kit's SG13_dev library, loaded into this Python once."""
+    import klayout.db as db
+
+    python = os.path.join(pdk_root(), "libs.tech", "klayout", "python")
+    for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
+        if path not in sys.path:
+            sys.path.append(path)
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise RuntimeError("the SG13_dev PCell library did not register")
+    return library
+
+
+def new_layout():
+    import klayout.db as db
+
+    pcell_library()
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    return layout
