@@ -7,7 +7,11 @@ from ..cell import Primitive, SizeError, box, cuts, need_count, need_length
 
 DRAIN_STRIP = 600             # Metal2 over each drain, dbu
 
-PCELLS = {"sg13_hv_nmos": ("nmosHV", tech.HV_NMOS_LMIN_UM), "sg13_lv_nmos": ("nmos", 0.13)}
+# model: PCell, least length and least finger width in um
+PCELLS = {
+    "sg13_hv_nmos": ("nmosHV", tech.HV_NMOS_LMIN_UM, tech.HV_NMOS_WMIN_UM),
+    "sg13_lv_nmos": ("nmos", 0.13, 0.15),
+}
 
 
 def spice_um(value):
@@ -35,9 +39,10 @@ class MosArray(Primitive):
     def check(self):
         if self.model not in PCELLS:
             raise SizeError(f"{self.name}: no PCell for model {self.model!r}")
-        least_length = PCELLS[self.model][1]
+        _, least_length, least_width = PCELLS[self.model]
         need_length(self.name, "length", self.length, least=least_length)
-        need_length(self.name, "finger_width", self.finger_width, least=tech.HV_NMOS_WMIN_UM)
+        need_length(self.name, "finger_width", self.finger_width, least=least_width)
+        # The kit's PCells draw a finger under 0.3 um off the 10 nm grid without contacts
         if self.finger_width < 0.3 and round(self.finger_width * 1000) % 10:
             raise SizeError(f"{self.name}: a finger under 0.3 um must be a multiple of 10 nm")
         need_count(self.name, "fingers", self.fingers, least=2)

@@ -1,0 +1,251 @@
+=============
+Design review
+=============
+
+The first block of welgen is a fully integrated class-E power amplifier for
+duty-cycled sensor-node transmitters. It runs at 400 MHz from a 0.5 V supply,
+the switch conducts for 0.4 of each period, and it is built in two output
+networks (``classe_base`` and ``classe_bypass``) that share one specification.
+The design review of the architecture looked for failures in normal operation,
+in limits and mode changes, and in the budgets, before any design work began.
+We keep its findings here with the fix that the plan now carries and the test
+or run that covers each.
+
+The first landing contains the package ``welgen`` with ``tech.py``,
+``cell.py`` and the primitives ``GuardRing``, ``CmimArray`` and ``MosArray``.
+Two cells are built from them, the switch ``classe_switch`` (600 um of
+``sg13_hv_nmos``) and the shunt capacitor ``classe_c0`` (a 4 pF MIM array).
+Both sizes are provisional until the sizing search sets them. ``signoff run``
+takes the cells of both designs through DRC, LVS, extraction with wiring
+resistance and capacitance (``parasitics = "rc"``) and LEF. The own guard ring
+check ``welgen.checks.guard_ring`` and its planted fault ``guard_ring_cut`` are
+in place, and one RF transient on the extracted switch is timed in the CI
+budget note. The design study, the spiral primitive, the bias cell, the
+benches and the blocks do not exist yet. Almost every cover below is therefore
+later work, and each such row is open and listed in ``signoff/pending``.
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Cover and state
+   * - O1
+     - At Q = 6, an L0 of 10.5 nH looks like 158 ohm in parallel with a drain
+       load of 426 ohm (base, Table 2) or 564 ohm (bypass reading). Even an
+       ideal switch then limits drain efficiency to 27% and 22%. Simulation
+       gave 14.5% and 21%, and in the bypass reading L0 alone dissipated
+       1.54 mW, more than the whole Pdc budget.
+     - high
+     - The solver models L0 with its loss from the start. The power budget
+       asks for a larger L0 and a lower drain load (higher Pout), and every
+       sizing step is run at the slow corner first.
+     - Slow-corner sizing search of the design study, with its loss table.
+       Open, on signoff/pending.
+   * - O2
+     - With 1.2 V on the gate, Ron x W is 4.7 kOhm um and the drive costs
+       0.75 to 0.88 uW per um. A Pin line of 0.15 mW allows about 200 um,
+       that is at least 24 ohm for 10 to 30 mA rms. With the networks of the
+       paper, PAE was negative for every width from 150 to 2000 um.
+     - high
+     - There is no separate Pin line. The width minimises
+       Pin + Isw_rms^2 Ron at the slow corner. Because a bias from ``vdd``
+       leaves the gate high level at 0.84 V there, the bias cell is supplied
+       by ``en`` at ``vlo``, or the gate is driven DC through a pass device.
+     - Sizing search of the design study, which reports the chosen width with
+       both losses. The 600 um of ``classe_switch`` is a placeholder until
+       then. Open, on signoff/pending.
+   * - O3
+     - The base network of Table 2 switches at zero voltage only with the
+       switch on for about 60% of the period. At 40% on it peaks at 7.5 V with
+       an ideal switch. The appendices integrate the off interval over
+       (1 - D)T in one place and over DT in another, and the bypass reading
+       gives q = 1.26 instead of 1.65.
+     - high
+     - D is the on-fraction and is fixed at 0.4. No value of Table 2 is used
+       as a design value, and every element is derived again from our own
+       equations and solver.
+     - Unit test that pins the convention, and the comparison of the solver
+       with ngspice, both in the design study. Open, on signoff/pending.
+   * - O4
+     - A 10.5 nH spiral of 5 turns of 10 um has 4.8 ohm of DC resistance, so
+       its DC-only Q is 5.5 against the stated 6.0, and the planned primitive
+       would refuse it. The area estimate also left out the 5 um space that
+       TopMetal2 wider than 5 um needs.
+     - medium
+     - The series resistance is the larger of the stated-Q value and the
+       drawn DC resistance, so a thin spiral is accepted and charged its loss.
+       The area budget uses 5 um spacing.
+     - Unit test of the spiral model on both sides of the crossover, with the
+       spiral primitive. Open, on signoff/pending.
+   * - O5
+     - Neither the spiral model nor the own extraction holds the 0.3 to
+       0.4 pF from a 10 um L0 to the substrate. About half of it loads the
+       drain, 9 to 12% of C0, and an own netlist without it can fall below
+       half of the capacitance that Magic extracts.
+     - medium
+     - The own extraction adds the capacitance of each spiral from the
+       Magic coefficients of the kit, split between its terminals.
+     - First ``signoff run`` with a spiral, which applies the
+       half-capacitance rule. Open, on signoff/pending.
+   * - L1
+     - A network tuned at typical to a 1.48 V peak (2.97 x vdd) reached
+       2.15 V at the fast corner with bcs capacitors and an ideal switch, and
+       1.98 to 2.03 V with a real switch, against the 2.0 V row.
+     - high
+     - The peak is budgeted from the solver at the passive extremes, with a
+       target of 1.8 V at the fast corner with bcs capacitors, and the tuning
+       is centred between them. A crossing with fast MOS, bcs capacitors,
+       0.55 V and 85 C is added.
+     - Corner table of the sizing search, and the crossings outside CI.
+       Open, on signoff/pending.
+   * - L2
+     - On the clean base design the rows meant to catch the half-width switch
+       and the missing C0 failed or passed by a hair. Half the width also
+       lowers the peak (1.30 to 1.19 V), and at the optimum width it costs
+       only about 5 points of PAE.
+     - high
+     - Each circuit fault is a ``[[fault]]`` in each design that names its
+       row, corner and clean margin, and its catch is confirmed on the
+       schematic first. A fault with no passing row to fail stays listed as a
+       miss with these numbers, and no design is weakened to catch it.
+     - ``faults`` step of each ``signoff run``, once the ``classe_base``
+       benches and the two circuit faults exist. Only the layout fault
+       ``guard_ring_cut`` is planted so far. Open, on signoff/pending.
+   * - L3
+     - With no current in L0 at start-up, the first periods overshoot the
+       steady peak by 13 to 32% (1.68 V against 1.48 V at typical, 2.20 V at
+       the fast corner).
+     - medium
+     - The binding row ``vswitch_peak_transient`` limits the largest drain
+       voltage of the enable bench to 2.0 V. That bench raises ``en``,
+       restarts the LO with ``en`` high and lowers ``en``.
+     - The new row at every corner, with the ``classe_base`` benches. Open,
+       on signoff/pending.
+   * - L4
+     - The Q corners were taken at 27 C only. With 3.5e-3 per K for the
+       aluminium top metal, Q at the slow corner falls from 4.5 to about 3.8
+       at 85 C, which moved Pout from -3.82 to -4.68 dBm with an ideal switch.
+       At -40 C the fast corner rises to about 11.5, which raises the peak.
+     - medium
+     - The spiral model applies a first-order temperature coefficient to its
+       series resistance, and ``inductor_q`` stays a 27 C value.
+     - Unit test of the spiral model at 85 C, with the spiral primitive.
+       Open, on signoff/pending.
+   * - L5
+     - A 70-period RF transient of the switch as 80 finger instances took
+       81 s on one core, and a 1 us enable bench about 9 minutes. Two designs
+       then need at least 88 core-minutes before DRC, LVS, extraction and
+       the fault copies, against 60 minutes on two cores.
+     - medium
+     - The enable bench stops 300 ns after its last event and must show that
+       it has settled. Mismatch uses 5 samples, circuit faults are caught on
+       rows without samples, the two designs run in parallel, and the budget
+       is corrected from a measured transient.
+     - Partly covered. The RF transient on the extracted switch is timed in
+       the CI budget note, and ``.ci/run`` prints the time of each step. The
+       full budget with benches, samples and faults waits for the
+       ``classe_base`` benches. Open, on signoff/pending.
+   * - B4
+     - An L0 whose DC resistance alone allows the stated Q needs about 400
+       squares of TopMetal2, that is 8 turns of about 20 um at about 500 um
+       outer size. Two such spirals with the capacitors and 40 um gaps come
+       to about 655,000 um2, over the 600,000 um2 limit.
+     - high
+     - The designs trade spiral loss against area. The study gives PAE at the
+       slow corner against total area before any layout. If no design meets
+       both rows, the study says so with numbers and the row is carried with
+       three recorded attempts.
+     - Area table of the design study, and the ``area`` row of each block.
+       Open, on signoff/pending.
+
+B1 is merged into O2, B2 into O1, B3 into O3 and L1, and B5 into L5.
+
+Cases of issue 6
+================
+
+Issue 6 (Cases from a second review of the plan) brings five more cases. All
+five hold as reasoning on the plan. None was simulated, because no bench or
+block exists yet. Each rule below is written into the description of the part
+it concerns, and each case stays a row of ``signoff/pending`` until that part
+is built and the case is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - Case
+     - In brief
+     - Holds for the plan
+     - Rule adopted
+     - Lands in
+   * - 1
+     - With ``en`` low and the LO running, the bias resistor only holds the
+       mean of the AC-coupled gate at 0 V. A 1.2 V drive at duty 0.4 then
+       swings the gate from -0.48 V to +0.72 V, above the 0.6 V threshold, so
+       a switch several hundred um wide draws hundreds of uA against the
+       100 nA row. The coupling capacitor (14 pF, about 28 ohm at 400 MHz)
+       overrides any kilohm pull-down. The power-down bench holds ``rfin``
+       low and misses it.
+     - Holds as reasoning on the plan, not simulated.
+     - With ``en`` low the LO is blocked ahead of the gate (a series switch
+       with a gate pull-down, or equivalent). The power-down current is
+       measured with ``rfin`` running as well as held low.
+     - Description of the gate drive and enable of ``classe_base`` and of
+       the power-down bench. Pending row.
+   * - 2
+     - Pout as the mean of v(rfout)^2 / 50 counts every harmonic. The bypass
+       reading passes the higher harmonics to the load. For a rectangular
+       wave of duty 0.4 the fundamental is 76% of the AC power, so -4.0 dBm
+       read this way is -5.2 dBm at 400 MHz, and PAE is overstated at least
+       as much. The sizing search would favour such designs.
+     - Holds as reasoning on the plan, not simulated.
+     - Pout, PAE and drain efficiency use the 400 MHz Fourier component of
+       v(rfout) over whole periods. Harmonics are reported separately.
+     - Description of the RF bench and its post script, and of the figure
+       that the sizing search maximises. Pending row.
+   * - 3
+     - Enable bench with a 150 ns envelope and the LO stopped 250 ns after
+       ``en``. The envelope is at 81%, neighbouring periods differ by 0.4%,
+       and the enable time reads 196 ns against a true 345 ns. RF bench at
+       the slow corner, AC coupled. Presetting with ``rfin`` low leaves the
+       coupling capacitor 0.43 V off, and with an 80 ns time constant the
+       gate is still 0.12 V high after 40 periods while drifting only 4 mV a
+       period.
+     - Holds as reasoning on the plan, not simulated.
+     - Both the RF and the enable bench compare output power and mean gate
+       voltage at least one bias time constant apart, within 1%. The preset
+       of the coupling capacitor is corrected, or the run lengthened, until
+       this holds.
+     - Descriptions of the RF and enable benches. Pending row.
+   * - 4
+     - L0 ripple of 17 to 25 mA rms also flows in the drain, ``vdd``,
+       ``vss`` and capacitor wiring. At the slow-corner target (-2 dBm,
+       22% PAE, Pdc at most 2.87 mW), 0.5 ohm of wiring (35 squares of
+       TopMetal2 at 14.5 mOhm/sq, such as 700 um by 20 um) loses 0.31 mW at
+       25 mA and takes PAE to about 19.8%. A netlist without wiring
+       resistance would still show 22%.
+     - Holds as reasoning on the plan, not simulated.
+     - Sign-off netlists carry wiring and via resistance.
+     - In place for ``classe_switch`` and ``classe_c0``, whose sign-off
+       extraction uses ``parasitics = "rc"``. The own extraction of the
+       spiral must add its wiring resistance when it is built. Description
+       of the spiral primitive, pending row.
+   * - 5
+     - The crossings run only the shortest bench, which is power-down. Pout,
+       PAE, both switch peaks and the enable time are then never simulated at
+       fast MOS, 85 C, 0.55 V and bcs capacitors, or at fast MOS with wcs
+       passives, although detuning already reached 2.15 V. Running the RF
+       bench instead misses leakage at fast and hot, which no locked corner
+       covers.
+     - Holds as reasoning on the plan, not simulated.
+     - All three benches run at every listed crossing outside CI, and every
+       binding row holds there.
+     - Description of the crossings outside CI (order of work, step 7).
+       Pending row.

@@ -1,0 +1,136 @@
+import klayout.db as db
+import pytest
+
+from welgen import tech
+from welgen.blocks.classe_base import C0, SWITCH, ClasseSwitch
+from welgen.cell import SizeError, lef_view
+from welgen.primitives import CmimArray, GuardRing, MosArray
+
+
+# GRID AND NAMES
+
+def test_grid():
+    assert tech.to_dbu(0.45) == 450
+    assert tech.on_grid(600.0)
+    assert not tech.on_grid(0.452)
+    with pytest.raises(ValueError):
+        tech.to_dbu(0.0025)
+
+
+def test_name_must_be_identifier():
+    with pytest.raises(SizeError):
+        GuardRing(name="guard ring")
+
+
+# GUARD RING
+
+def test_ring_sizes():
+    GuardRing(name="guard_ring_a", inner_width=10.0, inner_height=5.0, width=0.8)
+    for bad in (-0.8, 0.0, 0.8025, 0.295):
+        with pytest.raises(SizeError):
+            GuardRing(name="guard_ring_a", width=bad)
+    with pytest.raises(SizeError):
+        GuardRing(name="ring_a")
+
+
+def test_ring_too_small_for_contents():
+    ring = GuardRing(name="guard_ring_a", inner_width=10.0, inner_height=5.0)
+    ring.must_hold(8.0, 3.0, 1.0)
+    with pytest.raises(SizeError):
+        ring.must_hold(8.01, 3.0, 1.0)
+    with pytest.raises(SizeError):
+        ring.must_hold(8.0, 3.01, 1.0)
+
+
+# MIM ARRAY
+
+def test_cmim_counts_and_sides():
+    with pytest.raises(SizeError):
+        CmimArray(name="c", columns=0)
+    with pytest.raises(SizeError):
+        CmimArray(name="c", rows=0)
+    with pytest.raises(SizeError):
+        CmimArray(name="c", unit_width=1.13)
+    with pytest.raises(SizeError):
+        CmimArray(name="c", unit_width=20.002)
+    with pytest.raises(SizeError):
+        CmimArray(name="c", top_net="vss", bottom_net="vss")
+
+
+def test_cmim_unit_limit():
+    under = CmimArray(name="c", unit_width=73.0, unit_length=72.0)
+    assert under.unit_pf() < tech.CMIM_MAX_PF
+    with pytest.raises(SizeError):
+        CmimArray(name="c", unit_width=73.05, unit_length=73.05)
+
+
+def test_c0_capacitance_against_hand_figure():
+    # 1.5 fF/um2 over 25.8 um squares with 0.04 fF/um of edge, four units
+    unit_ff = 1.5 * 25.8 * 25.8 + 0.04 * 4 * 25.8
+    assert C0.capacitance_pf() == pytest.approx(4 * unit_ff / 1000, rel=1e-9)
+    assert 3.9 < C0.capacitance_pf() < 4.1
+
+
+def test_cmim_netlist_top_plate_first():
+    lines = C0.spice().splitlines()
+    assert lines[0] == ".subckt classe_c0 top vss"
+    devices = [line for line in lines if line.startswith("XC")]
+    assert len(devices) == 4
+    assert all(line.split()[1:4] == ["top", "vss", "cap_cmim"] for line in devices)
+    assert "m=" not in C0.spice()
+
+
+# MOS ARRAY AND SWITCH
+
+def test_mos_array_sizes():
+    MosArray(name="m", fingers=2)
+    with pytest.raises(SizeError):
+        MosArray(name="m", fingers=3)
+    with pytest.raises(SizeError):
+        MosArray(name="m", fingers=0)
+    with pytest.raises(SizeError):
+        MosArray(name="m", length=0.44)
+    with pytest.raises(SizeError):
+        MosArray(name="m", model="nokit_nmos")
+    MosArray(name="m", model="sg13_lv_nmos", finger_width=0.16, length=0.13)
+    with pytest.raises(SizeError):
+        MosArray(name="m", model="sg13_lv_nmos", finger_width=0.155, length=0.13)
+
+
+def test_switch_netlist():
+    text = SWITCH.spice()
+    assert text.splitlines()[0] == ".subckt classe_switch d g vss"
+    assert "XM1 d g vss vss sg13_hv_nmos w=600u l=0.45u ng=60" in text
+    assert "m=" not in text
+    with pytest.raises(SizeError):
+        ClasseSwitch(width=605.0)
+
+
+def test_switch_layout(tmp_path):
+    stem = SWITCH.write(str(tmp_path))
+    layout = db.Layout()
+    layout.read(stem + ".gds")
+    top = layout.top_cell()
+    assert top.name == "classe_switch"
+    assert top.bbox().left == 0 and top.bbox().bottom == 0
+    labels = {}
+    for metal, (layer, _) in tech.METALS.items():
+        index = layout.find_layer(layer, tech.LABEL_DATATYPE)
+        if index is not None:
+            for shape in top.shapes(index).each():
+                labels[shape.text_string] = metal
+    assert labels == {"d": "Metal2", "g": "Metal1", "vss": "Metal1"}
+    gates = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.GATPOLY)))
+    channels = gates & db.Region(top.begin_shapes_rec(layout.find_layer(*tech.ACTIV)))
+    assert channels.count() == 60
+    assert channels.area() == pytest.approx(600.0 * 0.45 / tech.DBU ** 2, rel=1e-6)
+    lef = open(stem + ".lef").read()
+    for name in ("d", "g", "vss"):
+        assert f"PIN {name}" in lef
+
+
+def test_lef_needs_every_port(tmp_path):
+    layout = tech.new_layout()
+    cell = C0.draw(layout)
+    with pytest.raises(ValueError):
+        lef_view(cell, C0.ports)

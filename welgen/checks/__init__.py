@@ -1,0 +1,1 @@
+"""Own layout checks in KLayout Python, beyond the kit's DRC deck."""
