@@ -22,7 +22,7 @@ $(VENV)/bin/pytest:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest
 
-setup: $(VENV)/bin/pytest all
+setup: $(VENV)/bin/pytest
 
 test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests

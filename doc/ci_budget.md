@@ -1,0 +1,98 @@
+# CI budget
+
+We set the CI budget from one timed RF transient of the switch cell `classe_switch` (600 um of `sg13_hv_nmos`, L = 0.45 um, 60 fingers of 10 um, in a substrate ring). The same testbench is run on the extracted netlist with wiring R and C (`parasitics = "rc"`) and on the schematic netlist, which is one instance with ng = 60. The plan's budget (Architecture, section CI time) and finding L5 of the Design review of the architecture are then corrected from the measured time.
+
+## Testbench
+
+The deck is `benches/timing/switch_rf.sp`, and `benches/timing/run.sh NETLIST [NAME]` runs it. The runner makes its own folder under `build/timing/`, copies the deck and the netlist (as `switch.spice`) into it, copies the kit's `.spiceinit` with `set num_threads=1` appended, exports `PDK=ihp-sg13g2` and `OMP_NUM_THREADS=1`, and runs `ngspice -b`. It prints the wall and CPU time from `/usr/bin/time` and the measurements.
+
+The load is a plain class-E network of ideal elements. It only exercises the switch. It is never part of a signed-off block, and `signoff` does not run it.
+
+| Element | Value | Note |
+|---|---|---|
+| `Vdd` | 0.5 V | |
+| `RL0`, `L0` | 5.86 ohm, 14 nH | feed from `vdd` to the drain, Q = 6 at 400 MHz |
+| `Cshunt` | 5 pF | drain to ground |
+| `L1`, `C1` | 60 nH, 2.64 pF | series resonator, 400 MHz |
+| `Rload` | 50 ohm | output `out` |
+| `Vdrive`, `Rgate` | 0 to 1.2 V, 2 ohm | 2.5 ns period, 50 ps edges, 0.95 ns top, so the switch is on for 0.4 of a period at half swing |
+
+The switch uses `.lib cornerMOShv.lib mos_tt`. The test network has no kit resistors or capacitors, so no RES or CAP corner is loaded.
+
+The analysis is `.tran 5p 175n 0 5p` (70 periods, maximum step 5 ps) with `.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 klu`. Pout is the mean of v(out)²/50 over the last 10 periods (150 ns to 175 ns), so it includes the harmonics. The supply current and the peak drain voltage are taken over the same window, and Pout over periods 40 to 50 is kept as a settling check.
+
+## Runs
+
+Each figure below names one of these runs. All were made from the project's root on 2026-12-24 (UTC, machine clock) with ngspice-45 (KLU), on an 8-core AMD EPYC (`nproc` = 8) with 23 GB of memory. The 1-minute load average was 0.7 to 1.1 whenever it was read before a run. The runs were made one after another, never two at once.
+
+The netlists were made with `/tmp/v/bin/python -m welgen.build classe_switch build/classe_switch` and `signoff run signoff/classe_base.toml --only pex` (signoff 1.6c). They are byte-identical at commits 4220ec6 and f05af85. The extracted cell holds 60 transistors of one finger each, 415 resistors and 9 capacitors.
+
+| Run | Time (UTC) | Command or change |
+|---|---|---|
+| R1 | 03:03 to 03:05 | `benches/timing/run.sh build/signoff/classe_base/netlists/classe_switch.spice extracted`, three times, alternating with R2 |
+| R2 | 03:04 to 03:05 | `benches/timing/run.sh build/classe_switch/classe_switch.spice schematic`, three times |
+| R3 | 03:01 to 03:02 | deck of R1 and R2 with `acct` added to `.options`, `ngspice -b` once on each netlist |
+| R4 | 03:02 to 03:03 | deck with `.tran T 175n 0 T` for T = 2.5, 5, 10 and 20 ps on the schematic, and T = 10 ps on the extracted netlist |
+| R5 | 03:02 to 03:03 | deck with Pout also measured over periods 10 to 20 and 20 to 30, extracted netlist |
+| R6 | 03:05 to 03:06 | extracted netlist at `mos_ss`, 85 C, 0.45 V, gate 1.08 V and at `mos_ff`, -40 C, 0.55 V, gate 1.32 V |
+
+R3 to R6 ran `ngspice -b` in a folder set up the same way as by `run.sh` (the same `.spiceinit`, `PDK` and `OMP_NUM_THREADS`).
+
+## Results
+
+| Netlist | Wall time (s) | CPU time (s) | Pout (mW) | Pdc (mW) | Peak drain (V) | Run |
+|---|---|---|---|---|---|---|
+| extracted | 31.9, 29.5, 34.9 | 31.9, 29.5, 34.9 | 1.228 | 3.33 | 1.13 | R1 |
+| schematic | 0.7, 1.1, 0.9 | 0.7, 1.1, 0.9 | 1.217 | 3.30 | 1.14 | R2 |
+
+CPU time equals wall time, so each run used one core. The repeats gave the same Pout to seven digits. The extracted switch takes 32 s on average, about 35 times the schematic.
+
+The two Pout figures are 0.9% apart (R1, R2), which is close enough for a timing bench. The drain efficiency is only 37% because the network is not sized for this switch into an untransformed 50 ohm load, and it is not a design figure.
+
+The time goes into the transistor models, not into the wiring network. In R3 both netlists took 35846 time points with none rejected, so the step is held at the 5 ps maximum. The extracted run needed 79316 iterations against 74975, and 22.1 s of its 29.2 s analysis time was the matrix load of the 60 PSP instances, while the matrix solve took 1.1 s. The schematic spent 0.72 s of 1.05 s in the load.
+
+Further observations:
+
+- The run time scales with the number of steps. A 10 ps maximum step took 19.4 s on the extracted netlist and moved Pout by +0.46% (R4). On the schematic, Pout for 2.5, 5, 10 and 20 ps was 1.2163, 1.2169, 1.2175 and 1.2228 mW (R4).
+- This network settles within 10 periods. Pout over periods 10 to 20, 20 to 30, 40 to 50 and 60 to 70 agreed to 0.001% (R5, R1).
+- The corners cost about the same. The slow corner took 32.0 s (Pout 0.399 mW) and the fast corner 27.8 s (Pout 2.40 mW) (R6).
+
+The architecture (section CI time) quotes 81 s for the switch as 80 finger instances and 5 s for one instance. Its step settings are not recorded, so those figures are not directly comparable with R1 and R2.
+
+## Budget for two designs
+
+We budget one RF run of the extracted switch at 35 s (the slowest run of R1). The plan's RF bench settles for 40 periods and measures 10, which is 50 periods or 25 s at the same step. Of the three faults of each design, `guard_ring_cut` is caught by the own layout check without simulation, and we assume that the two circuit faults (`switch_half_width`, `c0_missing`) each run the RF bench at the three corners. We also assume that the enable bench ends 300 ns after a last event at 50 ns (350 ns, or 140 periods), and that the power-down bench is no longer than one 70-period RF run.
+
+| Bench | Runs per design | Time per run (s) | Core-minutes per design |
+|---|---|---|---|
+| RF, 50 periods | 14 (3 corners, 5 samples, 6 fault runs) | 25 | 5.8 |
+| Enable, 350 ns | 3 | 70 | 3.5 |
+| Power-down | 3 | 35 | 1.8 |
+| Total | 20 | | 11.1 |
+
+With a 70-period RF bench the RF line is 8.2 core-minutes and the total 13.4. These are estimates from R1, for the switch alone.
+
+Two designs fit in 60 minutes on two cores at this rate. The sign-off step has 40 minutes with the two designs in parallel, one core each, so each design has 40 core-minutes. The simulations take 11 of them, or 22 core-minutes for both designs, where finding L5 counted at least 88. If DRC, LVS and extraction take 5 minutes per design (not yet timed), the simulations can grow 3.1 times (2.6 times with 70-period RF benches) before the step overruns.
+
+This holds only while the block's benches behave like this one. The full block adds the bias cell, the spirals and the extracted capacitor arrays, and a network whose step size collapses can cost far more (the plan records 1 s to over 4 minutes for one 160 ns transient). A CI machine may also be slower per core than this one. Each bench therefore sets its `minutes` from its own measured run, and the table below is checked against the budget.
+
+## If the budget does not close
+
+These changes are ordered by what they cost in accuracy:
+
+- Shorter settling. This network was settled after 10 periods (R5). The block's own settling must be measured because its bias network is slower, but 20 periods in place of 50 would cut the RF line to 40%.
+- A 10 ps maximum step, which cuts the run time to about 60% for a 0.46% change in Pout (R4).
+- Circuit faults at the typical corner only, which takes the RF bench from 14 to 10 runs per design.
+- Fewer transistor instances. Because the device models dominate (R3), merging the fingers pays off and thinning the RC network does not. One ng = 60 instance ran in about 1 s with Pout 0.9% below the extracted cell (R1, R2). A reduced switch model with the extracted wiring R and C lumped at its ports has not been run.
+
+## CI step times
+
+The times below are the step times that `.ci/run` prints at its end. Each row will name the run (commit and date) that made it.
+
+| Step | Budget (min) | Measured (s) | Run |
+|---|---|---|---|
+| install | 5, with build and test | | |
+| build | | | |
+| test | | | |
+| signoff (both designs in parallel) | 40 | | |
+| total | 60, with 15 of margin | | |
