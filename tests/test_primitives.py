@@ -44,17 +44,19 @@ def test_ring_too_small_for_contents():
 
 # MIM ARRAY
 
-def test_cmim_counts_and_sides():
+@pytest.mark.parametrize("sizes", [
+    {"columns": 0},
+    {"rows": 0},
+    {"columns": 1.0},
+    {"unit_width": 1.13},
+    {"unit_width": 20.002},
+    {"unit_width": -20.0},
+    {"spacing": 2.995},
+    {"top_net": "vss", "bottom_net": "vss"},
+])
+def test_cmim_bad_sizes(sizes):
     with pytest.raises(SizeError):
-        CmimArray(name="c", columns=0)
-    with pytest.raises(SizeError):
-        CmimArray(name="c", rows=0)
-    with pytest.raises(SizeError):
-        CmimArray(name="c", unit_width=1.13)
-    with pytest.raises(SizeError):
-        CmimArray(name="c", unit_width=20.002)
-    with pytest.raises(SizeError):
-        CmimArray(name="c", top_net="vss", bottom_net="vss")
+        CmimArray(name="c", **sizes)
 
 
 def test_cmim_unit_limit():
@@ -82,19 +84,22 @@ def test_cmim_netlist_top_plate_first():
 
 # MOS ARRAY AND SWITCH
 
-def test_mos_array_sizes():
+def test_mos_array_good_sizes():
     MosArray(name="m", fingers=2)
-    with pytest.raises(SizeError):
-        MosArray(name="m", fingers=3)
-    with pytest.raises(SizeError):
-        MosArray(name="m", fingers=0)
-    with pytest.raises(SizeError):
-        MosArray(name="m", length=0.44)
-    with pytest.raises(SizeError):
-        MosArray(name="m", model="nokit_nmos")
     MosArray(name="m", model="sg13_lv_nmos", finger_width=0.16, length=0.13)
+
+
+@pytest.mark.parametrize("sizes", [
+    {"fingers": 3},
+    {"fingers": 0},
+    {"length": 0.44},
+    {"finger_width": 0.295},
+    {"model": "nokit_nmos"},
+    {"model": "sg13_lv_nmos", "finger_width": 0.155, "length": 0.13},
+])
+def test_mos_array_bad_sizes(sizes):
     with pytest.raises(SizeError):
-        MosArray(name="m", model="sg13_lv_nmos", finger_width=0.155, length=0.13)
+        MosArray(name="m", **sizes)
 
 
 def test_switch_netlist():
