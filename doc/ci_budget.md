@@ -72,7 +72,7 @@ We budget one RF run of the extracted switch at 35 s (the slowest run of R1). Th
 
 With a 70-period RF bench the RF line is 8.2 core-minutes and the total 13.4. These are estimates from R1, for the switch alone.
 
-Two designs fit in 60 minutes on two cores at this rate. The sign-off step has 40 minutes with the two designs in parallel, one core each, so each design has 40 core-minutes. The simulations take 11 of them, or 22 core-minutes for both designs, where finding L5 counted at least 88. If DRC, LVS and extraction take 5 minutes per design (not yet timed), the simulations can grow 3.1 times (2.6 times with 70-period RF benches) before the step overruns.
+Two designs fit in 60 minutes on two cores at this rate. The sign-off step has 40 minutes with the two designs in parallel, one core each, so each design has 40 core-minutes. The simulations take 11 of them, or 22 core-minutes for both designs, where finding L5 counted at least 88. If DRC, LVS and extraction take 5 minutes per design (for the two cells they took under 20 s in run CI-1, below), the simulations can grow 3.1 times (2.6 times with 70-period RF benches) before the step overruns.
 
 This holds only while the block's benches behave like this one. The full block adds the bias cell, the spirals and the extracted capacitor arrays, and a network whose step size collapses can cost far more (the plan records 1 s to over 4 minutes for one 160 ns transient). A CI machine may also be slower per core than this one. Each bench therefore sets its `minutes` from its own measured run, and the table below is checked against the budget.
 
@@ -87,12 +87,14 @@ These changes are ordered by what they cost in accuracy:
 
 ## CI step times
 
-The times below are the step times that `.ci/run` prints at its end. Each row will name the run (commit and date) that made it.
+The times below are the step times that `.ci/run` printed at its end in run CI-1: commit bc8b55a on a clean clone, run on 2026-12-24 under `taskset -c 0,1` (two cores of the same machine) with an empty HOME. At this commit the sign-off step holds DRC, LVS, extraction and LEF of `classe_switch` and `classe_c0`, and the `guard_ring_cut` fault of each design. No bench runs yet.
 
 | Step | Budget (min) | Measured (s) | Run |
 |---|---|---|---|
-| install | 5, with build and test | | |
-| build | | | |
-| test | | | |
-| signoff (both designs in parallel) | 40 | | |
-| total | 60, with 15 of margin | | |
+| install | 5, with build and test | 5 | CI-1 |
+| build | | 1 | CI-1 |
+| test | | 2 | CI-1 |
+| signoff (both designs in parallel) | 40 | 12 | CI-1 |
+| total | 60, with 15 of margin | 20 | CI-1 |
+
+In CI-1 the kit's DRC took 10 s, extraction 6 s and LVS 1 s for the two cells of `classe_base`. The 5 minutes per design assumed above for DRC, LVS and extraction is therefore generous for the cells, and it must be measured again once the blocks with their spirals are laid out.
