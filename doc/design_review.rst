@@ -10,6 +10,8 @@ The design review of the architecture looked for failures in normal operation,
 in limits and mode changes, and in the budgets, before any design work began.
 We keep its findings here with the fix that the plan now carries and the test
 or run that covers each.
+The numbers in the failing cases are those of the design review and of its
+short ngspice search, not of runs made in this project.
 
 The first landing contains the package ``welgen`` with ``tech.py``,
 ``cell.py`` and the primitives ``GuardRing``, ``CmimArray`` and ``MosArray``.

@@ -80,6 +80,13 @@ def run(capsys, *paths):
     return code, capsys.readouterr().out.splitlines()
 
 
+def assert_fails(capsys, path, words):
+    code, lines = run(capsys, path)
+    assert code == 1
+    assert words in lines[0], lines
+    assert lines[-1].startswith("guard rings: FAIL")
+
+
 # CLOSED RINGS
 
 def test_closed_ring_around_box_passes(tmp_path, capsys):
@@ -198,10 +205,7 @@ def test_ring_cut_by_one_grid_step_is_not_closed(tmp_path, capsys, side, layers)
     layout = new_layout()
     block(layout, "block", device=(4.0, 2.5), device_at=(3.0, 3.0))
     cut(layout.cell(RING.name), layers, across(side))
-    code, lines = run(capsys, write(layout, tmp_path / "block.gds"))
-    assert code == 1
-    assert "block/guard_ring_test: is not closed" in lines[0]
-    assert lines[-1].startswith("guard rings: FAIL")
+    assert_fails(capsys, write(layout, tmp_path / "block.gds"), "block/guard_ring_test: is not closed")
 
 
 def test_cut_on_metal_only_still_closed(tmp_path, capsys):
@@ -222,9 +226,7 @@ def test_sides_meeting_only_at_corners_are_not_closed(tmp_path, capsys):
     parent = layout.create_cell("block")
     parent.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans()))
     parent.insert(db.CellInstArray(device_cell(layout, 4.0, 2.5).cell_index(), db.Trans(3000, 3000)))
-    code, lines = run(capsys, write(layout, tmp_path / "block.gds"))
-    assert code == 1
-    assert "is not closed" in lines[0]
+    assert_fails(capsys, write(layout, tmp_path / "block.gds"), "is not closed")
 
 
 # RINGS THAT DO NOT ENCLOSE
@@ -242,10 +244,7 @@ OUTSIDE_CASES = {
 def test_device_outside_the_opening_is_not_enclosed(tmp_path, capsys, device, device_at):
     layout = new_layout()
     block(layout, "block", device=device, device_at=device_at)
-    code, lines = run(capsys, write(layout, tmp_path / "block.gds"))
-    assert code == 1
-    assert "block/guard_ring_test: does not enclose" in lines[0]
-    assert lines[-1].startswith("guard rings: FAIL")
+    assert_fails(capsys, write(layout, tmp_path / "block.gds"), "block/guard_ring_test: does not enclose")
 
 
 def test_one_device_outside_of_two_is_not_enclosed(tmp_path, capsys):
@@ -253,9 +252,7 @@ def test_one_device_outside_of_two_is_not_enclosed(tmp_path, capsys):
     parent = block(layout, "block", device=(2.0, 2.0), device_at=(3.0, 3.0))
     stray = device_cell(layout, 1.0, 1.0, name="stray")
     parent.insert(db.CellInstArray(stray.cell_index(), db.Trans(dbu(12.0), dbu(3.0))))
-    code, lines = run(capsys, write(layout, tmp_path / "block.gds"))
-    assert code == 1
-    assert "does not enclose" in lines[0]
+    assert_fails(capsys, write(layout, tmp_path / "block.gds"), "does not enclose")
 
 
 # FILES THAT CANNOT BE CHECKED
@@ -287,18 +284,13 @@ def test_garbled_file_fails(tmp_path, capsys, contents):
 def test_file_without_guard_ring_fails(tmp_path, capsys):
     layout = new_layout()
     device_cell(layout, 4.0, 2.5)
-    code, lines = run(capsys, write(layout, tmp_path / "device.gds"))
-    assert code == 1
-    assert "holds no guard ring" in lines[0]
-    assert lines[-1].startswith("guard rings: FAIL")
+    assert_fails(capsys, write(layout, tmp_path / "device.gds"), "holds no guard ring")
 
 
 def test_ring_never_placed_fails(tmp_path, capsys):
     layout = new_layout()
     RING.draw(layout)
-    code, lines = run(capsys, write(layout, tmp_path / "ring.gds"))
-    assert code == 1
-    assert "places no guard ring" in lines[0]
+    assert_fails(capsys, write(layout, tmp_path / "ring.gds"), "places no guard ring")
 
 
 @pytest.mark.parametrize("filler", [None, tech.METAL1], ids=["empty", "metal only"])
@@ -319,9 +311,7 @@ def test_crash_fails(tmp_path, capsys, monkeypatch):
     layout = new_layout()
     block(layout, "block", device=(4.0, 2.5), device_at=(3.0, 3.0))
     monkeypatch.setattr(check, "contents", broken)
-    code, lines = run(capsys, write(layout, tmp_path / "block.gds"))
-    assert code == 1
-    assert "check crashed (RuntimeError: region failed)" in lines[0]
+    assert_fails(capsys, write(layout, tmp_path / "block.gds"), "check crashed (RuntimeError: region failed)")
 
 
 def test_one_bad_file_fails_the_run(tmp_path, capsys):

@@ -49,4 +49,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `classe_switch` | `sg13_hv_nmos`, L = 0.45 um, 60 fingers of 10 um (600 um, provisional), in a closed substrate ring | `d`, `g`, `vss` |
 | `classe_c0` | 2 x 2 `cap_cmim` units of 25.8 um, 4.01 pF (provisional) | `top`, `vss` |
 
-The switch width and C0 are placeholders until the design study sizes them.
+The 4.01 pF is the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge) applied to the drawn units, and `tests/test_primitives.py` holds it to the same hand figure. The switch width and C0 are placeholders until the design study sizes them.
