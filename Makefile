@@ -7,7 +7,7 @@ DESIGNS = classe_base classe_bypass
 SOURCES = $(shell find welgen -name '*.py')
 GDS = $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 
-.PHONY: all setup test check signoff clean
+.PHONY: all setup test check study signoff clean
 
 all: $(GDS)
 
@@ -30,6 +30,11 @@ test: $(VENV)/bin/pytest
 # OWN LAYOUT CHECKS
 check: all
 	$(PYTHON) -m welgen.checks.guard_ring $(foreach cell,$(RINGED),build/$(cell)/$(cell).gds)
+
+# DESIGN STUDY (generated tables under doc/study)
+study:
+	$(PYTHON) -m welgen.classe.study
+	$(PYTHON) -m welgen.classe.fit
 
 # SIGN-OFF
 signoff: all

@@ -22,9 +22,12 @@ takes the cells of both designs through DRC, LVS, extraction with wiring
 resistance and capacitance (``parasitics = "rc"``) and LEF. The own guard ring
 check ``welgen.checks.guard_ring`` and its planted fault ``guard_ring_cut`` are
 in place, and one RF transient on the extracted switch is timed in the CI
-budget note. The design study, the spiral primitive, the bias cell, the
-benches and the blocks do not exist yet. Almost every cover below is therefore
-later work, and each such row is open and listed in ``signoff/pending``.
+budget note. The design study (``welgen.classe``, reported in
+``doc/study/classe.md``) holds the design equations, the loss budget, the
+periodic steady-state solver with its ngspice comparison and the peak-voltage
+fit. The sizing search, the spiral primitive, the bias cell, the benches and
+the blocks do not exist yet. Most covers below are therefore later work, and
+each such row is open and listed in ``signoff/pending``.
 
 Findings
 ========
@@ -48,8 +51,11 @@ Findings
      - The solver models L0 with its loss from the start. The power budget
        asks for a larger L0 and a lower drain load (higher Pout), and every
        sizing step is run at the slow corner first.
-     - Slow-corner sizing search of the design study, with its loss table.
-       Open, on signoff/pending.
+     - The solver of the design study carries the loss of L0 from the start
+       (``welgen.classe.waveform``, ``doc/study/classe.md``). At q = 1.3,
+       2 mW, spiral Q = 6 and Ron = 2 ohm, L0 took 37% to 48% of Pdc in
+       that note's run S1. The slow-corner sizing search with its loss table
+       is open, on signoff/pending.
    * - O2
      - With 1.2 V on the gate, Ron x W is 4.7 kOhm um and the drive costs
        0.75 to 0.88 uW per um. A Pin line of 0.15 mW allows about 200 um,
@@ -73,8 +79,11 @@ Findings
      - D is the on-fraction and is fixed at 0.4. No value of Table 2 is used
        as a design value, and every element is derived again from our own
        equations and solver.
-     - Unit test that pins the convention, and the comparison of the solver
-       with ngspice, both in the design study. Open, on signoff/pending.
+     - Closed. ``test_duty_is_the_on_fraction`` pins the convention, the
+       solver agrees with ngspice within 2e-4 at one ``classe_base`` point at
+       D = 0.4, and no value of Table 2 is used (``doc/study/classe.md``). The
+       printed equation 20 and Appendix B of the paper fail against our own
+       solution, which that note lists.
    * - O4
      - A 10.5 nH spiral of 5 turns of 10 um has 4.8 ohm of DC resistance, so
        its DC-only Q is 5.5 against the stated 6.0, and the planned primitive
@@ -105,8 +114,9 @@ Findings
        target of 1.8 V at the fast corner with bcs capacitors, and the tuning
        is centred between them. A crossing with fast MOS, bcs capacitors,
        0.55 V and 85 C is added.
-     - Corner table of the sizing search, and the crossings outside CI.
-       Open, on signoff/pending.
+     - The solver of the design study can take each passive extreme. The
+       corner table of the sizing search and the crossings outside CI are
+       open, on signoff/pending.
    * - L2
      - On the clean base design the rows meant to catch the half-width switch
        and the missing C0 failed or passed by a hair. Half the width also

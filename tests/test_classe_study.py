@@ -1,0 +1,14 @@
+from welgen.classe import study
+
+
+def test_committed_tables_are_current():
+    assert study.main(["--check"]) == 0
+
+
+def test_check_fails_on_a_stale_or_missing_file(tmp_path, monkeypatch):
+    stale = tmp_path / "solver.md"
+    stale.write_text(study.HEADER + "\n\n# Solver tables\n")
+    monkeypatch.setattr(study, "OUTPUT", str(stale))
+    assert study.main(["--check"]) == 1
+    monkeypatch.setattr(study, "OUTPUT", str(tmp_path / "missing.md"))
+    assert study.main(["--check"]) == 1

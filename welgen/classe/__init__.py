@@ -1,0 +1,1 @@
+"""Class-E design study: equations, loss budget, waveform solver and peak-voltage fit."""

@@ -35,10 +35,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `welgen/primitives/` | `GuardRing`, `CmimArray`, `MosArray` |
 | `welgen/blocks/` | cells of the amplifiers (`classe_switch`, `classe_c0`) |
 | `welgen/checks/` | own layout checks (`guard_ring`) |
+| `welgen/classe/` | design study of the class-E: design equations, loss budget, periodic steady-state solver, peak-voltage fit, ngspice study benches |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/` | ngspice decks |
 | `tests/` | unit tests, `tests/cases/`, `tests/fixtures/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, CI budget |
+| `doc/` | design review table, CI budget, design study (`doc/study/`) |
 
 `make` writes `build/<cell>/<cell>.{spice,gds,lef}` for each cell. Everything in `build/` is generated and ignored by git.
 

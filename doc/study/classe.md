@@ -1,0 +1,147 @@
+# Class-E design study
+
+The study gives the theory that the sizing of both amplifiers rests on. It is the package `welgen.classe`, with its tests, and this note reports what it found. D is the switch's on-fraction throughout, and the switch runs at 400 MHz from 0.5 V with D = 0.4.
+
+Each figure below names the run that made it. The runs are listed at the end.
+
+## Network
+
+In `classe_base` L0 feeds the drain from `vdd`, C0 shunts it, C1 runs from the drain to the tap and C2 from the tap to ground, and L1 with C3 matches the tap to the 50 ohm load ("Efficiency Analysis of Low Power Class-E Power Amplifier", section 2).
+
+The tapped capacitor folds into the drain node. With the output current alpha Ia cos(w0 t + phi) assumed sinusoidal, equations 6 and 7 give
+
+- at the drain, a shunt capacitance Ceq = C0 + C1 C2 / (C1 + C2) and a sinusoidal current alpha Ia leaving it,
+- at the tap, a source alpha V1 behind 1 / (j w0 (C1 + C2)).
+
+The drain therefore sees the ideal class-E with a finite DC-feed inductance and a high-Q output, the model of "Simple Expression for Estimating the Switch Peak Voltage on the Class-E Amplifier With Finite DC-Feed Inductance" (section Class-E model) with C = Ceq and I = alpha Ia. For a given q = 1 / (w0 sqrt(L0 Ceq)) and D, the two class-E conditions of equation 1 fix the normalised drain load R + jX, the power P R / Vdd^2, w0 Ceq R and w0 L0 / R.
+
+`welgen.classe.equations.design(q, alpha, beta, pout)` sizes the network from that solution:
+
+| Step | Result |
+|---|---|
+| drain load | R = (P R / Vdd^2) Vdd^2 / Pout, and X from X / R |
+| equations 4 and 5 | Ceq = (w0 C R) / (w0 R), L0 = (w0 L / R) R / w0 |
+| equations 2 to 4 | C0 = beta Ceq, C1 = (1 - beta) Ceq / (1 - alpha), C2 = (1 - beta) Ceq / alpha |
+| equations 21 and 22 | the output network must show alpha^2 (R + jX) - 1 / (j w0 (C1 + C2)) at the tap, so the L match gives C3 and L1, and alpha^2 R must stay under 50 ohm |
+
+The free choices are q, alpha, beta and Pout. The sizing search picks them. The switch's own drain capacitance is part of C0.
+
+### Readings of the printed equations
+
+Our copy of the paper is a text conversion. These readings were taken, and each is stated in the code.
+
+- Equation 13 prints a sine and a trailing "+ V_DD". The derivative of equation 11 gives a cosine and no constant, and the code uses that.
+- Equations 25 and 27 print I_L0 and r_L0 where r_L0 and r_L1 are meant.
+- Equation 23 names a variable h that the appendix never defines. Pdc is taken as VDD times the mean L0 current, as the text says.
+- The closed forms 15 to 17 and 20 are not used. In their place `off_state(q, D)` solves V1(0) = 0, V1(t1) = 0, dV1(t1)/dt = 0 and a periodic L0 current as one 4 x 4 linear system in A1, A2, kappa cos(phi) and kappa sin(phi). It agrees with the solver to 2e-5 in the peak and 3e-5 in kappa (run S1, section Equation 11 against the solver).
+
+We also coded the printed closed forms as they stand, with every plausible reading of the garbled terms, and compared them with `off_state` at ten points, q from 0.8 to 1.65 and D = 0.4 and 0.5 (run S3).
+
+| Equation | Best reading | Worst error | Verdict |
+|---|---|---|---|
+| 16 (A2) | a5 = 2 pi (1 - D) + phi for the second printed a1 | 4.6e-15 | reproduces as printed |
+| 15, 17 (A1, kappa), at our phi | a2 with -phi in place of +phi | 2.4e-13 | reproduces only with the sign changed. As printed, off by up to 52 relative |
+| 20 (phi) | n = n2 in g1, D the on-fraction | 0.245 rad | fails at D = 0.4. It is exact at D = 0.5 only because sin(n1) = 0 there |
+| 26 (rms of iL0), Appendix B | D the off-fraction, plain products in E4 to E6 | 2.41 relative | fails. The printed squares are off by up to 30.5 |
+
+Appendix A treats D as the on-fraction and Appendix B as the off-fraction (E1, E2 and E7 match their integrals only that way). These are findings about the paper. The design uses none of the failing forms, and the failing comparisons stay in `tests/test_classe_printed.py` as strict expected failures.
+
+## Solver
+
+`welgen.classe.waveform.steady_state(network, frequency, duty)` finds the periodic steady state of a network of resistors, capacitors, inductors, DC sources, sinusoidal current sources and one switch. It builds the modified nodal equations, reduces them to a state equation, and integrates each phase of the switch exactly with a matrix exponential. The periodic state follows from one linear solve over the period, so nothing is iterated and no closed form is used. The switch conducts for 0 <= t < D T. Element losses are integrated exactly on each phase (Van Loan's block exponential over a short step, then doubled), because a switch that closes on a charged capacitor through a small on-resistance dumps that charge far inside one sample.
+
+`nominal(q, D)` solves the ideal class-E for zero voltage and zero slope at turn-on. Both conditions are linear in I sin(phi) and I cos(phi), so they are one 2 x 2 system built from three periodic solutions. The output current leaving the drain is I sin(w0 t + phi).
+
+The solver was checked against hand and reference figures (tests of `tests/test_classe_waveform.py` and run S1).
+
+| Check | Result |
+|---|---|
+| switched RC against its closed-form periodic state | within 1e-9 |
+| infinite-feed limit, q = 0.02, D = 0.5, against the classical 0.1836, 0.5768, 1.1525 and 3.562 | within 0.2% |
+| Pout at q = 0.8, 1.412 and 1.65, D = 0.5, against the theoretical column of the peak-voltage document (136.8, 247.9 and 140.4 mW at 2 V into 22 ohm) | 136.76, 247.86 and 140.35 mW |
+| R_DC at the same points (29.2, 16.1 and 28.5 ohm) | 29.25, 16.14 and 28.50 ohm |
+| energy balance of the lossy classe_base network | Pdc equals the sum of every loss and the load power within 1e-6 |
+
+### Against ngspice
+
+The same networks were written as ngspice decks (`welgen.classe.spice`), with the switch as a voltage-controlled switch whose drive crosses its threshold at t = 0 and t = D T, and run with the trapezoidal method, reltol = 1e-6 and a fixed maximum step. A run counts only when every figure of its last period agrees within 1e-4 with the same period one settling gap earlier (run S4).
+
+At one point of `classe_base` (design(1.3, 0.5, 0.5, 2 mW), spiral Q = 6, MIM Q = 50, Ron = 2 ohm, 400 MHz, D = 0.4) every figure agreed within 2e-4 (run S4).
+
+| Figure | Solver | ngspice |
+|---|---|---|
+| drain peak | 1.38272 V | 1.38272 V |
+| time of the peak | 0.608966 T | 0.608969 T |
+| Pout at 400 MHz | 0.816127 mW | 0.816138 mW |
+| Pdc | 2.12864 mW | 2.12861 mW |
+| loss in L0 | 779.99 uW | 779.98 uW |
+| loss in L1 | 276.58 uW | 276.58 uW |
+| loss in the switch | 104.85 uW | 104.86 uW |
+| loss in C0, C1, C2, C3 | 47.02, 36.59, 35.99, 12.25 uW | 47.03, 36.59, 35.99, 12.25 uW |
+
+The tolerance is 0.5% on each figure and 0.002 T on the time of the peak. The tests show that the comparison fails when the solver runs at D = 0.6 against ngspice at 0.4, when ngspice is read half a period late, and when a figure is doubled.
+
+The first version of the solver took losses from the sampled waveform. At the reference points, where the 1 mOhm switch closes on a few millivolts, its switch loss was 19% to 76% above ngspice. The exact phase integrals above replaced it, and the same cases now agree within 0.13%.
+
+## Loss budget
+
+`welgen.classe.losses.budget(design, losses)` is section 3 of the paper. It takes each element's current from the lossless waveforms of section 2 and charges it to the element's series resistance. The rms values are the integrals of equation 24 and its kin, taken by quadrature, because the closed forms of Appendix B fail (see above). At small losses it agrees with the solver within 10% for every element (spiral Q = 1000, MIM Q = 10000, Ron = 0.02 ohm), and the L1 loss equals 0.5 Ia^2 r_L1 by hand.
+
+The budget holds to first order only, and it fails at our losses. At design(1.3, 0.5, 0.5, 2 mW) with spiral Q = 6, MIM Q = 50 and Ron = 2 ohm (run S1):
+
+| Figure | Budget | Solver |
+|---|---|---|
+| loss in L0 | 1003 uW | 780 uW |
+| loss in L1 | 635 uW | 277 uW |
+| Pdc | 2000 uW | 2129 uW |
+| Pout | 76 uW | 816 uW |
+| drain efficiency | 3.8% | 38.3% |
+
+With alpha = 0.2 the budget even gives a negative Pout. The currents fall well below their lossless values once Q is 6, so the budget can rank losses but cannot size the amplifier. The sizing uses the solver.
+
+## Peak-voltage fit
+
+The fit G_V = 1.8208 / (1 - D) was compared with the solver's peak over q from 0.10 to 1.65 and D from 0.10 to 0.90 in steps of 0.05, 544 points (run S2, `doc/study/peak_fit.md` and `peak_fit.svg`).
+
+| Figure | All points | D = 0.4 |
+|---|---|---|
+| mean absolute error | 2.15% | 1.42% |
+| largest absolute error | 7.74% at q = 1.65, D = 0.20 | 3.54% at q = 1.65 |
+
+No point is worse than 10%, and every point has a valid nominal solution. The fit reads low at small D and high q, and 4.2% high along D = 0.9. At our duty cycle it gives 3.035 Vdd, and the solver 2.977 to 3.146 Vdd. A least-squares a over our grid is 1.8085.
+
+ngspice agreed with the solver at the three points of the document's table, with a loaded Q of 100 in a series output as there (run S4).
+
+| q | D | ngspice | solver, same network | nominal | document, Sim. (QL = 100) | fit |
+|---|---|---|---|---|---|---|
+| 0.8 | 0.5 | 3.5993 | 3.5993 | 3.5864 | 3.60 | 3.6416 |
+| 1.412 | 0.5 | 3.6542 | 3.6538 | 3.6467 | 3.66 | 3.6416 |
+| 1.65 | 0.5 | 3.6990 | 3.6989 | 3.6859 | 3.70 | 3.6416 |
+| 1.3 | 0.4 | 3.0714 | 3.0711 | 3.0685 | | 3.0347 |
+
+## Notes for the sizing
+
+- At D = 0.4 the power P R / Vdd^2 peaks near q = 1.2 to 1.3 at about 1.1 (run S1, section Nominal class-E at D = 0.4). L0 = (w0 L / R)(P R / Vdd^2) Vdd^2 / (w0 Pout), which from that table is 47 nH at q = 1.3 and 1 mW, 29 nH at q = 1.5 and 19 nH at q = 1.65. A small L0 at -2 to 0 dBm therefore needs q above 1.5, where X / R is strongly negative.
+- The nominal peak at D = 0.4 is 2.99 to 3.29 Vdd for q from 0.6 to 2.0, that is 1.50 to 1.64 V at 0.5 V and 1.65 to 1.81 V at 0.55 V, before any detuning.
+- The L1 and C3 match has a low Q when alpha^2 R is close to 50 ohm, and then passes harmonics that detune the drain. At q = 1.3 and 2 mW, alpha = 0.5 (match Q 0.68) closes the switch at 6.6% of Vdd and gives 5% more Pout than designed, while alpha = 0.2 closes it at 0.12% of Vdd (run S1). A small alpha raises Ia and the L1 loss with it.
+- At spiral Q = 6 and Ron = 2 ohm, L0 took 37% of Pdc at alpha = 0.5 and 48% at alpha = 0.2 (run S1), as finding O1 of the design review predicted.
+
+## Runs
+
+Each run was made from the project's root on 2026-12-24 with `$PYTHON_EXE` (/opt/eda/bin/python3) and ngspice-45.
+
+| Run | Command | Output |
+|---|---|---|
+| S1 | `PYTHONPATH=. $PYTHON_EXE -m welgen.classe.study` (or `make study`) | `doc/study/solver.md`, generated |
+| S2 | `PYTHONPATH=. $PYTHON_EXE -m welgen.classe.fit` (or `make study`) | `doc/study/peak_fit.md` and `peak_fit.svg`, generated |
+| S3 | `PYTHONPATH=. $PYTHON_EXE -m welgen.classe.printed` | `doc/study/printed.md`, its printout |
+| S4 | `PYTHONPATH=. $PYTHON_EXE -m welgen.classe.spice` | `doc/study/spice.md`, its printout |
+
+The tests (`make test`) repeat the comparisons of all four runs. S1 and S2 are compared byte for byte with their committed files, so a stale table fails CI. S3 and S4 are checked by their tests against tolerances, not against the printouts.
+
+## Limits of the study
+
+- The solver takes one switch and linear elements. The kit's switch is not in it, so Ron is a fixed resistance and the drain capacitance of the switch must be added to C0 by hand.
+- The output current of the design equations is assumed sinusoidal. The solver does not assume it, and it shows the error at each designed point.
+- The bypass network of section 4 is not modelled yet. The solver takes any such network, and the sizing work must choose its reading.
+- The peak-fit check takes about 35 s of the test time on one core.
