@@ -81,6 +81,19 @@ def test_nominal_against_reference_table(q, pout, rdc):
     assert 22.0 / solution.dc_current_norm == pytest.approx(rdc, rel=4e-3)
 
 
+# Simulated column with a loaded Q of 100 in the same table, which the ideal
+# high-Q model must approach from below.
+SIMULATED = [(0.8, 138.0e-3, 3.60), (1.412, 249.0e-3, 3.66), (1.65, 141.0e-3, 3.70)]
+
+
+@pytest.mark.parametrize("q, pout, gain", SIMULATED)
+def test_nominal_against_simulated_column(q, pout, gain):
+    solution = nominal(q, 0.5)
+    assert solution.power_norm * 4.0 / 22.0 == pytest.approx(pout, rel=0.01)
+    assert solution.peak_gain == pytest.approx(gain, rel=0.005)
+    assert solution.peak_gain < gain
+
+
 def test_nominal_tends_to_infinite_feed_class_e():
     # Infinite-feed class-E at D = 0.5: w C R = 0.1836, P R / Vdd^2 = 0.5768,
     # X / R = 1.1525 and a peak of 3.562 Vdd.

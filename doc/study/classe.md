@@ -85,7 +85,7 @@ The first version of the solver took losses from the sampled waveform. At the re
 
 ## Loss budget
 
-`welgen.classe.losses.budget(design, losses)` is section 3 of the paper. It takes each element's current from the lossless waveforms of section 2 and charges it to the element's series resistance. The rms values are the integrals of equation 24 and its kin, taken by quadrature, because the closed forms of Appendix B fail (see above). At small losses it agrees with the solver within 10% for every element (spiral Q = 1000, MIM Q = 10000, Ron = 0.02 ohm), and the L1 loss equals 0.5 Ia^2 r_L1 by hand.
+`welgen.classe.losses.budget(design, losses)` is section 3 of the paper. It takes each element's current from the lossless waveforms of section 2 and charges it to the element's series resistance. The rms values are the integrals of equation 24 and its kin, taken by quadrature, because the closed forms of Appendix B fail (see above). At small losses it agrees with the solver within 10% for every element (spiral Q = 1000, MIM Q = 10000, Ron = 0.02 ohm), and its L1 loss equals the closed form 0.5 Ia^2 r_L1 (tests of `tests/test_classe_equations.py`).
 
 The budget holds to first order only, and it fails at our losses. At design(1.3, 0.5, 0.5, 2 mW) with spiral Q = 6, MIM Q = 50 and Ron = 2 ohm (run S1):
 
@@ -141,7 +141,7 @@ The tests (`make test`) repeat the comparisons of all four runs. S1 and S2 are c
 
 ## Limits of the study
 
-- The solver takes one switch and linear elements. The kit's switch is not in it, so Ron is a fixed resistance and the drain capacitance of the switch must be added to C0 by hand.
+- The solver takes one switch and linear elements. The kit's switch is not in it, so Ron is a fixed resistance, and the sizing must count the drain capacitance of the switch in C0.
 - The output current of the design equations is assumed sinusoidal. The solver does not assume it, and it shows the error at each designed point.
 - The bypass network of section 4 is not modelled yet. The solver takes any such network, and the sizing work must choose its reading.
 - The peak-fit check takes about 35 s of the test time on one core.
