@@ -228,7 +228,11 @@ def _exo(omega, time):
 
 @dataclasses.dataclass
 class SteadyState:
-    """One period of the periodic steady state, sampled on the switching edges and between."""
+    """One period of the periodic steady state, sampled on the switching edges and between.
+
+    Means, rms values and harmonics are taken from the samples, and losses from
+    exact integrals over each phase.
+    """
 
     network: Network
     frequency: float
@@ -368,8 +372,8 @@ def _phase_integral(time, values, conducting):
 def steady_state(network, frequency, duty, points=2000):
     """The periodic state with the switch on for 0 <= t < duty / frequency.
 
-    Each phase is sampled with its own uniform grid. Both edges are samples, and
-    the sample at the turn-off edge is the state at the end of the on phase.
+    Each phase is sampled with its own uniform grid, so the turn-off edge is
+    sampled twice, once in each phase.
     """
     if not 0 < duty < 1:
         raise NetworkError(f"duty cycle {duty} is not between 0 and 1")
@@ -396,7 +400,7 @@ def steady_state(network, frequency, duty, points=2000):
 
     times, rows, conducting, phases = [], [], [], []
     state = np.concatenate([y0, w0])
-    for index, (system, start, stop) in enumerate(spans):
+    for system, start, stop in spans:
         phases.append((system.m, system.output(), state.copy(), stop - start, system is on))
         count = max(10, int(round(points * (stop - start) / period)))
         step = expm(system.m * ((stop - start) / count))
