@@ -1,6 +1,9 @@
 PYTHON_EXE ?= /opt/eda/bin/python3
-PYTHON ?= $(PYTHON_EXE)
 VENV = build/venv
+PYTHON = $(VENV)/bin/python -P
+PIP = $(VENV)/bin/python -m pip --quiet --disable-pip-version-check --no-cache-dir
+TOOLS = 'setuptools>=70.1' pytest
+INSTALLED = $(VENV)/installed
 CELLS = classe_switch classe_c0
 RINGED = classe_switch
 DESIGNS = classe_base classe_bypass
@@ -12,27 +15,40 @@ GDS = $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 all: $(GDS)
 
 define CELL_RULE
-build/$(1)/$(1).gds: $$(SOURCES)
+build/$(1)/$(1).gds: $(INSTALLED)
 	$$(PYTHON) -m welgen.build $(1) build/$(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
 
+# INSTALL
+# make -B remakes both stamps, so each step is skipped when its work is done, and PyPI is
+# asked only while pytest or setuptools 70.1 is missing. The stamps are replaced, never touched,
+# because a fault copy of the project hard-links the files of this venv.
+$(VENV)/ready:
+	test -x $(VENV)/bin/python || $(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PIP) install --no-index $(TOOLS) 2>/dev/null || $(PIP) install $(TOOLS)
+	rm -f $@ && touch $@
+
+# setuptools can carry a deleted module from an old build/lib into the wheel
+$(INSTALLED): pyproject.toml $(SOURCES) $(VENV)/ready
+	rm -rf build/lib build/bdist.* welgen.egg-info
+	$(PIP) install --no-index --no-deps --no-build-isolation .
+	rm -f $@ && touch $@
+
+setup: $(INSTALLED)
+
 # TESTS
-$(VENV)/bin/pytest:
-	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest
-
-setup: $(VENV)/bin/pytest
-
-test: $(VENV)/bin/pytest
-	$(VENV)/bin/python -m pytest -q tests
+# The first line fails unless welgen is imported from the venv, away from the source tree.
+test: $(INSTALLED)
+	cd / && $(CURDIR)/$(VENV)/bin/python -P -c 'import sys, welgen; sys.exit(None if welgen.__file__.startswith(sys.prefix + "/") else f"welgen is imported from {welgen.__file__}, outside {sys.prefix}")'
+	PYTHONSAFEPATH=1 $(VENV)/bin/python -m pytest -q tests
 
 # OWN LAYOUT CHECKS
 check: all
 	$(PYTHON) -m welgen.checks.guard_ring $(foreach cell,$(RINGED),build/$(cell)/$(cell).gds)
 
 # DESIGN STUDY (generated tables under doc/study)
-study:
+study: $(INSTALLED)
 	$(PYTHON) -m welgen.classe.study
 	$(PYTHON) -m welgen.classe.fit
 
@@ -41,4 +57,4 @@ signoff: all
 	status=0; for design in $(DESIGNS); do signoff run signoff/$$design.toml || status=1; done; exit $$status
 
 clean:
-	rm -rf $(foreach cell,$(CELLS),build/$(cell)) build/signoff
+	rm -rf $(foreach cell,$(CELLS),build/$(cell)) build/signoff build/lib build/bdist.* welgen.egg-info

@@ -262,7 +262,8 @@ def test_solver_against_document_table(q, expected):
 
 def test_committed_report_is_current():
     # One full grid run of 544 solver calls, about 35 s on one core.
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PYTHONPATH=ROOT)
+    # Without PYTHONPATH the child finds welgen as this process did (make test sets PYTHONSAFEPATH).
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
     run = subprocess.run([sys.executable, "-m", "welgen.classe.fit", "--check"], cwd=ROOT, env=environment,
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr

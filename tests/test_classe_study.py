@@ -1,7 +1,12 @@
+import os
+
 from welgen.classe import study
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-def test_committed_tables_are_current():
+
+def test_committed_tables_are_current(monkeypatch):
+    monkeypatch.chdir(ROOT)
     assert study.main(["--check"]) == 0
 
 

@@ -135,7 +135,6 @@ def test_switch_layout(tmp_path):
 
 
 def test_lef_needs_every_port(tmp_path):
-    layout = tech.new_layout()
-    cell = C0.draw(layout)
-    with pytest.raises(ValueError):
-        lef_view(cell, C0.ports)
+    # The bulk of a bare array has no shape, since its tie belongs to the parent
+    with pytest.raises(ValueError, match="no recorded pin shape for b"):
+        MosArray(name="m", fingers=2).write(str(tmp_path))

@@ -12,6 +12,10 @@ class SizeError(ValueError):
     """A primitive was given sizes that cannot be drawn."""
 
 
+class CellError(ValueError):
+    """A cell of the layout is not the one that a primitive asks for."""
+
+
 # SIZE CHECKS
 
 def need_grid(owner, field, um):
@@ -71,14 +75,77 @@ def cuts(cell, layer, area, size, space, enclosure):
     return columns * rows
 
 
+def _edges(b):
+    return b.left, b.bottom, b.right, b.top
+
+
+# PORTS
+
+IDENTITY = "welgen.primitive"         # meta info of a drawn cell, kept in memory only
+PORTS = "welgen.ports"
+TOP = "welgen.top"
+
+
+@dataclasses.dataclass(frozen=True)
+class Port:
+    """One shape of a port, in database units of the cell that holds it."""
+
+    net: str
+    metal: str
+    box: db.Box
+
+    def moved(self, trans):
+        return Port(self.net, self.metal, self.box.transformed(trans))
+
+
+def _store(cell, key, value):
+    cell.add_meta_info(db.LayoutMetaInfo(key, value, "", False))
+
+
+def _write_ports(cell, ports):
+    _store(cell, PORTS, [[p.net, p.metal, *_edges(p.box)] for p in ports])
+
+
+def ports_of(cell):
+    """The port shapes recorded while the cell was drawn."""
+    if cell.meta_info_value(IDENTITY) is None:
+        raise CellError(f"{cell.name} was not drawn by a primitive, so it has no recorded ports")
+    stored = cell.meta_info_value(PORTS) or []
+    return tuple(Port(net, metal, db.Box(left, bottom, right, top))
+                 for net, metal, left, bottom, right, top in stored)
+
+
+def pins(cell, net):
+    """Every recorded shape of one port."""
+    found = [shape for shape in ports_of(cell) if shape.net == net]
+    if not found:
+        raise CellError(f"{cell.name} has no recorded shape of port {net}")
+    return found
+
+
+def record(cell, net, metal, shape):
+    """Note a box already drawn in the cell as a shape of port `net`."""
+    if metal not in tech.METALS:
+        raise CellError(f"{cell.name}: port {net} is on {metal!r}, which is not a routing metal")
+    if shape.width() <= 0 or shape.height() <= 0:
+        raise CellError(f"{cell.name}: port {net} has an empty box {shape}")
+    ports = list(ports_of(cell))
+    ports.append(Port(net, metal, db.Box(shape)))
+    _write_ports(cell, ports)
+    return ports[-1]
+
+
 def port(cell, metal, net, shape):
-    """Draw a metal box in the top cell and mark it as the port `net`."""
-    layer, datatype = tech.METALS[metal]
-    box(cell, (layer, datatype), shape.left, shape.bottom, shape.right, shape.top)
-    box(cell, (layer, tech.PIN_DATATYPE), shape.left, shape.bottom, shape.right, shape.top)
-    index = cell.layout().layer(layer, tech.LABEL_DATATYPE)
-    centre = shape.center()
-    cell.shapes(index).insert(db.Text(net, db.Trans(centre.x, centre.y)))
+    """Draw a metal box and record it as a shape of port `net`."""
+    box(cell, tech.METALS[metal], *_edges(shape))
+    return record(cell, net, metal, shape)
+
+
+def place(parent, child, trans=None):
+    """Place `child` in `parent`; returns its ports in the parent's coordinates."""
+    trans = trans or db.Trans()
+    parent.insert(db.CellInstArray(child.cell_index(), trans))
+    return tuple(shape.moved(trans) for shape in ports_of(child))
 
 
 # CONTRACT
@@ -88,7 +155,8 @@ class Primitive:
     """A cell whose fields are its sizes.
 
     A subclass checks its sizes in `check`, names its ports, writes its
-    subcircuit from the fields alone and draws itself into a layout.
+    subcircuit from the fields alone and draws itself into a layout, where it
+    records the shapes of its ports with `port` or `record`.
     """
 
     name: str
@@ -128,21 +196,55 @@ class Primitive:
         return "\n".join(lines) + "\n"
 
     def label(self, cell):
-        """Draw the port pins and labels, when this cell is the top cell."""
-        raise NotImplementedError
+        """Draw a pin and a label on every recorded port shape of the top cell.
+
+        Where a child holds the port's metal, a copy goes into the top cell,
+        so that each label sits on metal of its own cell for Magic.
+        """
+        layout = cell.layout()
+        for shape in ports_of(cell):
+            layer, datatype = tech.METALS[shape.metal]
+            own = db.Region(cell.shapes(layout.layer(layer, datatype)))
+            if not (db.Region(shape.box) - own).is_empty():
+                box(cell, (layer, datatype), *_edges(shape.box))
+            box(cell, (layer, tech.PIN_DATATYPE), *_edges(shape.box))
+            centre = shape.box.center()
+            cell.shapes(layout.layer(layer, tech.LABEL_DATATYPE)).insert(
+                db.Text(shape.net, db.Trans(centre.x, centre.y)))
 
     def draw(self, layout=None, top=False):
+        """Draw the cell into `layout` once, and return it.
+
+        A cell of the same name is handed back only when this same primitive
+        drew it. Any other cell of that name is an error, because handing it
+        back would silently drop this primitive's fields.
+        """
         layout = layout or tech.new_layout()
         existing = layout.cell(self.name)
         if existing is not None:
+            drawn = existing.meta_info_value(IDENTITY)
+            if drawn is None:
+                raise CellError(f"{self.name}: the layout already holds a cell of that name "
+                                "that no primitive drew")
+            if drawn != repr(self):
+                raise CellError(f"{self.name}: the layout already holds {drawn}, "
+                                f"so {self!r} cannot be drawn under the same name")
+            if bool(existing.meta_info_value(TOP)) != top:
+                kind = "a child" if top else "the top cell"
+                raise CellError(f"{self.name}: already drawn as {kind}")
             return existing
         cell = layout.create_cell(self.name)
+        _store(cell, IDENTITY, repr(self))
+        _store(cell, TOP, top)
+        _write_ports(cell, [])
         self.draw_into(cell)
         if top:
             self.label(cell)
             # LEF and GDS share one origin, the lower left corner
             corner = cell.bbox()
-            cell.transform(db.Trans(-corner.left, -corner.bottom))
+            shift = db.Trans(-corner.left, -corner.bottom)
+            cell.transform(shift)
+            _write_ports(cell, [shape.moved(shift) for shape in ports_of(cell)])
         return cell
 
     def lef(self, cell):
@@ -179,16 +281,14 @@ def _rects(region):
 
 
 def lef_view(cell, ports):
-    """A CLASS BLOCK abstract: each port's pin shapes, and all other metal as OBS."""
+    """A CLASS BLOCK abstract: each port's recorded shapes, and all other metal as OBS."""
     bbox = cell.bbox()
     if bbox.left or bbox.bottom:
         raise ValueError(f"{cell.name}: the layout's lower left corner is not at the origin")
-    origin_x, origin_y = 0, 0
     fmt = lambda value: f"{um(value):.3f}"
 
     def rect(r):
-        return (f"        RECT {fmt(r[0] - origin_x)} {fmt(r[1] - origin_y)} "
-                f"{fmt(r[2] - origin_x)} {fmt(r[3] - origin_y)} ;")
+        return f"        RECT {fmt(r[0])} {fmt(r[1])} {fmt(r[2])} {fmt(r[3])} ;"
 
     lines = [
         "VERSION 5.8 ;",
@@ -201,37 +301,27 @@ def lef_view(cell, ports):
         f"  SIZE {fmt(bbox.width())} BY {fmt(bbox.height())} ;",
         "  SYMMETRY X Y ;",
     ]
-    pins = {}
-    for metal, (layer, _) in tech.METALS.items():
-        labels = cell.layout().find_layer(layer, tech.LABEL_DATATYPE)
-        shapes = _metal_region(cell, layer, tech.PIN_DATATYPE)
-        if labels is None:
-            continue
-        for text in cell.shapes(labels).each():
-            if not text.is_text():
-                continue
-            point = db.Point(text.text_pos.x, text.text_pos.y)
-            for polygon in shapes.each():
-                if polygon.inside(point) or polygon.bbox().contains(point):
-                    pins.setdefault(text.text_string, []).append((metal, polygon))
-    missing = [name for name in ports if name not in pins]
+    recorded = ports_of(cell)
+    missing = [name for name in ports if not any(shape.net == name for shape in recorded)]
     if missing:
-        raise ValueError(f"{cell.name}: no labelled pin shape for {', '.join(missing)}")
+        raise ValueError(f"{cell.name}: no recorded pin shape for {', '.join(missing)}")
+    strays = sorted({shape.net for shape in recorded} - set(ports))
+    if strays:
+        raise ValueError(f"{cell.name}: recorded pin shapes of {', '.join(strays)}, which is no port")
     for name in ports:
-        direction = "INOUT"
         use = "GROUND" if name == "vss" else "SIGNAL"
-        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
-        for metal, polygon in pins[name]:
+        lines += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT"]
+        for metal in tech.METALS:
+            shapes = db.Region([shape.box for shape in recorded if shape.net == name and shape.metal == metal])
+            if shapes.is_empty():
+                continue
             lines.append(f"      LAYER {metal} ;")
-            lines.extend(rect(r) for r in _rects(db.Region(polygon)))
+            lines.extend(rect(r) for r in _rects(shapes.merged()))
         lines += ["    END", f"  END {name}"]
     lines.append("  OBS")
     for metal, (layer, datatype) in tech.METALS.items():
-        metal_shapes = _metal_region(cell, layer, datatype)
-        pin_shapes = db.Region()
-        for polygon in (p for entries in pins.values() for m, p in entries if m == metal):
-            pin_shapes.insert(polygon)
-        rest = metal_shapes - pin_shapes
+        pin_shapes = db.Region([shape.box for shape in recorded if shape.metal == metal])
+        rest = _metal_region(cell, layer, datatype) - pin_shapes
         if rest.is_empty():
             continue
         lines.append(f"    LAYER {metal} ;")

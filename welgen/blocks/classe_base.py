@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import tech
-from ..cell import Primitive, SizeError, box, need_length, port
+from ..cell import Primitive, SizeError, box, need_length, place, record
 from ..primitives import CmimArray, GuardRing, MosArray
 
 RING_CLEARANCE = 1000         # device extent to the ring, dbu
@@ -50,36 +50,21 @@ class ClasseSwitch(Primitive):
 
     def draw_into(self, cell):
         layout = cell.layout()
-        array = self.array()
-        device = array.draw(layout)
-        cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+        device = self.array().draw(layout)
+        array = {shape.net: shape for shape in place(cell, device)}
         ring, opening = self.ring(device.bbox())
         ring_cell = ring.draw(layout)
-        cell.insert(db.CellInstArray(ring_cell.cell_index(), db.Trans(opening.left, opening.bottom)))
+        sides = place(cell, ring_cell, db.Trans(opening.left, opening.bottom))
 
         # SOURCES TO THE RING
-        geometry = array.geometry(layout.cell("nmosHV") or _first_pcell(device))
-        source = geometry["source_bus"]
+        source = array["s"].box
         box(cell, tech.METAL1, source.left, opening.bottom, source.right, source.bottom)
 
-    def label(self, cell):
-        layout = cell.layout()
-        device = layout.cell(f"{self.name}_mos")
-        geometry = self.array().geometry(_first_pcell(device))
-        ring, opening = self.ring(device.bbox())
-        width = tech.to_dbu(ring.width)
-        port(cell, "Metal1", "g", geometry["gate_bus"])
-        port(cell, "Metal2", "d", geometry["drain_bus"])
-        port(cell, "Metal1", "vss", db.Box(opening.left, opening.bottom - width, opening.right, opening.bottom))
-
-
-def _first_pcell(cell):
-    layout = cell.layout()
-    for instance in cell.each_inst():
-        child = layout.cell(instance.cell_index)
-        if child.is_pcell_variant() or child.is_library_cell() or child.library():
-            return child
-    raise RuntimeError(f"{cell.name} holds no kit PCell")
+        # PORTS (vss on the ring's lower side)
+        record(cell, "g", "Metal1", array["g"].box)
+        record(cell, "d", "Metal2", array["d"].box)
+        lower = min(sides, key=lambda shape: shape.box.top)
+        record(cell, "vss", "Metal1", lower.box)
 
 
 # CELLS

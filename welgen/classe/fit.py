@@ -21,9 +21,8 @@ POINTS = 2000                 # solver samples a period
 NEGATIVE_LIMIT = -1e-3        # lowest switch voltage over the supply
 REGION_LIMIT = 10.0           # percent
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-REPORT = ROOT / "doc" / "study" / "peak_fit.md"
-FIGURE = ROOT / "doc" / "study" / "peak_fit.svg"
+REPORT = pathlib.Path("doc", "study", "peak_fit.md")    # from the project root
+FIGURE = pathlib.Path("doc", "study", "peak_fit.svg")
 COMMAND = "python -m welgen.classe.fit"
 
 

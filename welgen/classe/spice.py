@@ -17,8 +17,7 @@ from .equations import design
 from .networks import DUTY, F0
 from .waveform import GROUND, Network, nominal, steady_state
 
-ROOT = Path(__file__).resolve().parents[2]
-STUDY = ROOT / "build" / "study"
+STUDY = Path("build", "study")  # from the project root
 ROFF = 1e12                   # ohm, stands in for an open switch
 DONE = "bench done"
 
@@ -654,7 +653,7 @@ def main():
         name, change = largest_change(comparison.settling)
         result = comparison.run
         print(f"| {label} | {bench.line()} | {len(result.time)} | {name} {change:.1e} | {result.wall:.2f} |"
-              f" {result.cpu:.2f} | {result.folder.relative_to(ROOT)} |")
+              f" {result.cpu:.2f} | {result.folder} |")
     print(f"\nTotal ngspice CPU time {sum(comparison.run.cpu for _, _, comparison in runs):.1f} s")
     return 0
 

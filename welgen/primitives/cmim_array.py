@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import tech
-from ..cell import Primitive, SizeError, box, need_count, need_length, port
+from ..cell import Primitive, SizeError, box, need_count, need_length, port, record
 from .mos_array import spice_um
 
 BRIDGE = 5000                 # width of the plate bridges between units, dbu
@@ -85,17 +85,22 @@ class CmimArray(Primitive):
                     box(cell, tech.TOPMETAL1, cx - BRIDGE // 2, y + length - 1000,
                         cx + BRIDGE // 2, y + step_y + 1000)
 
+        # PORTS (the top plate's pin sits on the first unit's TopMetal1)
+        top, bottom = self.plates()
+        record(cell, self.top_net, "TopMetal1", top)
+        port(cell, "Metal5", self.bottom_net, bottom)
+
     def plates(self):
-        """Pin boxes of the first unit's plates, in database units."""
+        """Pin boxes of the first unit's plates, in database units.
+
+        The bottom pin is a Metal5 strip along the plate's lower edge, which
+        the PCell draws MIM.c outside the MIM.
+        """
         width = tech.to_dbu(self.unit_width)
         length = tech.to_dbu(self.unit_length)
         side = min(BRIDGE, width - 1100, length - 1100)
         top = db.Box(width // 2 - side // 2, length // 2 - side // 2,
                      width // 2 + side // 2, length // 2 + side // 2)
-        bottom = db.Box(-600, -600, width + 600, 0)
+        margin = tech.to_dbu(tech.RULES["MIM.c"])
+        bottom = db.Box(-margin, -margin, width + margin, 0)
         return top, bottom
-
-    def label(self, cell):
-        top, bottom = self.plates()
-        port(cell, "TopMetal1", self.top_net, top)
-        port(cell, "Metal5", self.bottom_net, bottom)

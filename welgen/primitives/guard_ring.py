@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import tech
-from ..cell import Primitive, SizeError, box, cuts, need_length
+from ..cell import Primitive, SizeError, box, cuts, need_length, record
 
 RING_PREFIX = "guard_ring"
 
@@ -47,7 +47,10 @@ class GuardRing(Primitive):
                 f"{width} x {height} um with {clearance} um clearance")
 
     def sides(self):
-        """The four sides, in database units: left, right, bottom, top."""
+        """The four sides, in database units: left, right, bottom, top.
+
+        Each side is recorded as a shape of port vss, in this order.
+        """
         w = tech.to_dbu(self.width)
         x = tech.to_dbu(self.inner_width)
         y = tech.to_dbu(self.inner_height)
@@ -77,3 +80,4 @@ class GuardRing(Primitive):
                 # keep the cuts of the top and bottom sides clear of the corner columns
                 area = db.Box(left + space, bottom, right - space, top)
             cuts(cell, tech.CONT, area, size, space, enclosure)
+            record(cell, "vss", "Metal1", db.Box(*side))

@@ -3,9 +3,15 @@ import dataclasses
 import klayout.db as db
 
 from .. import tech
-from ..cell import Primitive, SizeError, box, cuts, need_count, need_length
+from ..cell import Primitive, SizeError, box, cuts, need_count, need_length, record
 
-DRAIN_STRIP = 600             # Metal2 over each drain, dbu
+# Offsets in dbu that are choices of ours; those that stand for a rule are
+# read from tech.RULES where they are used
+DRAIN_STRIP = 600             # Metal2 over each drain
+STRIP_HALF = 125              # Metal1 strip, room for a Via1 with V1.c each side
+BUS_GAP = 300                 # buses to the diffusion, over the wide-line space M1.e
+DRAIN_RISE = 400              # gate bus to drain bus, on other metals
+VIA_END = 60                  # drain vias to the strip ends, over V1.c1
 
 # model: PCell, least length and least finger width in um
 PCELLS = {
@@ -92,8 +98,9 @@ class MosArray(Primitive):
         if len(gates) != self.fingers or len(strips) != self.fingers + 1:
             raise RuntimeError(f"{self.name}: the PCell drew {len(gates)} gates and {len(strips)} strips")
 
-        half = 125                            # strip half width, room for Via1
-        gap = 300                             # bus to diffusion, over M1.e
+        half = STRIP_HALF
+        gap = BUS_GAP
+        endcap = _rule("Gat.c")               # gate poly past the diffusion, as the PCell draws it
         top = active.top
         gate_bus = tech.to_dbu(self.gate_bus)
         source_bus = tech.to_dbu(self.source_bus)
@@ -104,14 +111,18 @@ class MosArray(Primitive):
             "active": active,
             "gates": gates,
             "strips": [db.Box(s.center().x - half, s.bottom, s.center().x + half, s.top) for s in strips],
-            "poly_bar": db.Box(gates[0].left, top + 180, gates[-1].right, top + gap + gate_bus),
+            "poly_bar": db.Box(gates[0].left, top + endcap, gates[-1].right, top + gap + gate_bus),
             "gate_bus": db.Box(gates[0].left, top + gap, gates[-1].right, top + gap + gate_bus),
             "source_bus": db.Box(left, -gap - source_bus, right, -gap),
         }
-        drain_bottom = top + gap + gate_bus + 400
+        drain_bottom = top + gap + gate_bus + DRAIN_RISE
         geometry["drain_bus"] = db.Box(left, drain_bottom, right, drain_bottom + drain_bus)
-        geometry["oxide"] = db.Box(active.left - 270, active.bottom - 520,
-                                   active.right + 270, geometry["poly_bar"].top + 340)
+
+        # Thick oxide past the diffusion sideways, and past the poly at both ends
+        side = _rule("TGO.a")
+        end = _rule("TGO.c")
+        geometry["oxide"] = db.Box(active.left - side, active.bottom - endcap - end,
+                                   active.right + side, geometry["poly_bar"].top + end)
         return geometry
 
     def draw_into(self, cell):
@@ -124,9 +135,11 @@ class MosArray(Primitive):
         # GATE
         box(cell, tech.GATPOLY, *_edges(g["poly_bar"]))
         box(cell, tech.METAL1, *_edges(g["gate_bus"]))
+        contact, space, enclosure = _rule("Cnt.a"), _rule("Cnt.b"), _rule("Cnt.d")
         middle = g["gate_bus"].center().y
-        row = db.Box(g["gate_bus"].left, middle - 150, g["gate_bus"].right, middle + 150)
-        cuts(cell, tech.CONT, row, 160, 180, 70)
+        half_row = contact // 2 + enclosure
+        row = db.Box(g["gate_bus"].left, middle - half_row, g["gate_bus"].right, middle + half_row)
+        cuts(cell, tech.CONT, row, contact, space, enclosure)
         if self.model == "sg13_hv_nmos":
             box(cell, tech.THICKGATEOX, *_edges(g["oxide"]))
 
@@ -139,9 +152,20 @@ class MosArray(Primitive):
             else:
                 box(cell, tech.METAL1, strip.left, 0, strip.right, top)
                 middle = strip.center().x
-                cuts(cell, tech.VIA1, db.Box(middle - 95, 60, middle + 95, top - 60), 190, 220, 0)
+                via, via_space = _rule("V1.a"), _rule("V1.b")
+                column = db.Box(middle - via // 2, VIA_END, middle + via // 2, top - VIA_END)
+                cuts(cell, tech.VIA1, column, via, via_space, 0)
                 box(cell, tech.METAL2, middle - DRAIN_STRIP // 2, 0, middle + DRAIN_STRIP // 2, g["drain_bus"].bottom)
+
+        # PORTS (the bulk has no shape here, it is the parent's tie)
+        record(cell, "g", "Metal1", g["gate_bus"])
+        record(cell, "s", "Metal1", g["source_bus"])
+        record(cell, "d", "Metal2", g["drain_bus"])
 
 
 def _edges(b):
     return b.left, b.bottom, b.right, b.top
+
+
+def _rule(name):
+    return tech.to_dbu(tech.RULES[name])

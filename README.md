@@ -15,6 +15,22 @@ make test              # the unit tests
 
 `.ci/run` does both, installs what is missing, prints `signoff/pending` and its own step times, and fails when either sign-off fails.
 
+`make setup` makes a virtual environment in `build/venv` from `$PYTHON_EXE` with `--system-site-packages`, fetches setuptools (70.1 or later) and pytest from PyPI the first time, and installs welgen into it with pip. The cells, checks and tests then run with `python -P` (or `PYTHONSAFEPATH=1`), so they import the installed package and not the source tree. `make all` installs again whenever a Python file under `welgen/` or `pyproject.toml` has changed, and `make test` first fails unless welgen is imported from `build/venv`. The study commands read and write `doc/study/` and `build/study/` under the current directory, so they are run from the root.
+
+### Using welgen in another project
+
+welgen is installed from a clone into the other project's own virtual environment, which is made from `$PYTHON_EXE`:
+
+```
+$PYTHON_EXE -m venv --system-site-packages .venv
+.venv/bin/python -m pip install /path/to/welgen
+.venv/bin/python -c 'import klayout.db, welgen'
+```
+
+The klayout and numpy modules are not installed by pip. They come with `$PYTHON_EXE`, next to the EDA tools, and `--system-site-packages` lets the venv see them, so pip finds both requirements already met. Without that option pip would fetch another klayout from PyPI, which is not the module our cells are built and checked with. The last line fails when the venv cannot see klayout. Note that `$PYTHON_EXE` is itself a virtual environment on our machines, and a venv made from it sees the base interpreter's packages, where a `.pth` file adds those of `$PYTHON_EXE`.
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2`, because the kit's SG13_dev PCells are loaded from there when a cell is drawn.
+
 ## Tools
 
 | Tool | Use |
@@ -31,17 +47,25 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | Path | Contents |
 |---|---|
 | `welgen/tech.py` | layers, the rules the generators draw to, PCell loading |
-| `welgen/cell.py` | the primitive contract and the SPICE, GDS and LEF writers |
+| `welgen/cell.py` | the primitive contract, recorded ports, and the SPICE, GDS and LEF writers |
 | `welgen/primitives/` | `GuardRing`, `CmimArray`, `MosArray` |
 | `welgen/blocks/` | cells of the amplifiers (`classe_switch`, `classe_c0`) |
 | `welgen/checks/` | own layout checks (`guard_ring`) |
 | `welgen/classe/` | design study of the class-E: design equations, loss budget, periodic steady-state solver, peak-voltage fit, ngspice study benches |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/` | ngspice decks |
-| `tests/` | unit tests, `tests/cases/`, `tests/fixtures/`, planted faults in `tests/faults/` |
+| `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, CI budget, design study (`doc/study/`) |
 
 `make` writes `build/<cell>/<cell>.{spice,gds,lef}` for each cell. Everything in `build/` is generated and ignored by git.
+
+## Drawing with the primitives
+
+`Primitive.draw(layout)` draws a cell once and returns it. Drawing the same primitive again returns the same cell. A second primitive of the same name with other fields, or of another kind, raises `CellError`, because the layout can hold only one cell of that name and the netlist would no longer match it.
+
+While it draws, each primitive records the shapes of its ports as data (net, metal and box, in the cell's database units). `ports_of(cell)` returns them, and `place(parent, cell, trans)` places a cell and returns its ports moved into the parent. The pins and labels of a top cell and the PIN shapes of its LEF are written from the same record, so the two views cannot disagree. A port with no shape in a cell, such as the bulk of a bare `MosArray`, has nothing recorded, and its LEF is refused.
+
+The kit rules that the generators draw to are in `tech.RULES` under the kit's DRC rule names. `tests/test_tech_rules.py` holds every one of them, and the MOS and MIM constants of `tech.py`, against the technology file of the kit's PCell library, and a deliberately wrong copy of M1.e in `tests/cases/` must fail that comparison.
 
 ## Cells
 
