@@ -10,7 +10,7 @@ DESIGNS = classe_base classe_bypass
 SOURCES = $(shell find welgen -name '*.py')
 GDS = $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 
-.PHONY: all setup test check study signoff clean
+.PHONY: all setup import-check test check rules study signoff clean
 
 all: $(GDS)
 
@@ -38,14 +38,20 @@ $(INSTALLED): pyproject.toml $(SOURCES) $(VENV)/ready
 setup: $(INSTALLED)
 
 # TESTS
-# The first line fails unless welgen is imported from the venv, away from the source tree.
-test: $(INSTALLED)
+# import-check fails unless welgen is imported from the venv, away from the source tree
+import-check: $(INSTALLED)
 	cd / && $(CURDIR)/$(VENV)/bin/python -P -c 'import sys, welgen; sys.exit(None if welgen.__file__.startswith(sys.prefix + "/") else f"welgen is imported from {welgen.__file__}, outside {sys.prefix}")'
+
+test: import-check
 	PYTHONSAFEPATH=1 $(VENV)/bin/python -m pytest -q tests
 
 # OWN LAYOUT CHECKS
 check: all
 	$(PYTHON) -m welgen.checks.guard_ring $(foreach cell,$(RINGED),build/$(cell)/$(cell).gds)
+
+# KIT RULES (the command of the rule_m1e_wrong fault)
+rules: $(INSTALLED)
+	PYTHONSAFEPATH=1 $(VENV)/bin/python -m pytest -q tests/test_tech_rules.py -k rules_match_kit
 
 # DESIGN STUDY (generated tables under doc/study)
 study: $(INSTALLED)

@@ -22,7 +22,11 @@ takes the cells of both designs through DRC, LVS, extraction with wiring
 resistance and capacitance (``parasitics = "rc"``) and LEF. The own guard ring
 check ``welgen.checks.guard_ring`` and its planted fault ``guard_ring_cut`` are
 in place, and one RF transient on the extracted switch is timed in the CI
-budget note. The design study (``welgen.classe``, reported in
+budget note. Each cell records its ports as data when it is drawn, and a
+second primitive of the same name with other fields is refused. The rules
+in ``tech.py`` are held against the technology file of the kit's PCell
+library, and the planted fault ``rule_m1e_wrong`` shows that a wrong rule
+fails that test. The design study (``welgen.classe``, reported in
 ``doc/study/classe.md``) holds the design equations, the loss budget, the
 periodic steady-state solver with its ngspice comparison and the peak-voltage
 fit. The sizing search, the spiral primitive, the bias cell, the benches and

@@ -51,7 +51,7 @@ def test_unmappable_name(rule):
 
 def test_rules_match_kit():
     comparison = tech.compare_rules(tech.RULES, tech.load_kit_params())
-    assert comparison.mismatches == ()
+    assert comparison.mismatches == (), "\n".join(map(str, comparison.mismatches))
     assert len(comparison.compared) == len(tech.RULES)
     assert [rule for rule, _ in comparison.compared] == list(tech.RULES)
 
