@@ -100,3 +100,5 @@ The times below are the step times that `.ci/run` printed at its end in run CI-1
 In CI-1 the kit's DRC took 10 s, extraction 6 s and LVS 1 s for the two cells of `classe_base`. The 5 minutes per design assumed above for DRC, LVS and extraction is therefore generous for the cells, and it must be measured again once the blocks with their spirals are laid out.
 
 Run CI-2 is the same job at commit df8d079, with the design study in the tests, under `taskset -c 0,1` with an empty HOME on 2026-12-24. Its step times were install 5 s, build 0 s, test 57 s, signoff 12 s and 74 s in all. The study's tests take most of the test step, and of that the byte-for-byte check of the peak-fit report is about 35 s.
+
+Run CI-3 is the same job at commit df201f8, after welgen became a package that `make setup` installs with pip into `build/venv`, under `taskset -c 0,1` with an empty HOME on 2026-12-24. Its step times were install 7 s (the venv, setuptools and pytest from PyPI, and the package), build 1 s, test 61 s, signoff 19 s and 88 s in all. Each design now has two planted faults, `guard_ring_cut` and `rule_m1e_wrong`.
