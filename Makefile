@@ -4,13 +4,13 @@ PYTHON = $(VENV)/bin/python -P
 PIP = $(VENV)/bin/python -m pip --quiet --disable-pip-version-check --no-cache-dir
 TOOLS = 'setuptools>=70.1' pytest
 INSTALLED = $(VENV)/installed
-CELLS = classe_switch classe_c0
+CELLS = classe_switch classe_c0 classe_c1 classe_c2 classe_c3 classe_cc
 RINGED = classe_switch
 DESIGNS = classe_base classe_bypass
 SOURCES = $(shell find welgen -name '*.py')
 GDS = $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 
-.PHONY: all setup import-check test check rules study signoff clean
+.PHONY: all setup import-check test check rules study sizing signoff clean
 
 all: $(GDS)
 
@@ -57,6 +57,31 @@ rules: $(INSTALLED)
 study: $(INSTALLED)
 	$(PYTHON) -m welgen.classe.study
 	$(PYTHON) -m welgen.classe.fit
+
+# SIZING SEARCH (about 90 minutes on 8 cores with make -j8 sizing)
+SEARCH_base-ac-seed1 = base ac --seed 1 --runs 2000
+SEARCH_base-ac-seed2 = base ac --seed 2 --runs 2000
+SEARCH_base-ac-seed3 = base ac --seed 3 --runs 2000
+SEARCH_base-ac-seed1-zvs0.1 = base ac --seed 1 --runs 2000 --turn-on 0.1
+SEARCH_base-dc-seed1 = base dc --seed 1 --runs 1500
+SEARCH_bypass-ac-seed1 = bypass ac --seed 1 --runs 2000
+SEARCH_bypass-ac-seed2 = bypass ac --seed 2 --runs 2000
+SEARCH_bypass-ac-seed3 = bypass ac --seed 3 --runs 2000
+SEARCH_bypass-ac-seed1-zvs0.1 = bypass ac --seed 1 --runs 2000 --turn-on 0.1
+SEARCH_bypass-dc-seed1 = bypass dc --seed 1 --runs 1500
+SEARCHES = $(sort $(patsubst SEARCH_%,%,$(filter SEARCH_base-% SEARCH_bypass-%,$(.VARIABLES))))
+SEARCH_FOLDERS = $(sort $(foreach search,$(SEARCHES),build/search/$(search)))
+
+build/search/%/done: | $(INSTALLED)
+	mkdir -p build/search/logs
+	$(PYTHON) -m welgen.classe.search $(SEARCH_$*) > build/search/logs/$*.log
+	touch $@
+
+build/search/checks.json: $(foreach search,$(SEARCH_FOLDERS),$(search)/done)
+	$(PYTHON) -m welgen.classe.sizing check $(SEARCH_FOLDERS) --workers 8
+
+sizing: build/search/checks.json
+	$(PYTHON) -m welgen.classe.sizing report $(SEARCH_FOLDERS)
 
 # SIGN-OFF
 signoff: all

@@ -15,9 +15,10 @@ short ngspice search, not of runs made in this project.
 
 The first landing contains the package ``welgen`` with ``tech.py``,
 ``cell.py`` and the primitives ``GuardRing``, ``CmimArray`` and ``MosArray``.
-Two cells are built from them, the switch ``classe_switch`` (600 um of
-``sg13_hv_nmos``) and the shunt capacitor ``classe_c0`` (a 4 pF MIM array).
-Both sizes are provisional until the sizing search sets them. ``signoff run``
+The cells of ``classe_base`` are built from them at the point that the sizing
+search chose: the switch ``classe_switch`` (340 um of ``sg13_hv_nmos``) and
+the MIM arrays ``classe_c0`` to ``classe_c3`` and ``classe_cc``. That point
+misses the ``pae`` row at the slow corner, so the cells stay provisional. ``signoff run``
 takes the cells of both designs through DRC, LVS, extraction with wiring
 resistance and capacitance (``parasitics = "rc"``) and LEF. The own guard ring
 check ``welgen.checks.guard_ring`` and its planted fault ``guard_ring_cut`` are
@@ -29,7 +30,8 @@ library, and the planted fault ``rule_m1e_wrong`` shows that a wrong rule
 fails that test. The design study (``welgen.classe``, reported in
 ``doc/study/classe.md``) holds the design equations, the loss budget, the
 periodic steady-state solver with its ngspice comparison and the peak-voltage
-fit. The sizing search, the spiral primitive, the bias cell, the benches and
+fit, and the slow-corner sizing search of both networks with the kit's switch
+(``doc/study/sizing.md``). The spiral primitive, the bias cell, the benches and
 the blocks do not exist yet. Most covers below are therefore later work, and
 each such row is open and listed in ``signoff/pending``.
 
@@ -58,8 +60,11 @@ Findings
      - The solver of the design study carries the loss of L0 from the start
        (``welgen.classe.waveform``, ``doc/study/classe.md``). At q = 1.3,
        2 mW, spiral Q = 6 and Ron = 2 ohm, L0 took 37% to 48% of Pdc in
-       that note's run S1. The slow-corner sizing search with its loss table
-       is open, on signoff/pending.
+       that note's run S1. The slow-corner sizing search gives the loss of
+       each element (runs S5 to S7 of that note). L0 takes 28% of Pdc in
+       ``classe_base`` and 23% in ``classe_bypass`` at ``slow_hot``, and
+       neither network reaches 20% PAE at every check. The ``pae`` row stays
+       open, on signoff/pending.
    * - O2
      - With 1.2 V on the gate, Ron x W is 4.7 kOhm um and the drive costs
        0.75 to 0.88 uW per um. A Pin line of 0.15 mW allows about 200 um,
@@ -70,9 +75,12 @@ Findings
        Pin + Isw_rms^2 Ron at the slow corner. Because a bias from ``vdd``
        leaves the gate high level at 0.84 V there, the bias cell is supplied
        by ``en`` at ``vlo``, or the gate is driven DC through a pass device.
-     - Sizing search of the design study, which reports the chosen width with
-       both losses. The 600 um of ``classe_switch`` is a placeholder until
-       then. Open, on signoff/pending.
+     - The sizing search chose 340 um (base) and 350 um (bypass) at the slow
+       corner with the gate AC coupled and biased at 0.85 ``vlo``. At
+       ``slow_hot`` the base switch costs 0.25 mW of Pin and 0.68 mW of its
+       own loss (``doc/study/sizing.md``). DC drive reached only -10% and
+       -4% PAE. ``classe_switch`` is drawn at 340 um and stays provisional,
+       on signoff/pending, because the point misses ``pae``.
    * - O3
      - The base network of Table 2 switches at zero voltage only with the
        switch on for about 60% of the period. At 40% on it peaks at 7.5 V with
@@ -118,9 +126,11 @@ Findings
        target of 1.8 V at the fast corner with bcs capacitors, and the tuning
        is centred between them. A crossing with fast MOS, bcs capacitors,
        0.55 V and 85 C is added.
-     - The solver of the design study can take each passive extreme. The
-       corner table of the sizing search and the crossings outside CI are
-       open, on signoff/pending.
+     - The sizing search checks its points at both MIM extremes at each MOS
+       corner. The largest steady-state peak of the chosen points is 1.31 V
+       (base) and 0.94 V (bypass), both at ``fast_cold``, because the points
+       switch hard. The crossings of all three benches outside CI are open,
+       on signoff/pending.
    * - L2
      - On the clean base design the rows meant to catch the half-width switch
        and the missing C0 failed or passed by a hair. Half the width also
@@ -132,8 +142,13 @@ Findings
        schematic first. A fault with no passing row to fail stays listed as a
        miss with these numbers, and no design is weakened to catch it.
      - ``faults`` step of each ``signoff run``, once the ``classe_base``
-       benches and the two circuit faults exist. Only the layout fault
-       ``guard_ring_cut`` is planted so far. Open, on signoff/pending.
+       benches and the two circuit faults exist. The sizing study ran both
+       faults on the schematic of each chosen point. The half-width switch
+       fails ``pout`` at ``slow_hot`` in both networks. The missing C0 fails
+       only ``pae``, which the clean base already misses, and nothing in the
+       bypass network, so it is a miss in both. Only the layout faults
+       ``guard_ring_cut`` and ``rule_m1e_wrong`` are planted so far. Open, on
+       signoff/pending.
    * - L3
      - With no current in L0 at start-up, the first periods overshoot the
        steady peak by 13 to 32% (1.68 V against 1.48 V at typical, 2.20 V at
@@ -178,8 +193,10 @@ Findings
        slow corner against total area before any layout. If no design meets
        both rows, the study says so with numbers and the row is carried with
        three recorded attempts.
-     - Area table of the design study, and the ``area`` row of each block.
-       Open, on signoff/pending.
+     - The area table of the sizing search (``doc/study/sizing.md``) shows no
+       gain above 600,000 um2. The chosen points come to 481,719 um2 (base)
+       and 544,223 um2 (bypass) by the study's estimate. The ``area`` row of
+       each block is open until the blocks are laid out, on signoff/pending.
 
 B1 is merged into O2, B2 into O1, B3 into O3 and L1, and B5 into L5.
 

@@ -2,9 +2,14 @@ import klayout.db as db
 import pytest
 
 from welgen import tech
-from welgen.blocks.classe_base import C0, SWITCH
+from welgen.blocks.classe_base import ClasseSwitch
 from welgen.cell import CellError, Port, lef_view, pins, place, ports_of, record
 from welgen.primitives import CmimArray, GuardRing, MosArray
+
+# the first drawn sizes of the switch and of C0, kept as fixed cases of the primitives
+SWITCH = ClasseSwitch()
+C0 = CmimArray(name="classe_c0", unit_width=25.8, unit_length=25.8, columns=2, rows=2,
+               top_net="top", bottom_net="vss")
 
 
 def labelled_pins(path):

@@ -2,9 +2,14 @@ import klayout.db as db
 import pytest
 
 from welgen import tech
-from welgen.blocks.classe_base import C0, SWITCH, ClasseSwitch
+from welgen.blocks.classe_base import ClasseSwitch
 from welgen.cell import SizeError, lef_view
 from welgen.primitives import CmimArray, GuardRing, MosArray
+
+# the first drawn sizes of the switch and of C0, kept as fixed cases of the primitives
+SWITCH = ClasseSwitch()
+C0 = CmimArray(name="classe_c0", unit_width=25.8, unit_length=25.8, columns=2, rows=2,
+               top_net="top", bottom_net="vss")
 
 
 # GRID AND NAMES
@@ -138,3 +143,20 @@ def test_lef_needs_every_port(tmp_path):
     # The bulk of a bare array has no shape, since its tie belongs to the parent
     with pytest.raises(ValueError, match="no recorded pin shape for b"):
         MosArray(name="m", fingers=2).write(str(tmp_path))
+
+
+def test_cmim_array_of_odd_grid_units_stays_on_grid(tmp_path):
+    # 18.755 um is an odd number of 5 nm steps, so its half is not on the grid
+    array = CmimArray(name="odd", unit_width=18.755, unit_length=18.755, columns=2, rows=2)
+    stem = array.write(str(tmp_path))
+    layout = db.Layout()
+    layout.read(stem + ".gds")
+    top = layout.top_cell()
+    off = []
+    for index in layout.layer_indexes():
+        region = db.Region(top.begin_shapes_rec(index))
+        for polygon in region.each():
+            for point in polygon.each_point_hull():
+                if point.x % tech.GRID or point.y % tech.GRID:
+                    off.append((layout.get_info(index).to_s(), point.x, point.y))
+    assert off == []

@@ -1,12 +1,14 @@
 """Cells of the shunt-capacitor class-E amplifier, classe_base."""
 
 import dataclasses
+import math
 
 import klayout.db as db
 
 from .. import tech
 from ..cell import Primitive, SizeError, box, need_length, place, record
 from ..primitives import CmimArray, GuardRing, MosArray
+from .sizing import POINTS
 
 RING_CLEARANCE = 1000         # device extent to the ring, dbu
 
@@ -69,8 +71,53 @@ class ClasseSwitch(Primitive):
 
 # CELLS
 
-SWITCH = ClasseSwitch()
-C0 = CmimArray(name="classe_c0", unit_width=25.8, unit_length=25.8, columns=2, rows=2,
-               top_net="top", bottom_net="vss")
+UNIT_PF = 1.0                 # largest unit of a MIM array
+GRID_UM = tech.GRID * tech.DBU
 
-CELLS = {cell.name: cell for cell in (SWITCH, C0)}
+
+def mim_array(name, farad, top_net="top", bottom_net="bottom"):
+    """A near-square array of equal units of at most UNIT_PF, as close to farad as the grid allows."""
+    if not farad > 0:
+        raise SizeError(f"{name}: {farad} F is no capacitor")
+    count = math.ceil(farad * 1e12 / UNIT_PF - 1e-9)
+    columns = math.ceil(math.sqrt(count))
+    rows = math.ceil(count / columns)
+    unit_ff = farad * 1e15 / (columns * rows)
+
+    # area a^2 and edge 4 a of the kit's model
+    a, b = tech.CMIM_FF_PER_UM2, 4 * tech.CMIM_FF_PER_UM
+    side = (-b + math.sqrt(b * b + 4 * a * unit_ff)) / (2 * a)
+    side = round(side / GRID_UM) * GRID_UM
+    return CmimArray(name=name, unit_width=side, unit_length=side, columns=columns, rows=rows,
+                     top_net=top_net, bottom_net=bottom_net)
+
+
+def switch(width, finger=10.0):
+    """The switch of that width with an even finger count next to width / finger, each finger on the grid.
+
+    The array needs an even count so that both ends are sources, so 330 um is drawn as 30 fingers of 11 um.
+    """
+    middle = round(width / finger / 2) * 2
+    for step in range(0, middle):
+        for count in (middle + 2 * step, middle - 2 * step):
+            if count < 2:
+                continue
+            finger_width = width / count
+            if tech.on_grid(finger_width) and abs(finger_width * count - width) < 1e-9:
+                return ClasseSwitch(width=width, finger_width=round(finger_width, 3))
+    raise SizeError(f"{width} um has no even count of on-grid fingers near {finger} um")
+
+
+POINT = POINTS["classe_base"]
+SWITCH = switch(POINT["switch_width"])
+CAPACITORS = {
+    "classe_c0": ("c0", "top", "vss"),        # on the drain, the switch's own capacitance comes on top
+    "classe_c1": ("c1", "top", "bottom"),     # drain to tap
+    "classe_c2": ("c2", "top", "vss"),        # tap to ground
+    "classe_c3": ("c3", "top", "vss"),        # output to ground
+    "classe_cc": ("coupling", "top", "bottom"),  # LO to gate
+}
+MIMS = [mim_array(name, POINT[field], top, bottom)
+        for name, (field, top, bottom) in CAPACITORS.items() if POINT.get(field)]
+
+CELLS = {cell.name: cell for cell in [SWITCH] + MIMS}

@@ -9,6 +9,11 @@ from .mos_array import spice_um
 BRIDGE = 5000                 # width of the plate bridges between units, dbu
 
 
+def middle(extent):
+    """Half of an extent in dbu, on the manufacturing grid, since a unit can be an odd number of grid steps."""
+    return extent // 2 // tech.GRID * tech.GRID
+
+
 @dataclasses.dataclass(frozen=True)
 class CmimArray(Primitive):
     """Columns by rows of equal cap_cmim units in parallel.
@@ -74,8 +79,8 @@ class CmimArray(Primitive):
             for row in range(self.rows):
                 x = column * step_x
                 y = row * step_y
-                cy = y + length // 2
-                cx = x + width // 2
+                cy = y + middle(length)
+                cx = x + middle(width)
                 if column + 1 < self.columns:
                     box(cell, tech.METAL5, x + width, cy - BRIDGE // 2, x + step_x, cy + BRIDGE // 2)
                     box(cell, tech.TOPMETAL1, x + width - 1000, cy - BRIDGE // 2,
@@ -99,8 +104,9 @@ class CmimArray(Primitive):
         width = tech.to_dbu(self.unit_width)
         length = tech.to_dbu(self.unit_length)
         side = min(BRIDGE, width - 1100, length - 1100)
-        top = db.Box(width // 2 - side // 2, length // 2 - side // 2,
-                     width // 2 + side // 2, length // 2 + side // 2)
+        side = side // (2 * tech.GRID) * 2 * tech.GRID
+        top = db.Box(middle(width) - side // 2, middle(length) - side // 2,
+                     middle(width) + side // 2, middle(length) + side // 2)
         margin = tech.to_dbu(tech.RULES["MIM.c"])
         bottom = db.Box(-margin, -margin, width + margin, 0)
         return top, bottom

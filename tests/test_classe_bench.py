@@ -1,0 +1,386 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from welgen.classe import bench, search
+from welgen.classe.bench import Amplifier, BenchError, Inductor
+from welgen.classe.networks import F0, RLOAD
+
+PERIOD = 1 / F0
+
+
+def slow_hot():
+    return bench.corners()["slow_hot"]
+
+
+def amplifier(**changes):
+    values = dict(network="base", drive="ac", switch_width=800.0, gate_switch_width=40.0, c0=1.2e-12,
+                  c1=4.9e-12, c2=4.9e-12, c3=14.8e-12, l0=Inductor(14.4e-9, {"slow_hot": 2.5}),
+                  l1=Inductor(17.8e-9, {"slow_hot": 9.9}), coupling=5e-12, bias_ratio=0.65, bias_resistor=3000.0)
+    values.update(changes)
+    return Amplifier(**values)
+
+
+def dc_amplifier():
+    return amplifier(drive="dc", coupling=0.0, bias_ratio=0.0, bias_resistor=0.0)
+
+
+# CORNERS AND LIMITS
+
+def test_corners_read_the_specification():
+    corners = bench.corners()
+    assert set(corners) == {"typical", "slow_hot", "fast_cold"}
+    corner = corners["slow_hot"]
+    assert (corner.process, corner.vdd, corner.temp, corner.cap) == ("ss", 0.45, 85.0, "wcs")
+    assert (corner.vlo, corner.inductor_q) == (1.08, 4.5)
+    assert corners["typical"].cap == "typ"
+
+
+def test_limits_read_the_specification():
+    limits = bench.limits()
+    assert limits.pout_dbm == -4.0
+    assert limits.pae_pct == 20.0
+    assert limits.peak_v == 2.0
+    assert limits.area_um2 == 600000.0
+    assert limits.enable_ns == 200.0
+
+
+def without(name):
+    """The limits file less the one table named name, still valid TOML."""
+    blocks = re.split(r"(?m)^(?=\[\[)", bench.LIMITS.read_text())
+    kept = [block for block in blocks if f'name = "{name}"' not in block]
+    assert len(kept) == len(blocks) - 1
+    text = "".join(kept)
+    tomllib.loads(text)
+    return text
+
+
+def test_missing_limits_file_raises(tmp_path):
+    for read in (bench.corners, bench.limits):
+        with pytest.raises(BenchError, match="no limits file"):
+            read(tmp_path / "absent.toml")
+
+
+def test_garbled_limits_file_raises(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text('kind = "analog\n[[corner]\nname = "typical"\n')
+    for read in (bench.corners, bench.limits):
+        with pytest.raises(BenchError, match="garbled.toml"):
+            read(path)
+
+
+def test_missing_corner_raises(tmp_path):
+    path = tmp_path / "no_slow_hot.toml"
+    path.write_text(without("slow_hot"))
+    bench.limits(path)
+    with pytest.raises(BenchError, match="no corner slow_hot"):
+        bench.corners(path)
+
+
+def test_missing_row_raises(tmp_path):
+    path = tmp_path / "no_pae.toml"
+    path.write_text(without("pae"))
+    assert set(bench.corners(path)) == {"typical", "slow_hot", "fast_cold"}
+    with pytest.raises(BenchError, match="pae"):
+        bench.limits(path)
+
+
+@pytest.mark.parametrize("cap", ["typ", "bcs", "wcs"])
+def test_corner_with_cap(cap):
+    corner = slow_hot().with_cap(cap)
+    assert corner.cap == cap
+    assert (corner.process, corner.vdd, corner.temp) == ("ss", 0.45, 85.0)
+
+
+def test_corner_with_unknown_cap_raises():
+    with pytest.raises(BenchError, match="nokit"):
+        slow_hot().with_cap("nokit")
+
+
+# AMPLIFIER
+
+def test_amplifiers_of_both_networks_build():
+    assert amplifier().bias_time == pytest.approx(15e-9)
+    dc_amplifier()
+    amplifier(network="bypass", drive="dc", c4=2e-12, coupling=0.0, bias_ratio=0.0, bias_resistor=0.0)
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(switch_width=605.0), "fingers"),
+    (dict(c1=0.0), "c1 is missing"),
+    (dict(c4=1e-12), "c4"),
+    (dict(network="bypass"), "c4"),
+    (dict(coupling=0.0), "coupling"),
+    (dict(drive="dc", coupling=0.0, bias_resistor=0.0), "dc drive"),
+    (dict(c0=50e-15), "c0"),
+    (dict(network="cascode"), "network"),
+])
+def test_bad_amplifier_raises(changes, message):
+    with pytest.raises(BenchError, match=message):
+        amplifier(**changes)
+
+
+# DECK
+
+def test_mim_side_of_one_picofarad():
+    side = bench.mim_side(1e-12)
+    assert side == pytest.approx(25.7666, abs=1e-4)
+    assert 1.5e-15 * side ** 2 + 4 * 40e-18 * side == pytest.approx(1e-12, rel=1e-12)
+
+
+def test_mim_lines_split_a_large_capacitor():
+    lines = bench.mim_lines("c3", "out", "0", 20e-12)
+    assert lines[0] == "Vc3 out c3_s 0"
+    assert len(lines) == 4
+    side = bench.mim_side(20e-12 / 3)
+    for index, line in enumerate(lines[1:]):
+        assert line == f"Xc3_{index} c3_s 0 cap_cmim w={side:.3f}u l={side:.3f}u"
+    assert bench.mim_lines("c3", "out", "0", 0.0) == []
+
+
+def test_deck_at_slow_hot():
+    text = bench.deck(amplifier(), slow_hot())
+    lib = [line for line in text.splitlines() if line.startswith(".lib")]
+    assert lib[0].endswith("cornerMOShv.lib mos_ss")
+    assert lib[1].endswith("cornerMOSlv.lib mos_ss")
+    assert lib[2].endswith("cornerCAP.lib cap_wcs")
+    assert ".temp 85\n" in text
+    assert " m=" not in text
+
+
+def test_deck_without_spiral_resistance_raises():
+    with pytest.raises(BenchError, match="typical"):
+        bench.deck(amplifier(), bench.corners()["typical"])
+
+
+# FIGURES
+# Synthetic waveforms of a dc-driven amplifier, whose windows are periods 40 to 50 and 50 to 60.
+
+WINDOWS = bench.timing(dc_amplifier())
+LATE = WINDOWS.late * PERIOD
+PHASE = 0.3                   # rad, where the gate rises through its middle
+
+
+def waveforms(amplitude=0.2, harmonics=(0.0, 0.0), early_power=1.0, early_gate=1.0):
+    samples = round(PERIOD / bench.STEP)
+    times = np.arange(WINDOWS.early * samples, WINDOWS.periods * samples + 1) * bench.STEP
+    phase = 2 * math.pi * F0 * times
+    early = times < LATE - bench.STEP / 2
+    vectors = {name: np.zeros_like(times) for name in bench.COLUMNS}
+
+    out = amplitude * np.sin(phase) + harmonics[0] * np.sin(2 * phase) + harmonics[1] * np.cos(3 * phase)
+    vectors["v(out)"] = np.where(early, math.sqrt(early_power), 1.0) * out
+    vectors["v(g)"] = np.where(early, early_gate, 1.0) * 0.5 + 0.5 * np.sin(phase - PHASE)
+    vectors["v(d)"] = 0.2 + 0.5 * (1 - np.cos(phase))
+    vectors["v(gen)"] = 0.54 * (1 + np.sin(phase))
+    vectors["i(vgen)"] = -vectors["v(gen)"] / 100
+    vectors["i(vdd)"] = np.full_like(times, -2e-3)
+    vectors["i(vsw)"] = 3e-3 * np.sin(phase)
+    return times, vectors
+
+
+def figures_of(times, vectors):
+    return bench.figures(times, vectors, dc_amplifier(), slow_hot())
+
+
+def test_figures_of_a_sine():
+    result = figures_of(*waveforms(amplitude=0.2))
+    assert result.pout == pytest.approx(0.2 ** 2 / 100, rel=1e-6)
+    assert result.pdc == pytest.approx(0.45 * 2e-3, rel=1e-9)
+    assert result.pin == pytest.approx(0.54 ** 2 * 1.5 / 100, rel=1e-6)
+    assert result.switch_rms == pytest.approx(3e-3 / math.sqrt(2), rel=1e-6)
+    assert result.peak == pytest.approx(1.2, abs=1e-9)
+    assert result.turn_on == pytest.approx((0.2 + 0.5 * (1 - math.cos(PHASE))) / 0.45, rel=1e-4)
+    assert result.harmonics == pytest.approx((0.0, 0.0), abs=1e-15)
+    assert result.settled
+    assert result.pae == pytest.approx(100 * (result.pout - result.pin) / result.pdc)
+
+
+def test_harmonics_leave_pout_unchanged():
+    result = figures_of(*waveforms(amplitude=0.2, harmonics=(0.05, 0.02)))
+    assert result.pout == pytest.approx(0.2 ** 2 / 100, rel=1e-6)
+    assert result.harmonics[0] == pytest.approx(0.05 ** 2 / 100, rel=1e-6)
+    assert result.harmonics[1] == pytest.approx(0.02 ** 2 / 100, rel=1e-6)
+
+
+def test_peak_is_taken_from_the_late_window_only():
+    times, vectors = waveforms()
+    vectors["v(d)"][np.argmin(np.abs(times - (WINDOWS.early + 5) * PERIOD))] = 3.0
+    assert figures_of(times, vectors).peak == pytest.approx(1.2, abs=1e-9)
+    vectors["v(d)"][np.argmin(np.abs(times - (WINDOWS.late + 5.5) * PERIOD))] = 1.7
+    assert figures_of(times, vectors).peak == 1.7
+
+
+@pytest.mark.parametrize("change, settled", [(0.009, True), (0.011, False), (-0.009, True), (-0.011, False)])
+def test_settling_of_pout(change, settled):
+    result = figures_of(*waveforms(early_power=1 + change))
+    assert result.drift[0] == pytest.approx(abs(change), rel=1e-3)
+    assert result.settled is settled
+
+
+@pytest.mark.parametrize("change, settled", [(0.009, True), (0.011, False), (-0.009, True), (-0.011, False)])
+def test_settling_of_the_gate(change, settled):
+    result = figures_of(*waveforms(early_gate=1 + change))
+    assert result.drift[1] == pytest.approx(abs(change), rel=1e-3)
+    assert result.settled is settled
+
+
+def two_periods(first, second):
+    """Two periods whose drain sits at first, then second, while the gate rises, and peaks at 5 V between."""
+    times = np.arange(0, 2 * round(PERIOD / bench.STEP) + 1) * bench.STEP
+    phase = 2 * math.pi * F0 * times
+    gate = np.sin(phase - PHASE)
+    drain = np.where(times < PERIOD, first, second)
+    drain = np.where(np.abs(np.mod(phase, 2 * math.pi) - math.pi) < 0.5, 5.0, drain)
+    return times, drain, gate
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_turn_on_is_the_largest_edge(first, second):
+    value, edges = bench.turn_on_voltage(*two_periods(first, second))
+    assert edges == 2
+    assert value == pytest.approx(0.3, abs=1e-12)
+
+
+def test_gate_that_never_rises_raises():
+    times = np.arange(0, 1001) * bench.STEP
+    with pytest.raises(BenchError, match="never rises"):
+        bench.turn_on_voltage(times, np.ones_like(times), 1.0 - times / times[-1])
+
+
+# NGSPICE OUTPUT
+
+def write_wave(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def header():
+    return ["time"] + list(bench.COLUMNS)
+
+
+def row(time):
+    return [f"{time:.9e}"] + ["1.0"] * len(bench.COLUMNS)
+
+
+def test_wave_reads_back(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", header(), [row(0.0), row(5e-12)])
+    times, vectors = bench.read_wave(path)
+    assert list(times) == [0.0, 5e-12]
+    assert set(vectors) == set(bench.COLUMNS)
+
+
+def test_missing_wave_raises(tmp_path):
+    with pytest.raises(BenchError, match="no ngspice output"):
+        bench.read_wave(tmp_path / "wave.txt")
+
+
+def test_wave_with_wrong_header_raises(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", header()[:-1], [row(0.0)[:-1], row(5e-12)[:-1]])
+    with pytest.raises(BenchError, match="columns"):
+        bench.read_wave(path)
+
+
+def test_wave_with_garbled_number_raises(tmp_path):
+    garbled = row(5e-12)
+    garbled[3] = "1.0e-3x"
+    path = write_wave(tmp_path / "wave.txt", header(), [row(0.0), garbled])
+    with pytest.raises(BenchError):
+        bench.read_wave(path)
+
+
+def test_wave_with_time_not_increasing_raises(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", header(), [row(0.0), row(5e-12), row(5e-12)])
+    with pytest.raises(BenchError, match="time does not increase"):
+        bench.read_wave(path)
+
+
+def test_log_checks():
+    bench.check_log(f"Circuit: bench\nNo. of Data Rows : 10241\n{bench.DONE}\n")
+    with pytest.raises(BenchError, match="singular matrix"):
+        bench.check_log(f"Warning: singular matrix:  check node d\n{bench.DONE}\n")
+    with pytest.raises(BenchError, match="before the end"):
+        bench.check_log("Circuit: bench\nNo. of Data Rows : 10241\n")
+
+
+# NGSPICE
+
+def fourier_magnitudes(text, vector):
+    """Harmonic number to magnitude, from the table of ngspice's fourier command."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if f"Fourier analysis for {vector}" in line)
+    found = {}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if len(fields) == 6 and fields[0].isdigit():
+            found[int(fields[0])] = float(fields[2])
+        elif found and not fields:
+            break
+    return found
+
+
+def test_bench_against_ngspice_fourier(tmp_path):
+    folder = tmp_path / "bench"
+    result = bench.simulate(amplifier(), slow_hot(), folder, keep=True)
+    assert result.settled
+
+    # Second method: ngspice's own Fourier analysis of the last period of the same deck
+    deck = (folder / "bench.cir").read_text()
+    assert deck.count("\nrun\n") == 1
+    (folder / "fourier.cir").write_text(deck.replace("\nrun\n", "\nrun\nfourier 400e6 v(out)\n"))
+    with open(folder / "fourier.log", "w") as log:
+        status = subprocess.run([shutil.which("ngspice"), "-b", "fourier.cir"], cwd=folder,
+                                env=bench.environment(), stdout=log, stderr=subprocess.STDOUT).returncode
+    assert status == 0
+    text = (folder / "fourier.log").read_text(errors="replace")
+    bench.check_log(text)
+    magnitudes = fourier_magnitudes(text, "v(out)")
+    assert result.pout == pytest.approx(magnitudes[1] ** 2 / (2 * RLOAD), rel=0.02)
+    assert result.harmonics[0] == pytest.approx(magnitudes[2] ** 2 / (2 * RLOAD), rel=0.02)
+
+    # The rest of Pdc + Pin goes to the generator's 50 ohm, the series switch and the gate
+    assert result.pdc + result.pin >= result.pout + sum(result.losses.values())
+    assert 0 < result.pout < result.pdc
+
+
+DRAIN_DECK = """* drain capacitance of sg13_hv_nmos
+
+.lib {models}/cornerMOShv.lib mos_tt
+.temp 27
+
+Vd d 0 dc 0.5 ac 1
+Xsw d 0 0 0 sg13_hv_nmos w=100u l=0.45u ng=10
+
+.control
+set num_threads=1
+ac lin 1 400e6 400e6
+let cdrain = -imag(i(vd)) / (2 * pi * 400e6)
+print cdrain
+echo {done}
+.endc
+
+.end
+"""
+
+
+def test_drain_capacitance_per_um(tmp_path):
+    executable = shutil.which("ngspice")
+    assert executable is not None, "ngspice is not on PATH"
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    (tmp_path / "drain.cir").write_text(DRAIN_DECK.format(models=models, done=bench.DONE))
+    (tmp_path / ".spiceinit").write_text(bench.spiceinit())
+    run = subprocess.run([executable, "-b", "drain.cir"], cwd=tmp_path, env=bench.environment(),
+                         capture_output=True, text=True)
+    assert run.returncode == 0
+    bench.check_log(run.stdout + run.stderr)
+    found = re.search(r"^cdrain\s*=\s*(\S+)$", run.stdout, re.MULTILINE)
+    assert found, "ngspice printed no cdrain"
+    assert float(found.group(1)) / 100 == pytest.approx(search.DRAIN_CAPACITANCE, rel=0.10)

@@ -1,0 +1,69 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from welgen.blocks import classe_base, sizing
+from welgen.blocks.classe_base import mim_array
+from welgen.cell import SizeError
+
+
+def test_switch_follows_the_chosen_point():
+    assert classe_base.SWITCH.width == sizing.POINTS["classe_base"]["switch_width"]
+
+
+def test_every_chosen_capacitor_is_a_cell():
+    point = sizing.POINTS["classe_base"]
+    for name, (field, top, bottom) in classe_base.CAPACITORS.items():
+        if point[field]:
+            cell = classe_base.CELLS[name]
+            assert cell.capacitance_pf() == pytest.approx(point[field] * 1e12, rel=5e-3)
+            assert cell.ports == (top, bottom)
+        else:
+            assert name not in classe_base.CELLS
+
+
+@pytest.mark.parametrize("farad", [0.09e-12, 0.52e-12, 1.0e-12, 1.01e-12, 4.0e-12, 25.8e-12, 60e-12])
+def test_mim_array_sizes(farad):
+    cell = mim_array("c", farad)
+    assert cell.capacitance_pf() == pytest.approx(farad * 1e12, rel=5e-3)
+    assert cell.unit_pf() <= classe_base.UNIT_PF + 1e-9
+    assert cell.columns * cell.rows >= farad * 1e12 / classe_base.UNIT_PF - 1e-9
+
+
+@pytest.mark.parametrize("farad", [0.0, -1e-12])
+def test_mim_array_of_nothing_raises(farad):
+    with pytest.raises(SizeError):
+        mim_array("c", farad)
+
+
+def test_make_and_signoff_build_the_same_cells():
+    makefile = Path("Makefile").read_text()
+    listed = re.search(r"^CELLS = (.*)$", makefile, re.MULTILINE).group(1).split()
+    config = tomllib.loads(Path("signoff/classe_base.toml").read_text())
+    assert sorted(listed) == sorted(classe_base.CELLS)
+    assert sorted(config["library"]["cells"]) == sorted(classe_base.CELLS)
+
+
+# CHOSEN POINTS AGAINST A NEW RUN
+
+@pytest.mark.parametrize("name", sorted(sizing.POINTS))
+def test_chosen_point_simulates_as_reported(name, tmp_path):
+    from welgen.classe import bench, search, spiral
+
+    point = sizing.POINTS[name]
+    corners = bench.corners()
+    coils = {coil: search.inductor(spiral.Spiral(point[coil]["width"], point[coil]["space"], point[coil]["diameter"],
+                                                 point[coil]["turns"]), corners) for coil in ("l0", "l1")}
+    assert coils["l0"].henry == pytest.approx(point["l0"]["henry"], rel=1e-12)
+    fields = ("drive", "switch_width", "gate_switch_width", "c0", "c1", "c2", "c3", "c4", "coupling",
+              "bias_ratio", "bias_resistor")
+    amplifier = bench.Amplifier(network=name.removeprefix("classe_"), l0=coils["l0"], l1=coils["l1"],
+                                **{field: point[field] for field in fields})
+    figures = bench.simulate(amplifier, corners[search.SEARCH_CORNER], tmp_path / "run")
+    reported = point[search.SEARCH_CORNER]
+    assert figures.settled
+    assert figures.pae == pytest.approx(reported["pae"], abs=0.01)
+    assert figures.pout_dbm == pytest.approx(reported["pout_dbm"], abs=0.01)
+    assert figures.peak == pytest.approx(reported["peak"], abs=1e-3)

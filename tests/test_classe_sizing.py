@@ -1,0 +1,205 @@
+import pytest
+
+from welgen.classe import bench, search, sizing
+from welgen.classe.bench import Amplifier, Inductor
+from welgen.classe.search import SearchError
+
+LIMITS = bench.limits()
+
+
+def result(pout_dbm=0.0, pae=30.0, peak=1.5, settled=True, turn_on=0.2):
+    return {"pout_dbm": pout_dbm, "pae": pae, "peak": peak, "settled": settled, "drift": [1e-3, 2e-3],
+            "turn_on": turn_on}
+
+
+def entry(run, score, block=400000.0, switch_width=800.0, seed=1, **figures):
+    return {"run": run, "seed": seed, "score": score, "figures": result(**figures),
+            "amplifier": {"network": "base", "drive": "dc", "switch_width": switch_width,
+                          "gate_switch_width": 40.0, "c0": 1.2e-12, "c1": 4.9e-12, "c2": 4.9e-12,
+                          "c3": 14.8e-12, "c4": 0.0, "coupling": 0.0, "bias_ratio": 0.0, "bias_resistor": 0.0},
+            "l0": {"henry": 14.4e-9, "ohm": {"slow_hot": 2.5}}, "l1": {"henry": 17.8e-9, "ohm": {"slow_hot": 9.9}},
+            "area": {"block": block}}
+
+
+def runs(entries):
+    return [item["run"] for item in entries]
+
+
+# FEASIBLE
+
+def test_feasible_at_the_limits():
+    assert sizing.feasible(entry(1, 20.0), LIMITS)
+    assert sizing.feasible(entry(1, 20.0, block=600000.0, pout_dbm=-4.0, pae=20.0, peak=2.0), LIMITS)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(pout_dbm=-4.001), dict(pae=19.99), dict(peak=2.001), dict(block=600001.0), dict(settled=False),
+])
+def test_infeasible_just_past_a_limit(changes):
+    assert not sizing.feasible(entry(1, 20.0, **changes), LIMITS)
+
+
+def test_entry_without_figures_is_infeasible():
+    broken = entry(1, -100.0) | {"figures": None, "error": "bench: ngspice exit status 1"}
+    assert not sizing.feasible(broken, LIMITS)
+
+
+# CANDIDATES
+
+def test_candidates_highest_pae_first():
+    entries = [entry(1, 0.0, switch_width=400.0, pae=21.0), entry(2, 0.0, switch_width=800.0, pae=30.0),
+               entry(3, 0.0, switch_width=1600.0, pae=25.0)]
+    assert runs(sizing.candidates(entries, LIMITS)) == [2, 3, 1]
+    assert runs(sizing.candidates(entries[::-1], LIMITS)) == [2, 3, 1]
+
+
+def test_near_copies_count_once():
+    entries = [entry(1, 0.0, switch_width=800.0, pae=25.0), entry(2, 0.0, switch_width=804.0, pae=30.0),
+               entry(3, 0.0, switch_width=1600.0, pae=21.0)]
+    assert sizing.key(entries[0]) == sizing.key(entries[1])
+    assert runs(sizing.candidates(entries, LIMITS)) == [2, 3]
+    assert runs(sizing.candidates(entries[::-1], LIMITS)) == [2, 3]
+
+
+def test_candidates_at_most_count_from_each_search():
+    entries = [entry(run, 0.0, switch_width=100.0 * run, pae=20.0 + run) | {"search": "one"} for run in range(1, 6)]
+    entries += [entry(run, 0.0, switch_width=1000.0 + 100.0 * run, pae=20.0 + run / 10) | {"search": "two"}
+                for run in range(1, 4)]
+    assert runs(sizing.candidates(entries, LIMITS, count=2)) == [5, 4, 3, 2]
+    assert [item["search"] for item in sizing.candidates(entries, LIMITS, count=2)] == ["one", "one", "two", "two"]
+
+
+def test_candidates_short_of_pae_are_taken():
+    entries = [entry(1, 0.0, switch_width=400.0, pae=14.0), entry(2, 0.0, switch_width=800.0, pae=15.0),
+               entry(3, 0.0, switch_width=1600.0, pae=30.0, pout_dbm=-4.01)]
+    assert runs(sizing.candidates(entries, LIMITS)) == [2, 1]
+    assert runs(sizing.candidates(entries[::-1], LIMITS)) == [2, 1]
+
+
+def test_infeasible_candidates_are_skipped():
+    entries = [entry(1, 40.0, switch_width=400.0, peak=2.1, pae=40.0), entry(2, 30.0, switch_width=800.0)]
+    assert runs(sizing.candidates(entries, LIMITS)) == [2]
+
+
+# AREA TABLE
+
+def test_area_table_best_in_each_bin():
+    entries = [entry(1, 0.0, block=250000.0, pae=30.0), entry(2, 0.0, block=260000.0, pae=35.0),
+               entry(3, 0.0, block=450000.0, pae=25.0), entry(4, 0.0, block=270000.0, pae=50.0, peak=2.1)]
+    for order in (entries, entries[::-1]):
+        rows = {(low, high): best for low, high, best in sizing.area_table(order, LIMITS)}
+        assert rows[200e3, 300e3]["run"] == 2
+        assert rows[400e3, 500e3]["run"] == 3
+        assert rows[0.0, 200e3] is None
+
+
+def test_upper_edge_belongs_to_its_bin():
+    rows = {(low, high): best for low, high, best in sizing.area_table([entry(1, 0.0, block=300e3)], LIMITS)}
+    assert rows[200e3, 300e3]["run"] == 1
+    assert rows[300e3, 400e3] is None
+
+
+# MISSES
+
+def test_nothing_missed_inside_the_rows():
+    assert sizing.misses(result(), LIMITS) == []
+    assert sizing.misses(result(pout_dbm=-4.0, pae=20.0, peak=2.0), LIMITS) == []
+
+
+@pytest.mark.parametrize("changes, row", [
+    (dict(pout_dbm=-4.001), "pout"), (dict(pae=19.99), "pae"), (dict(peak=2.001), "vswitch_peak"),
+    (dict(settled=False), "void"),
+])
+def test_each_row_just_past_is_missed(changes, row):
+    found = sizing.misses(result(**changes), LIMITS)
+    assert len(found) == 1
+    assert found[0].startswith(row)
+
+
+def test_failed_run_is_missed():
+    assert sizing.misses({"error": "ngspice exit status 1"}, LIMITS) == ["run failed: ngspice exit status 1"]
+
+
+# CHOICE
+
+def checked(run, pae, turn_on, check_pae=30.0):
+    return {"entry": entry(run, pae, pae=pae),
+            "checks": {"typical": result(pae=check_pae, turn_on=0.1), "slow_hot": result(turn_on=turn_on)}}
+
+
+def test_nearer_zero_voltage_switching_is_chosen():
+    best, near = checked(1, 40.0, 0.3), checked(2, 39.5, 0.15)
+    for items in ([best, near], [near, best]):
+        chosen, top = sizing.choose(items, LIMITS)
+        assert chosen is near
+        assert top is best
+
+
+def test_worse_efficiency_is_not_chosen_for_its_turn_on():
+    best, far = checked(1, 40.0, 0.3), checked(2, 38.5, 0.15)
+    for items in ([best, far], [far, best]):
+        chosen, top = sizing.choose(items, LIMITS)
+        assert chosen is best
+        assert top is best
+
+
+def test_point_failing_a_check_is_not_chosen():
+    best, failing = checked(1, 40.0, 0.3), checked(2, 41.0, 0.1, check_pae=19.0)
+    assert sizing.choose([failing, best], LIMITS) == (best, best)
+
+
+def test_no_holding_point():
+    assert sizing.choose([checked(1, 40.0, 0.3, check_pae=19.0)], LIMITS) == (None, None)
+    assert sizing.choose([], LIMITS) == (None, None)
+
+
+# CORNER CHECKS AND FAULTS
+
+def amplifier(switch_width=810.0):
+    return Amplifier("base", "dc", switch_width, 40.0, 1.2e-12, 4.9e-12, 4.9e-12, 14.8e-12,
+                     Inductor(14.4e-9, {"slow_hot": 2.5}), Inductor(17.8e-9, {"slow_hot": 9.9}))
+
+
+def test_half_width_fault_rounds_to_whole_fingers():
+    # round() takes 40.5 fingers to the even 40
+    assert sizing.amplifier_variant(amplifier(810.0), "switch_half_width").switch_width == 400.0
+    assert sizing.amplifier_variant(amplifier(830.0), "switch_half_width").switch_width == 420.0
+    assert sizing.amplifier_variant(amplifier(10.0), "switch_half_width").switch_width == 10.0
+
+
+def test_missing_c0_fault():
+    original = amplifier()
+    faulty = sizing.amplifier_variant(original, "c0_missing")
+    assert faulty.c0 == 0.0
+    assert faulty.c1 == original.c1
+    assert faulty.switch_width == original.switch_width
+    assert sizing.amplifier_variant(original, None) is original
+
+
+def test_unknown_fault_raises():
+    with pytest.raises(SearchError, match="gate_open"):
+        sizing.amplifier_variant(amplifier(), "gate_open")
+
+
+def test_every_check_corner_has_a_deck():
+    # A MIM corner keeps the spiral resistance of the corner that it varies
+    corners = bench.corners()
+    point = search.decode("base", "ac", [0.5] * 13, corners, LIMITS)
+    for corner in sizing.check_corners(corners):
+        text = bench.deck(point.amplifier, corner)
+        assert f"cap_{corner.cap}\n" in text
+        assert f"Rl0 vdd l0r {bench.number(point.amplifier.l0.resistance[corner.spiral])}" in text
+
+
+def checked_item(run, paes):
+    return {"entry": entry(run, 0.0), "checks": {f"corner{index}": result(pae=pae) for index, pae in enumerate(paes)}}
+
+
+def test_stand_in_misses_fewest_then_keeps_the_largest_least_pae():
+    items = [checked_item(1, [19.0, 18.0]), checked_item(2, [25.0, 19.5]), checked_item(3, [30.0, 19.8])]
+    assert sizing.stand_in(items, LIMITS) == 2
+    assert sizing.stand_in(items[::-1], LIMITS) == 0
+    items = [checked_item(1, [19.0, 22.0]), checked_item(2, [19.9, 19.9])]
+    assert sizing.stand_in(items, LIMITS) == 0
+    assert sizing.stand_in(items[::-1], LIMITS) == 1
+    assert sizing.stand_in([], LIMITS) is None

@@ -1,0 +1,502 @@
+"""Corner checks, circuit faults and the report of the sizing search."""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+from . import bench, search
+from .bench import BenchError
+from .search import SearchError
+
+CANDIDATES = 4                # best distinct points of each search taken to the corner checks
+NEAR = 1.0                    # points of PAE within which a point nearer zero-voltage switching is preferred
+AREA_BINS = (200e3, 300e3, 400e3, 500e3, 600e3, 700e3, 800e3, 1000e3)
+CHECKS = (("typical", None), ("slow_hot", None), ("fast_cold", None),
+          ("typical", "bcs"), ("typical", "wcs"), ("slow_hot", "bcs"), ("fast_cold", "wcs"))
+FAULTS = ("switch_half_width", "c0_missing")
+REPORT = Path("doc", "study", "sizing.md")
+CHOSEN = Path("welgen", "blocks", "sizing.py")
+CHECK_FILE = Path("build", "search", "checks.json")
+
+
+# SELECTION
+
+def feasible(entry, limits):
+    """Settled, and within every row that the search corner can judge."""
+    figures = entry.get("figures")
+    return bool(figures and figures["settled"] and figures["pout_dbm"] >= limits.pout_dbm
+                and figures["pae"] >= limits.pae_pct and figures["peak"] <= limits.peak_v
+                and entry["area"]["block"] <= limits.area_um2)
+
+
+def drawable(entry, limits):
+    """Settled, and within every row that the search corner can judge but PAE."""
+    figures = entry.get("figures")
+    return bool(figures and figures["settled"] and figures["pout_dbm"] >= limits.pout_dbm
+                and figures["peak"] <= limits.peak_v and entry["area"]["block"] <= limits.area_um2)
+
+
+def key(entry):
+    """Rounded element values, so that near-copies of one point count once."""
+    amplifier = entry["amplifier"]
+    values = [amplifier[name] for name in sorted(amplifier) if isinstance(amplifier[name], float)]
+    values += [entry[name]["henry"] for name in ("l0", "l1")]
+    return tuple(f"{value:.2g}" for value in values)
+
+
+def candidates(entries, limits, count=CANDIDATES):
+    """The best distinct entries of each search by PAE at the search corner, among those within every other row.
+
+    Each search gives its own best, so a point found under a turn-on limit is checked beside
+    the best of the plain searches. A network whose best PAE is under its row still has points
+    to check and report. Ties go to the earlier run.
+    """
+    chosen, seen = [], set()
+    ranked = sorted((entry for entry in entries if drawable(entry, limits)),
+                    key=lambda entry: (-entry["figures"]["pae"], entry.get("search", ""), entry["run"]))
+    for name in sorted({entry.get("search", "") for entry in ranked}):
+        taken = 0
+        for entry in ranked:
+            if entry.get("search", "") != name or key(entry) in seen:
+                continue
+            seen.add(key(entry))
+            chosen.append(entry)
+            taken += 1
+            if taken == count:
+                break
+    return sorted(chosen, key=lambda entry: (-entry["figures"]["pae"], entry.get("search", ""), entry["run"]))
+
+
+def area_table(entries, limits, bins=AREA_BINS):
+    """Best PAE at the search corner in each area bin, among settled points that meet Pout and the peak."""
+    rows = []
+    low = 0.0
+    for high in bins:
+        best = None
+        for entry in entries:
+            figures = entry.get("figures")
+            if not (figures and figures["settled"] and figures["pout_dbm"] >= limits.pout_dbm
+                    and figures["peak"] <= limits.peak_v):
+                continue
+            if low < entry["area"]["block"] <= high and (best is None or figures["pae"] > best["figures"]["pae"]):
+                best = entry
+        rows.append((low, high, best))
+        low = high
+    return rows
+
+
+# RUNS
+
+def amplifier_variant(amplifier, fault):
+    if fault is None:
+        return amplifier
+    if fault == "switch_half_width":
+        half = max(bench.FINGER_WIDTH, round(amplifier.switch_width / 2 / bench.FINGER_WIDTH) * bench.FINGER_WIDTH)
+        return dataclasses.replace(amplifier, switch_width=half)
+    if fault == "c0_missing":
+        return dataclasses.replace(amplifier, c0=0.0)
+    raise SearchError(f"no fault {fault!r}")
+
+
+def job(task):
+    """One bench in a folder of its own, for a worker process."""
+    entry, corner, fault, folder = task
+    amplifier = amplifier_variant(search.amplifier_of(entry), fault)
+    try:
+        figures = bench.simulate(amplifier, corner, folder)
+    except BenchError as error:
+        return {"error": str(error)}
+    return {"pout_dbm": figures.pout_dbm, "pout": figures.pout, "pin": figures.pin, "pdc": figures.pdc,
+            "pae": figures.pae, "de": figures.de, "peak": figures.peak, "turn_on": figures.turn_on,
+            "harmonics": list(figures.harmonics), "losses": figures.losses, "switch_rms": figures.switch_rms,
+            "settled": figures.settled, "drift": list(figures.drift), "vdd": figures.vdd}
+
+
+def check_corners(corners):
+    found = []
+    for name, cap in CHECKS:
+        corner = corners[name]
+        found.append(corner if cap is None else corner.with_cap(cap))
+    return found
+
+
+def run_all(tasks, workers):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(job, tasks))
+
+
+def misses(figures, limits):
+    """Binding rows that one corner run misses, with the figure."""
+    if "error" in figures:
+        return [f"run failed: {figures['error']}"]
+    found = []
+    if not figures["settled"]:
+        found.append(f"void: drift {max(figures['drift']):.3g}")
+    if figures["pout_dbm"] < limits.pout_dbm:
+        found.append(f"pout {figures['pout_dbm']:.2f} dBm")
+    if figures["pae"] < limits.pae_pct:
+        found.append(f"pae {figures['pae']:.2f}%")
+    if figures["peak"] > limits.peak_v:
+        found.append(f"vswitch_peak {figures['peak']:.3f} V")
+    return found
+
+
+def choose(checked, limits):
+    """The checked point of best search-corner PAE that holds at every check, preferring zero-voltage switching nearby.
+
+    Returns the chosen entry and the best one, which differ when a point within NEAR points of PAE
+    turns on at a lower drain voltage.
+    """
+    holding = [item for item in checked if not any(misses(result, limits) for result in item["checks"].values())]
+    if not holding:
+        return None, None
+    best = max(holding, key=lambda item: (item["entry"]["figures"]["pae"], -item["entry"]["run"]))
+    near = [item for item in holding if item["entry"]["figures"]["pae"] >= best["entry"]["figures"]["pae"] - NEAR]
+    chosen = min(near, key=lambda item: (worst_turn_on(item), -item["entry"]["figures"]["pae"]))
+    return chosen, best
+
+
+def stand_in(checked, limits):
+    """Where no point holds, the one that misses the fewest checks, then the one of the largest least PAE."""
+    if not checked:
+        return None
+
+    def rank(index):
+        item = checked[index]
+        missed = sum(1 for result in item["checks"].values() if misses(result, limits))
+        least = min((result["pae"] for result in item["checks"].values() if "error" not in result), default=-math.inf)
+        return (-missed, least, -index)
+
+    return max(range(len(checked)), key=rank)
+
+
+def worst_turn_on(item):
+    return max(result["turn_on"] for result in item["checks"].values())
+
+
+def checks(folders, workers, limits_path=bench.LIMITS):
+    """Corner checks of the best candidates of each network and drive, and the faults of the chosen points."""
+    corners = bench.corners(limits_path)
+    limits = bench.limits(limits_path)
+    plan = check_corners(corners)
+    groups = load_archives(folders)
+
+    result = {"limits": dataclasses.asdict(limits), "groups": {}}
+    for name, entries in sorted(groups.items()):
+        picked = candidates(entries, limits)
+        tasks = [(entry, corner, None, Path("build", "search", "checks", name, f"{index:02d}", corner.name.replace("/", "-")))
+                 for index, entry in enumerate(picked) for corner in plan]
+        outcomes = run_all(tasks, workers)
+        checked = []
+        for index, entry in enumerate(picked):
+            runs = outcomes[index * len(plan):(index + 1) * len(plan)]
+            checked.append({"entry": entry, "checks": {corner.name: run for corner, run in zip(plan, runs)}})
+        chosen, best = choose(checked, limits)
+        group = {"checked": checked, "chosen": None if chosen is None else checked.index(chosen),
+                 "best": None if best is None else checked.index(best), "faults": {},
+                 "area": [(low, high, entry) for low, high, entry in area_table(entries, limits)],
+                 "runs": len(entries), "searches": sorted({entry["search"] for entry in entries})}
+        group["subject"] = group["chosen"] if chosen is not None else stand_in(checked, limits)
+        subject = None if group["subject"] is None else checked[group["subject"]]
+        if subject is not None:
+            tasks = [(subject["entry"], corners[corner], fault, Path("build", "search", "faults", name, fault, corner))
+                     for fault in FAULTS for corner in ("typical", "slow_hot", "fast_cold")]
+            outcomes = run_all(tasks, workers)
+            for index, fault in enumerate(FAULTS):
+                group["faults"][fault] = dict(zip(("typical", "slow_hot", "fast_cold"), outcomes[index * 3:index * 3 + 3]))
+            group["clean"] = {corner: subject["checks"][corner] for corner in ("typical", "slow_hot", "fast_cold")}
+        result["groups"][name] = group
+    return result
+
+
+# REPORT
+
+NETWORKS = {"base": "classe_base", "bypass": "classe_bypass"}
+HEADER = ("<!-- Generated by `python -m welgen.classe.sizing report` from the search archives and"
+          " build/search/checks.json. Do not edit by hand. -->")
+
+
+def pf(farad):
+    return f"{farad * 1e12:.3g}"
+
+
+def mw(watt):
+    return f"{watt * 1e3:.3f}"
+
+
+def margin_lines(figures, limits):
+    """Margin of each binding row that one run judges, positive when it holds."""
+    return {"pout": figures["pout_dbm"] - limits.pout_dbm, "pae": figures["pae"] - limits.pae_pct,
+            "vswitch_peak": limits.peak_v - figures["peak"]}
+
+
+def fault_rows(group, limits):
+    """Each fault at each corner: the rows it fails and its margin against the clean margin."""
+    rows = []
+    for fault, runs in group["faults"].items():
+        for corner, figures in runs.items():
+            clean = group["clean"][corner]
+            if "error" in figures or "error" in clean:
+                rows.append((fault, corner, "run failed", "", ""))
+                continue
+            faulty, healthy = margin_lines(figures, limits), margin_lines(clean, limits)
+            failed = [row for row, value in faulty.items() if value < 0] + ([] if figures["settled"] else ["void"])
+            detail = ", ".join(f"{row} {faulty[row]:+.2f} (clean {healthy[row]:+.2f})" for row in faulty)
+            rows.append((fault, corner, ", ".join(failed) or "none", detail,
+                         f"{figures['pout_dbm']:.2f} dBm, {figures['pae']:.1f}%, {figures['peak']:.3f} V"))
+    return rows
+
+
+def bounds(entry):
+    """Search variables within 2% of their range from an end, with the end."""
+    amplifier = entry["amplifier"]
+    names = search.variables(amplifier["network"], amplifier["drive"])
+    found = []
+    for variable, unit in zip(names, entry["unit"]):
+        if unit <= 0.02:
+            found.append(f"{variable.name} at its least ({variable.low:g})")
+        elif unit >= 0.98:
+            found.append(f"{variable.name} at its most ({variable.high:g})")
+    return found
+
+
+def point_table(entry):
+    amplifier = entry["amplifier"]
+    lines = ["| Element | Value |", "|---|---|",
+             f"| switch | {amplifier['switch_width']:.0f} um of sg13_hv_nmos, L = {bench.SWITCH_LENGTH} um,"
+             f" {amplifier['switch_width'] / bench.FINGER_WIDTH:.0f} fingers of {bench.FINGER_WIDTH:.0f} um |",
+             f"| LO series switch | nmos {amplifier['gate_switch_width']:.1f} um and pmos"
+             f" {2 * amplifier['gate_switch_width']:.1f} um, L = {bench.GATE_SWITCH_LENGTH} um |"]
+    if amplifier["drive"] == "ac":
+        lines += [f"| coupling MIM | {pf(amplifier['coupling'])} pF |",
+                  f"| bias resistor | {amplifier['bias_resistor'] / 1e3:.3g} kOhm"
+                  f" (time constant {amplifier['bias_resistor'] * amplifier['coupling'] * 1e9:.1f} ns) |",
+                  f"| gate bias | {amplifier['bias_ratio']:.3f} vlo |"]
+    for name in ("c0", "c1", "c2", "c3", "c4"):
+        if name == "c4" and amplifier["network"] == "base":
+            continue
+        value = amplifier[name]
+        lines.append(f"| {name.upper()} (MIM) | {pf(value) + ' pF' if value else 'left out'} |")
+    for name in ("l0", "l1"):
+        coil = entry[name]
+        ohms = ", ".join(f"{corner} {value:.2f}" for corner, value in coil["ohm"].items())
+        lines.append(f"| {name.upper()} | {coil['henry'] * 1e9:.2f} nH, w = {coil['width']:g} um,"
+                     f" s = {coil['space']:g} um, d = {coil['diameter']:g} um, {coil['turns']} turns;"
+                     f" series ohm {ohms} |")
+    return lines
+
+
+def corner_table(item, limits):
+    lines = ["| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner, figures in item["checks"].items():
+        if "error" in figures:
+            lines.append(f"| {corner} | | | | | | | | run failed: {figures['error']} |")
+            continue
+        lines.append(f"| {corner} | {figures['pout_dbm']:.2f} | {mw(figures['pin'])} | {mw(figures['pdc'])} |"
+                     f" {figures['pae']:.1f} | {figures['de']:.1f} | {figures['peak']:.3f} |"
+                     f" {figures['turn_on']:.3f} | {', '.join(misses(figures, limits)) or 'none'} |")
+    return lines
+
+
+def loss_table(figures):
+    lines = ["| Part | Loss (uW) | Share of Pdc |", "|---|---|---|"]
+    for name, value in sorted(figures["losses"].items(), key=lambda item: -item[1]):
+        lines.append(f"| {name} | {value * 1e6:.1f} | {100 * value / figures['pdc']:.1f}% |")
+    rest = figures["pdc"] + figures["pin"] - figures["pout"] - sum(figures["losses"].values())
+    lines.append(f"| LO path (generator's 50 ohm, series switch, gate) and rest of Pin | {rest * 1e6:.1f} |"
+                 f" {100 * rest / figures['pdc']:.1f}% |")
+    return lines
+
+
+def selection(result):
+    """For each network, the group and candidate whose point goes to the block, and whether it holds.
+
+    The held point of best PAE at the search corner over both drives is taken. Where no point
+    holds at every check, the stand-in of the AC drive is taken and marked so.
+    """
+    picked = {}
+    for network in NETWORKS:
+        held = [(group["checked"][group["chosen"]]["entry"]["figures"]["pae"], name, group["chosen"])
+                for name, group in result["groups"].items()
+                if name.startswith(network + "-") and group["chosen"] is not None]
+        if held:
+            _, name, index = max(held)
+            picked[network] = (name, index, True)
+            continue
+        name = f"{network}-ac"
+        group = result["groups"].get(name)
+        if group and group["subject"] is not None:
+            picked[network] = (name, group["subject"], False)
+    return picked
+
+
+def summary(result, limits):
+    lines = ["| Network | Drive | Holds every check | PAE at slow_hot (%) | Least PAE (%) | Least Pout (dBm) |"
+             " Largest peak (V) | Largest turn-on (vdd) | Block area (um2) |", "|---|---|---|---|---|---|---|---|---|"]
+    for network, (name, index, holds) in selection(result).items():
+        item = result["groups"][name]["checked"][index]
+        runs = [figures for figures in item["checks"].values() if "error" not in figures]
+        lines.append(f"| {NETWORKS[network]} | {name.split('-')[1].upper()} | {'yes' if holds else 'no'} |"
+                     f" {item['entry']['figures']['pae']:.2f} | {min(f['pae'] for f in runs):.2f} |"
+                     f" {min(f['pout_dbm'] for f in runs):.2f} | {max(f['peak'] for f in runs):.3f} |"
+                     f" {max(f['turn_on'] for f in runs):.3f} | {item['entry']['area']['block']:.0f} |")
+    return lines
+
+
+def parameters(result):
+    """The generated module of chosen points that the block generators read."""
+    lines = ["# Generated by `python -m welgen.classe.sizing report` from build/search/checks.json."
+             " Do not edit by hand.", "", "POINTS = {"]
+    for network, (name, index, holds) in selection(result).items():
+        entry = result["groups"][name]["checked"][index]["entry"]
+        amplifier = entry["amplifier"]
+        lines.append(f"    {NETWORKS[network]!r}: {{")
+        lines.append(f"        'holds_every_check': {holds!r},")
+        lines.append(f"        'search': {entry['search']!r},")
+        lines.append(f"        'run': {entry['run']!r},")
+        for field in ("drive", "switch_width", "gate_switch_width", "c0", "c1", "c2", "c3", "c4",
+                      "coupling", "bias_ratio", "bias_resistor"):
+            lines.append(f"        {field!r}: {amplifier[field]!r},")
+        for coil in ("l0", "l1"):
+            shape = {field: entry[coil][field] for field in ("width", "space", "diameter", "turns", "henry")}
+            lines.append(f"        {coil!r}: {shape!r},")
+        slow = result["groups"][name]["checked"][index]["checks"][search.SEARCH_CORNER]
+        figures = {field: slow[field] for field in ("pout_dbm", "pae", "peak", "turn_on")}
+        lines.append(f"        {search.SEARCH_CORNER!r}: {figures!r},")
+        lines.append("    },")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def report(result, archives):
+    limits = bench.Limits(**result["limits"])
+    lines = [HEADER, "", "# Sizing search at the slow corner", ""]
+    lines += summary(result, limits) + [""]
+    for name, group in result["groups"].items():
+        network, drive = name.split("-")
+        lines += [f"## {NETWORKS[network]}, {drive.upper()} gate drive", ""]
+
+        # CONVERGENCE
+        lines += ["| Search | Runs | Best feasible PAE at slow_hot (%) | Its run | Area (um2) |", "|---|---|---|---|---|"]
+        for folder in group["searches"]:
+            entries = [entry for entry in archives[name] if entry["search"] == folder]
+            good = [entry for entry in entries if feasible(entry, limits)]
+            if good:
+                top = max(good, key=lambda entry: (entry["figures"]["pae"], -entry["run"]))
+                lines.append(f"| {folder} | {len(entries)} | {top['figures']['pae']:.2f} | {top['run']} |"
+                             f" {top['area']['block']:.0f} |")
+            else:
+                best = search.best_entry(entries)
+                shown = best.get("figures") or {}
+                lines.append(f"| {folder} | {len(entries)} | none (best PAE {shown.get('pae', float('nan')):.2f}%,"
+                             f" Pout {shown.get('pout_dbm', float('nan')):.2f} dBm) | {best['run']} |"
+                             f" {best.get('area', {}).get('block', float('nan')):.0f} |")
+        lines.append("")
+
+        # AREA
+        lines += ["| Block area (um2) | Best PAE at slow_hot (%) | Pout (dBm) | Peak (V) | Search, run |", "|---|---|---|---|---|"]
+        for low, high, entry in group["area"]:
+            if entry is None:
+                lines.append(f"| {low:.0f} to {high:.0f} | none | | | |")
+            else:
+                figures = entry["figures"]
+                lines.append(f"| {low:.0f} to {high:.0f} | {figures['pae']:.2f} | {figures['pout_dbm']:.2f} |"
+                             f" {figures['peak']:.3f} | {entry['search']}, {entry['run']} |")
+        lines.append("")
+
+        # CANDIDATES
+        lines += ["| Candidate | Search, run | PAE at slow_hot (%) | Area (um2) | Least Pout (dBm) | Least PAE (%) |"
+                  " Largest peak (V) | Largest turn-on (vdd) | Checks missed |", "|---|---|---|---|---|---|---|---|---|"]
+        for index, item in enumerate(group["checked"]):
+            runs = [figures for figures in item["checks"].values() if "error" not in figures]
+            missed = sum(1 for figures in item["checks"].values() if misses(figures, limits))
+            entry = item["entry"]
+            if runs:
+                lines.append(f"| {index} | {entry['search']}, {entry['run']} | {entry['figures']['pae']:.2f} |"
+                             f" {entry['area']['block']:.0f} | {min(f['pout_dbm'] for f in runs):.2f} |"
+                             f" {min(f['pae'] for f in runs):.1f} | {max(f['peak'] for f in runs):.3f} |"
+                             f" {max(f['turn_on'] for f in runs):.3f} | {missed} of {len(item['checks'])} |")
+        lines.append("")
+
+        subject = group["subject"]
+        if subject is None:
+            lines += ["No point of these searches met Pout, the peak and the area at the slow corner.", ""]
+            continue
+        item = group["checked"][subject]
+        entry = item["entry"]
+        title = "Chosen point" if group["chosen"] is not None else "Stand-in point (no point holds at every check)"
+        lines += [f"### {title}: candidate {subject}", ""]
+        if group["best"] is not None and group["best"] != group["chosen"]:
+            lines += [f"Candidate {group['best']} has the best PAE that holds at every check, and candidate"
+                      f" {subject} is within {NEAR:g} point of it with a lower turn-on voltage.", ""]
+        lines += point_table(entry) + [""]
+        edges = bounds(entry)
+        lines += [f"Variables of the search on a bound: {', '.join(edges) if edges else 'none'}.", ""]
+        area = entry["area"]
+        lines += ["| Area part | um2 |", "|---|---|"] + [f"| {part} | {value:.0f} |" for part, value in area.items()] + [""]
+        lines += corner_table(item, limits) + [""]
+        slow = item["checks"]["slow_hot"]
+        if "error" not in slow:
+            lines += ["Losses at slow_hot:", ""] + loss_table(slow) + [""]
+            lines += [f"The switch carries {slow['switch_rms'] * 1e3:.2f} mA rms at slow_hot. Its drive power"
+                      f" (Pin) is {mw(slow['pin'])} mW and its own loss is {mw(slow['losses']['switch'])} mW.", ""]
+
+        # FAULTS
+        lines += ["| Fault | Corner | Rows failed | Margins, against the clean design | Figures |", "|---|---|---|---|---|"]
+        lines += [f"| {' | '.join(row)} |" for row in fault_rows(group, limits)] + [""]
+    return "\n".join(lines) + "\n"
+
+
+# COMMAND
+
+def load_archives(folders):
+    archives = {}
+    for folder in folders:
+        entries = search.read_archive(Path(folder) / "archive.jsonl")
+        named = [entry for entry in entries if "amplifier" in entry]
+        if not named:
+            raise SearchError(f"{folder}: no entry with an amplifier")
+        name = f"{named[0]['amplifier']['network']}-{named[0]['amplifier']['drive']}"
+        for entry in entries:
+            entry["search"] = Path(folder).name
+        archives.setdefault(name, []).extend(entries)
+    return archives
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m welgen.classe.sizing")
+    commands = parser.add_subparsers(dest="command", required=True)
+    check = commands.add_parser("check", help="corner checks and faults of the best points")
+    check.add_argument("folders", nargs="+", type=Path)
+    check.add_argument("--workers", type=int, default=2)
+    check.add_argument("--output", type=Path, default=CHECK_FILE)
+    write = commands.add_parser("report", help="the report and the chosen parameters")
+    write.add_argument("folders", nargs="+", type=Path)
+    write.add_argument("--checks", type=Path, default=CHECK_FILE)
+    options = parser.parse_args(arguments)
+
+    if options.command == "check":
+        if options.workers < 1:
+            raise SystemExit("at least one worker")
+        result = checks(options.folders, options.workers)
+        options.output.parent.mkdir(parents=True, exist_ok=True)
+        options.output.write_text(json.dumps(result, indent=1))
+        for name, group in result["groups"].items():
+            print(f"{name}: chosen {group['chosen']}, best {group['best']}")
+        return
+
+    try:
+        result = json.loads(options.checks.read_text())
+    except FileNotFoundError:
+        raise SystemExit(f"{options.checks}: no checks; run the check command first") from None
+    REPORT.write_text(report(result, load_archives(options.folders)))
+    CHOSEN.write_text(parameters(result))
+    print(f"wrote {REPORT} and {CHOSEN}")
+
+
+if __name__ == "__main__":
+    main()

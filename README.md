@@ -49,9 +49,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `welgen/tech.py` | layers, the rules the generators draw to, PCell loading |
 | `welgen/cell.py` | the primitive contract, recorded ports, and the SPICE, GDS and LEF writers |
 | `welgen/primitives/` | `GuardRing`, `CmimArray`, `MosArray` |
-| `welgen/blocks/` | cells of the amplifiers (`classe_switch`, `classe_c0`) |
+| `welgen/blocks/` | cells of the amplifiers (`classe_switch`, the MIM arrays `classe_c0` to `classe_c3` and `classe_cc`) and `sizing.py`, the chosen points that the sizing search writes |
 | `welgen/checks/` | own layout checks (`guard_ring`) |
-| `welgen/classe/` | design study of the class-E: design equations, loss budget, periodic steady-state solver, peak-voltage fit, ngspice study benches |
+| `welgen/classe/` | design study of the class-E: design equations, loss budget, periodic steady-state solver, peak-voltage fit, ngspice study benches, the spiral model and the slow-corner sizing search |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/` | ngspice decks |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -71,7 +71,11 @@ The kit rules that the generators draw to are in `tech.RULES` under the kit's DR
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `classe_switch` | `sg13_hv_nmos`, L = 0.45 um, 60 fingers of 10 um (600 um, provisional), in a closed substrate ring | `d`, `g`, `vss` |
-| `classe_c0` | 2 x 2 `cap_cmim` units of 25.8 um, 4.01 pF (provisional) | `top`, `vss` |
+| `classe_switch` | `sg13_hv_nmos`, L = 0.45 um, 34 fingers of 10 um (340 um), in a closed substrate ring | `d`, `g`, `vss` |
+| `classe_c0` | C0 on the drain, 2 x 2 `cap_cmim` units of 19.1 um, 2.20 pF | `top`, `vss` |
+| `classe_c1` | C1 from the drain to the tap, 4 x 4 units of 25.755 um, 15.99 pF | `top`, `bottom` |
+| `classe_c2` | C2 from the tap to ground, 3 x 2 units of 22.775 um, 4.69 pF | `top`, `vss` |
+| `classe_c3` | C3 on the output, one unit of 17.085 um, 0.441 pF | `top`, `vss` |
+| `classe_cc` | coupling MIM from the LO to the gate, 2 x 2 units of 23.265 um, 3.26 pF | `top`, `bottom` |
 
-The 4.01 pF is the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge) applied to the drawn units, and `tests/test_primitives.py` holds it to the same hand figure. The switch width and C0 are placeholders until the design study sizes them.
+The cells are drawn from the `classe_base` point of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (section Sizing at the slow corner of `doc/study/classe.md`). That point misses the `pae` row at the slow corner, so every cell is provisional. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again, which takes about 100 minutes on 8 cores.
