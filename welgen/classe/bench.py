@@ -3,7 +3,6 @@
 import dataclasses
 import math
 import os
-import re
 import shutil
 import subprocess
 import time
@@ -12,11 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from .networks import DUTY, F0, RLOAD
 
 LIMITS = Path("signoff", "classe_base.limits.toml")  # from the project root
 RUNS = Path("build", "search")
-DONE = "bench done"
+DONE = spice.DONE
 
 EDGE = 50e-12                 # s, LO rise and fall
 FINGER_WIDTH = 10.0           # um, as drawn in classe_switch
@@ -305,16 +305,12 @@ def deck(amplifier, corner, title=None):
 
 # RUNNER
 
-TROUBLE = re.compile(r"error|fatal|abort|singular|too small|not found|cannot|can't|unknown|"
-                     r"no such|undefined|failed|warning", re.IGNORECASE)
-
-
 def check_log(text):
-    for line in text.splitlines():
-        if TROUBLE.search(line):
-            raise BenchError(f"ngspice: {line.strip()}")
-    if not any(line.strip() == DONE for line in text.splitlines()):
-        raise BenchError("ngspice stopped before the end of its control block")
+    """The study benches' check of an ngspice log, raising BenchError."""
+    try:
+        spice.check_log(text)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_wave(path):
