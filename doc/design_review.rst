@@ -128,7 +128,7 @@ Findings
        0.55 V and 85 C is added.
      - The sizing search checks its points at both MIM extremes at each MOS
        corner. The largest steady-state peak of the chosen points is 1.31 V
-       (base) and 0.94 V (bypass), both at ``fast_cold``, because the points
+       (base) and 0.94 V (bypass), both with fast MOS, because the points
        switch hard. The crossings of all three benches outside CI are open,
        on signoff/pending.
    * - L2
