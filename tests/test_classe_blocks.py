@@ -67,3 +67,18 @@ def test_chosen_point_simulates_as_reported(name, tmp_path):
     assert figures.pae == pytest.approx(reported["pae"], abs=0.01)
     assert figures.pout_dbm == pytest.approx(reported["pout_dbm"], abs=0.01)
     assert figures.peak == pytest.approx(reported["peak"], abs=1e-3)
+
+
+@pytest.mark.parametrize("width, fingers, finger_width", [
+    (600.0, 60, 10.0), (340.0, 34, 10.0), (330.0, 30, 11.0), (410.0, 40, 10.25), (20.0, 2, 10.0),
+])
+def test_switch_takes_an_even_finger_count(width, fingers, finger_width):
+    drawn = classe_base.switch(width)
+    assert drawn.width == width
+    assert drawn.finger_width == finger_width
+    assert round(drawn.width / drawn.finger_width) == fingers
+
+
+def test_switch_without_an_even_count_raises():
+    with pytest.raises(SizeError, match="even count"):
+        classe_base.switch(10.0)

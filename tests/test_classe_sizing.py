@@ -203,3 +203,43 @@ def test_stand_in_misses_fewest_then_keeps_the_largest_least_pae():
     assert sizing.stand_in(items, LIMITS) == 0
     assert sizing.stand_in(items[::-1], LIMITS) == 1
     assert sizing.stand_in([], LIMITS) is None
+
+
+# DRAWABLE, BOUNDS AND SELECTION
+
+@pytest.mark.parametrize("changes", [
+    dict(pout_dbm=-4.001), dict(peak=2.001), dict(block=600001.0), dict(settled=False),
+])
+def test_drawable_fails_just_past_a_row(changes):
+    assert not sizing.drawable(entry(1, 0.0, **changes), LIMITS)
+
+
+def test_drawable_ignores_pae_only():
+    assert sizing.drawable(entry(1, 0.0, pae=5.0, pout_dbm=-4.0, peak=2.0, block=600000.0), LIMITS)
+
+
+def test_bounds_name_each_end():
+    names = [variable.name for variable in search.variables("base", "dc")]
+    unit = [0.5] * len(names)
+    unit[0], unit[1] = 0.01, 0.99
+    found = sizing.bounds(entry(1, 0.0) | {"unit": unit})
+    assert found == [f"{names[0]} at its least (100)", f"{names[1]} at its most (200)"]
+    assert sizing.bounds(entry(1, 0.0) | {"unit": [0.5] * len(names)}) == []
+
+
+def group(chosen, paes, subject=None):
+    return {"chosen": chosen, "subject": chosen if subject is None else subject,
+            "checked": [{"entry": entry(index + 1, 0.0, pae=pae), "checks": {}} for index, pae in enumerate(paes)]}
+
+
+def test_selection_takes_the_best_held_point_over_both_drives():
+    result = {"groups": {"base-ac": group(0, [25.0]), "base-dc": group(1, [31.0, 30.0])}}
+    assert sizing.selection(result)["base"] == ("base-dc", 1, True)
+    result = {"groups": {"base-ac": group(0, [32.0]), "base-dc": group(1, [31.0, 30.0])}}
+    assert sizing.selection(result)["base"] == ("base-ac", 0, True)
+
+
+def test_selection_without_a_held_point_takes_the_ac_stand_in():
+    result = {"groups": {"base-ac": group(None, [15.0, 14.0], subject=1), "base-dc": group(None, [-10.0], subject=0)}}
+    assert sizing.selection(result)["base"] == ("base-ac", 1, False)
+    assert "bypass" not in sizing.selection(result)
