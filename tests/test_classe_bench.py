@@ -107,9 +107,18 @@ def test_corner_with_unknown_cap_raises():
 # AMPLIFIER
 
 def test_amplifiers_of_both_networks_build():
-    assert amplifier().bias_time == pytest.approx(15e-9)
+    assert amplifier().bias_time == pytest.approx(3000.0 * (5e-12 + 800 * bench.GATE_CAPACITANCE))
     dc_amplifier()
     amplifier(network="bypass", drive="dc", c4=2e-12, coupling=0.0, bias_ratio=0.0, bias_resistor=0.0)
+
+
+def test_bias_time_counts_the_switch_gate():
+    # 20 kOhm charging 5 pF and 800 um at 2.38 fF/um, 138.1 ns, where the MIM alone gives 100 ns
+    wide = amplifier(bias_resistor=20e3)
+    assert wide.bias_time == pytest.approx(138.08e-9, rel=1e-4)
+    assert amplifier(bias_resistor=20e3, switch_width=400.0).bias_time < wide.bias_time
+    assert bench.timing(wide).gap == 56
+    assert bench.timing(amplifier(bias_resistor=20e3, switch_width=10.0)).gap == 41
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -181,6 +190,7 @@ def waveforms(amplitude=0.2, harmonics=(0.0, 0.0), early_power=1.0, early_gate=1
     vectors["v(d)"] = 0.2 + 0.5 * (1 - np.cos(phase))
     vectors["v(gen)"] = 0.54 * (1 + np.sin(phase))
     vectors["i(vgen)"] = -vectors["v(gen)"] / 100
+    vectors["v(rfin)"] = vectors["v(gen)"] + RLOAD * vectors["i(vgen)"]
     vectors["i(vdd)"] = np.full_like(times, -2e-3)
     vectors["i(vsw)"] = 3e-3 * np.sin(phase)
     return times, vectors
@@ -195,6 +205,7 @@ def test_figures_of_a_sine():
     assert result.pout == pytest.approx(0.2 ** 2 / 100, rel=1e-6)
     assert result.pdc == pytest.approx(0.45 * 2e-3, rel=1e-9)
     assert result.pin == pytest.approx(0.54 ** 2 * 1.5 / 100, rel=1e-6)
+    assert result.pin_rfin == pytest.approx(result.pin / 2, rel=1e-6)
     assert result.switch_rms == pytest.approx(3e-3 / math.sqrt(2), rel=1e-6)
     assert result.peak == pytest.approx(1.2, abs=1e-9)
     assert result.turn_on == pytest.approx((0.2 + 0.5 * (1 - math.cos(PHASE))) / 0.45, rel=1e-4)
@@ -350,6 +361,28 @@ def test_bench_against_ngspice_fourier(tmp_path):
     assert result.pdc + result.pin >= result.pout + sum(result.losses.values())
     assert 0 < result.pout < result.pdc
 
+    # The generator's power less what its own 50 ohm burns is the power into rfin
+    times, vectors = bench.read_wave(folder / "wave.txt")
+    late = bench.Span(times, bench.timing(amplifier()).late, bench.MEASURED)
+    burnt = RLOAD * late.mean(vectors["i(vgen)"] ** 2)
+    assert result.pin - result.pin_rfin == pytest.approx(burnt, rel=1e-3)
+    assert 0 < result.pin_rfin < result.pin
+
+
+def capacitance(tmp_path, deck, name):
+    executable = shutil.which("ngspice")
+    assert executable is not None, "ngspice is not on PATH"
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    (tmp_path / "probe.cir").write_text(deck.format(models=models, done=bench.DONE))
+    (tmp_path / ".spiceinit").write_text(bench.spiceinit())
+    run = subprocess.run([executable, "-b", "probe.cir"], cwd=tmp_path, env=bench.environment(),
+                         capture_output=True, text=True)
+    assert run.returncode == 0
+    bench.check_log(run.stdout + run.stderr)
+    found = re.search(rf"^{name}\s*=\s*(\S+)$", run.stdout, re.MULTILINE)
+    assert found, f"ngspice printed no {name}"
+    return float(found.group(1))
+
 
 DRAIN_DECK = """* drain capacitance of sg13_hv_nmos
 
@@ -372,15 +405,41 @@ echo {done}
 
 
 def test_drain_capacitance_per_um(tmp_path):
-    executable = shutil.which("ngspice")
-    assert executable is not None, "ngspice is not on PATH"
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    (tmp_path / "drain.cir").write_text(DRAIN_DECK.format(models=models, done=bench.DONE))
-    (tmp_path / ".spiceinit").write_text(bench.spiceinit())
-    run = subprocess.run([executable, "-b", "drain.cir"], cwd=tmp_path, env=bench.environment(),
-                         capture_output=True, text=True)
-    assert run.returncode == 0
-    bench.check_log(run.stdout + run.stderr)
-    found = re.search(r"^cdrain\s*=\s*(\S+)$", run.stdout, re.MULTILINE)
-    assert found, "ngspice printed no cdrain"
-    assert float(found.group(1)) / 100 == pytest.approx(search.DRAIN_CAPACITANCE, rel=0.10)
+    cdrain = capacitance(tmp_path, DRAIN_DECK, "cdrain")
+    assert cdrain / 100 == pytest.approx(search.DRAIN_CAPACITANCE, rel=0.10)
+
+
+GATE_DECK = """* gate capacitance of sg13_hv_nmos, on
+
+.lib {{models}}/cornerMOShv.lib mos_{process}
+.temp {temp}
+
+Vd d 0 dc 0.05
+Vg g 0 dc {vlo} ac 1
+Xsw d g 0 0 sg13_hv_nmos w=100u l=0.45u ng=10
+
+.control
+set num_threads=1
+ac lin 1 400e6 400e6
+let cgate = -imag(i(vg)) / (2 * pi * 400e6)
+print cgate
+echo {{done}}
+.endc
+
+.end
+"""
+
+
+def gate_capacitance(tmp_path, corner):
+    deck = GATE_DECK.format(process=corner.process, temp=corner.temp, vlo=corner.vlo)
+    return capacitance(tmp_path, deck, "cgate") / 100
+
+
+def test_gate_capacitance_per_um(tmp_path):
+    corners = bench.corners()
+    fast = gate_capacitance(tmp_path, corners["fast_cold"])
+    assert fast == pytest.approx(bench.GATE_CAPACITANCE, rel=0.02)
+
+    # The fast corner loads the gate most, so the time constant taken with it is the longest
+    for name in ("typical", "slow_hot"):
+        assert gate_capacitance(tmp_path, corners[name]) < fast

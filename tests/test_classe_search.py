@@ -100,10 +100,19 @@ def test_decode_caps_the_bias_time():
 
 
 def test_decode_keeps_a_bias_time_under_the_limit():
-    resistor = 0.99 * BIAS_LIMIT / 30e-12
+    load = 30e-12 + 630 * bench.GATE_CAPACITANCE
+    resistor = 0.99 * BIAS_LIMIT / load
     point = search.decode("base", "ac", with_bias(30e-12, resistor), CORNERS, LIMITS)
+    assert point.amplifier.switch_width == 630.0
     assert point.amplifier.bias_resistor == pytest.approx(resistor, rel=1e-9)
     assert point.amplifier.bias_time == pytest.approx(0.99 * BIAS_LIMIT, rel=1e-9)
+
+
+def test_decode_caps_with_the_switch_gate():
+    # Under the limit with the coupling MIM alone, over it with the 630 um switch's gate
+    resistor = 0.99 * BIAS_LIMIT / 30e-12
+    point = search.decode("base", "ac", with_bias(30e-12, resistor), CORNERS, LIMITS)
+    assert point.amplifier.bias_resistor == pytest.approx(BIAS_LIMIT / (30e-12 + 630 * bench.GATE_CAPACITANCE))
 
 
 def test_decode_of_an_undrawable_spiral_raises():
@@ -135,7 +144,7 @@ def test_drain_mim_at_its_least():
 def figures(pout_dbm=3.0, pae=36.0, peak=1.5, settled=True, drift=(1e-3, 1e-3), turn_on=0.3):
     pout = 1e-3 * 10 ** (pout_dbm / 10)
     pin = 0.1 * pout
-    return Figures(pout, (0.0, 0.0), 100 * (pout - pin) / pae, pin, peak, turn_on, {}, 0.0, settled, drift, 0.45)
+    return Figures(pout, (0.0, 0.0), 100 * (pout - pin) / pae, pin, pin, peak, turn_on, {}, 0.0, settled, drift, 0.45)
 
 
 def point(block=500000.0):

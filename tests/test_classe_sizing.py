@@ -243,3 +243,53 @@ def test_selection_without_a_held_point_takes_the_ac_stand_in():
     result = {"groups": {"base-ac": group(None, [15.0, 14.0], subject=1), "base-dc": group(None, [-10.0], subject=0)}}
     assert sizing.selection(result)["base"] == ("base-ac", 1, False)
     assert "bypass" not in sizing.selection(result)
+
+
+# FAULT TABLE
+
+def fault_group(clean, faulty):
+    return {"faults": {"c0_missing": {"slow_hot": faulty}}, "clean": {"slow_hot": clean}}
+
+
+def caught(clean, faulty):
+    return sizing.fault_rows(fault_group(clean, faulty), LIMITS)[0][2]
+
+
+def test_fault_caught_by_a_row_that_passes_clean():
+    assert caught(result(pout_dbm=-3.99), result(pout_dbm=-4.01)) == "pout"
+    assert caught(result(pae=20.0, peak=2.0), result(pae=19.99, peak=2.001)) == "pae, vswitch_peak"
+
+
+def test_row_failing_clean_catches_nothing():
+    # The clean design already misses pae, so a worse pae is no catch
+    assert caught(result(pae=14.96), result(pae=11.42)) == "none"
+    assert caught(result(pae=14.96, pout_dbm=-3.9), result(pae=11.42, pout_dbm=-4.1)) == "pout"
+
+
+def test_fault_that_moves_no_row_past_its_limit():
+    assert caught(result(pae=25.0), result(pae=20.0)) == "none"
+
+
+@pytest.mark.parametrize("clean_settled, faulty_settled", [(True, False), (False, True)])
+def test_void_run_catches_nothing(clean_settled, faulty_settled):
+    assert caught(result(settled=clean_settled), result(pout_dbm=-9.0, settled=faulty_settled)) == "none (void run)"
+
+
+def test_fault_margins_keep_the_clean_margin():
+    detail = sizing.fault_rows(fault_group(result(pae=14.96), result(pae=11.42)), LIMITS)[0][3]
+    assert "pae -8.58 (clean -5.04)" in detail
+
+
+def test_failed_fault_run_is_reported():
+    rows = sizing.fault_rows(fault_group(result(), {"error": "ngspice exit status 1"}), LIMITS)
+    assert rows[0][2] == "run failed"
+
+
+def test_power_into_rfin_gives_its_own_pae():
+    figures = {"pout": 1e-3, "pin": 0.3e-3, "pin_rfin": 0.2e-3, "pdc": 4e-3}
+    assert sizing.rfin_pae(figures) == pytest.approx(20.0)
+
+
+def test_bias_time_of_a_recorded_point():
+    amplifier = {"bias_resistor": 40e3, "coupling": 2.1e-12, "switch_width": 350.0}
+    assert sizing.bias_time(amplifier) == pytest.approx(40e3 * (2.1e-12 + 350 * 2.38e-15))

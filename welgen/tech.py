@@ -3,7 +3,9 @@
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 from functools import lru_cache
 from typing import NamedTuple
 
@@ -136,7 +138,17 @@ def pcell_library():
     for path in (python, os.path.join(python, "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit writes each preprocessed module to a fixed name in the temporary directory and
+    # deletes it after the import, so processes loading at once delete each other's files.
+    # The load therefore gets a temporary directory of this process alone.
+    shared = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="welgen-kit-")
+    try:
+        tempfile.tempdir = private
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

@@ -24,7 +24,9 @@ SWITCH_LENGTH = 0.45          # um
 GATE_SWITCH_LENGTH = 0.13     # um, series switch of the LO
 MIM_ESR = 0.055               # ohm, the kit's series resistor in each cap_cmim
 MIM_MAX = 8e-12               # F, one cap_cmim
-MIM_MIN = 80e-15              # F, about the kit's 7 um square
+# Our floor, not the kit's (its least cap_cmim, 1.14 um square, is about 2 fF). A smaller MIM is
+# within the extracted capacitance of the node it sits on, so the search leaves it out.
+MIM_MIN = 80e-15              # F, a square of about 7 um
 MIM_AREA = 1.5e-15            # F/um2, cap_carea of the typical corner
 MIM_PERIMETER = 40e-18        # F/um, CJSW of cmim_core
 MEASURED = 10                 # periods in each window
@@ -32,6 +34,9 @@ SETTLE = 30                   # periods ahead of the early window
 SETTLED = 0.01                # largest relative change between the windows
 TAP_LEAK = 1e9                # ohm, gives the tap between capacitors a DC path
 STEP = 5e-12                  # s, largest time step and sample spacing
+# The switch on at the fast corner (ff, -40 C, gate at 1.32 V, drain at 0.05 V) loads the gate
+# most, so the bias time constant taken with it is never short of the true one.
+GATE_CAPACITANCE = 2.38e-15   # F/um of switch, test_classe_bench re-simulates it
 
 
 class BenchError(RuntimeError):
@@ -170,9 +175,14 @@ class Amplifier:
             raise BenchError("dc drive has no coupling capacitor or bias")
 
     @property
+    def gate_load(self):
+        """Capacitance that the bias resistor charges, F: the coupling MIM and the switch's gate."""
+        return self.coupling + GATE_CAPACITANCE * self.switch_width
+
+    @property
     def bias_time(self):
         """Time constant of the gate bias, s."""
-        return self.bias_resistor * self.coupling
+        return self.bias_resistor * self.gate_load
 
 
 # DECK
@@ -220,7 +230,7 @@ def timing(amplifier):
     return Timing(gap, SETTLE + gap + 2 * MEASURED)
 
 
-COLUMNS = ("v(d)", "v(g)", "v(out)", "v(gen)", "i(vdd)", "i(vgen)", "i(ven)", "i(vbias)",
+COLUMNS = ("v(d)", "v(g)", "v(out)", "v(gen)", "v(rfin)", "i(vdd)", "i(vgen)", "i(ven)", "i(vbias)",
            "i(vsw)", "i(vl0)", "i(vl1)", "i(vc0)", "i(vc1)", "i(vc2)", "i(vc3)", "i(vc4)", "i(vcc)")
 
 
@@ -378,6 +388,7 @@ class Figures:
     harmonics: tuple          # W, second and third
     pdc: float                # W, from vdd and from en
     pin: float                # W, delivered by the LO generator
+    pin_rfin: float           # W, into rfin, less the loss in the generator's own 50 ohm
     peak: float               # V, drain over the measured periods
     turn_on: float            # drain at turn-on over vdd, largest of the measured periods
     losses: dict              # W
@@ -455,6 +466,7 @@ def figures(times, vectors, amplifier, corner):
     pdc = -corner.vdd * late.mean(vectors["i(vdd)"]) - corner.vlo * late.mean(vectors["i(ven)"])
     pdc += -vbias * late.mean(vectors["i(vbias)"])
     pin = -late.mean(vectors["v(gen)"] * vectors["i(vgen)"])
+    pin_rfin = -late.mean(vectors["v(rfin)"] * vectors["i(vgen)"])
     if not pdc > 0:
         raise BenchError(f"the supplies deliver {pdc} W")
 
@@ -471,8 +483,9 @@ def figures(times, vectors, amplifier, corner):
     }
     for name in ("c0", "c1", "c2", "c3", "c4"):
         farad = getattr(amplifier, name)
-        count = math.ceil(farad / MIM_MAX - 1e-9) if farad else 1
-        losses[name] = late.mean(vectors[f"i(v{name})"] ** 2) * MIM_ESR / count
+        if farad:
+            count = math.ceil(farad / MIM_MAX - 1e-9)
+            losses[name] = late.mean(vectors[f"i(v{name})"] ** 2) * MIM_ESR / count
     if amplifier.drive == "ac":
         losses["bias"] = late.mean((vectors["v(g)"] - vbias) ** 2) / amplifier.bias_resistor
 
@@ -480,5 +493,5 @@ def figures(times, vectors, amplifier, corner):
     power_early = pout(early)
     drift = (abs(power - power_early) / power if power > 0 else math.inf,
              abs(gate_late - gate_early) / abs(gate_late) if gate_late else math.inf)
-    return Figures(power, harmonics, pdc, pin, float(np.max(drain)), turn_on / corner.vdd, losses,
+    return Figures(power, harmonics, pdc, pin, pin_rfin, float(np.max(drain)), turn_on / corner.vdd, losses,
                    math.sqrt(late.mean(vectors["i(vsw)"] ** 2)), max(drift) <= SETTLED, drift, corner.vdd)

@@ -182,7 +182,8 @@ def decode(network, drive, unit, corners, limits):
     extra = {}
     if drive == "ac":
         values["coupling"] = mim(values["coupling"], "coupling")
-        values["bias_resistor"] = min(values["bias_resistor"], bias_time_limit(limits) / values["coupling"])
+        gate_load = values["coupling"] + bench.GATE_CAPACITANCE * values["switch_width"]
+        values["bias_resistor"] = min(values["bias_resistor"], bias_time_limit(limits) / gate_load)
         extra = dict(coupling=values["coupling"], bias_ratio=values["bias_ratio"],
                      bias_resistor=values["bias_resistor"])
     amplifier = Amplifier(network, drive, values["switch_width"], values["gate_switch_width"], c0, c1, c2, c3,
@@ -252,7 +253,8 @@ def record(point, figures):
         "l1": dataclasses.asdict(point.l1) | {"henry": amplifier.l1.henry, "ohm": amplifier.l1.resistance},
         "area": point.area,
         "figures": None if figures is None else {
-            "pout_dbm": figures.pout_dbm, "pout": figures.pout, "pin": figures.pin, "pdc": figures.pdc,
+            "pout_dbm": figures.pout_dbm, "pout": figures.pout, "pin": figures.pin,
+            "pin_rfin": figures.pin_rfin, "pdc": figures.pdc,
             "pae": figures.pae, "de": figures.de, "peak": figures.peak, "turn_on": figures.turn_on,
             "harmonics": list(figures.harmonics), "losses": figures.losses, "switch_rms": figures.switch_rms,
             "settled": figures.settled, "drift": list(figures.drift), "vdd": figures.vdd, "wall": figures.wall},

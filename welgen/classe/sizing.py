@@ -109,7 +109,8 @@ def job(task):
         figures = bench.simulate(amplifier, corner, folder)
     except BenchError as error:
         return {"error": str(error)}
-    return {"pout_dbm": figures.pout_dbm, "pout": figures.pout, "pin": figures.pin, "pdc": figures.pdc,
+    return {"pout_dbm": figures.pout_dbm, "pout": figures.pout, "pin": figures.pin, "pin_rfin": figures.pin_rfin,
+            "pdc": figures.pdc,
             "pae": figures.pae, "de": figures.de, "peak": figures.peak, "turn_on": figures.turn_on,
             "harmonics": list(figures.harmonics), "losses": figures.losses, "switch_rms": figures.switch_rms,
             "settled": figures.settled, "drift": list(figures.drift), "vdd": figures.vdd}
@@ -223,6 +224,10 @@ def pf(farad):
     return f"{farad * 1e12:.3g}"
 
 
+def bias_time(amplifier):
+    return amplifier["bias_resistor"] * (amplifier["coupling"] + bench.GATE_CAPACITANCE * amplifier["switch_width"])
+
+
 def mw(watt):
     return f"{watt * 1e3:.3f}"
 
@@ -234,7 +239,10 @@ def margin_lines(figures, limits):
 
 
 def fault_rows(group, limits):
-    """Each fault at each corner: the rows it fails and its margin against the clean margin."""
+    """Each fault at each corner: the rows that pass clean and fail with it, and both margins of every row.
+
+    A row that the clean design already fails catches nothing, and a void run of either catches nothing.
+    """
     rows = []
     for fault, runs in group["faults"].items():
         for corner, figures in runs.items():
@@ -243,9 +251,12 @@ def fault_rows(group, limits):
                 rows.append((fault, corner, "run failed", "", ""))
                 continue
             faulty, healthy = margin_lines(figures, limits), margin_lines(clean, limits)
-            failed = [row for row, value in faulty.items() if value < 0] + ([] if figures["settled"] else ["void"])
+            if not (figures["settled"] and clean["settled"]):
+                caught = "none (void run)"
+            else:
+                caught = ", ".join(row for row in faulty if faulty[row] < 0 <= healthy[row]) or "none"
             detail = ", ".join(f"{row} {faulty[row]:+.2f} (clean {healthy[row]:+.2f})" for row in faulty)
-            rows.append((fault, corner, ", ".join(failed) or "none", detail,
+            rows.append((fault, corner, caught, detail,
                          f"{figures['pout_dbm']:.2f} dBm, {figures['pae']:.1f}%, {figures['peak']:.3f} V"))
     return rows
 
@@ -273,7 +284,7 @@ def point_table(entry):
     if amplifier["drive"] == "ac":
         lines += [f"| coupling MIM | {pf(amplifier['coupling'])} pF |",
                   f"| bias resistor | {amplifier['bias_resistor'] / 1e3:.3g} kOhm"
-                  f" (time constant {amplifier['bias_resistor'] * amplifier['coupling'] * 1e9:.1f} ns) |",
+                  f" (time constant {bias_time(amplifier) * 1e9:.1f} ns with the switch's gate) |",
                   f"| gate bias | {amplifier['bias_ratio']:.3f} vlo |"]
     for name in ("c0", "c1", "c2", "c3", "c4"):
         if name == "c4" and amplifier["network"] == "base":
@@ -290,16 +301,23 @@ def point_table(entry):
 
 
 def corner_table(item, limits):
-    lines = ["| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses |"
+             " Power into rfin (mW) | PAE with the power into rfin (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, figures in item["checks"].items():
         if "error" in figures:
-            lines.append(f"| {corner} | | | | | | | | run failed: {figures['error']} |")
+            lines.append(f"| {corner} | | | | | | | | run failed: {figures['error']} | | |")
             continue
         lines.append(f"| {corner} | {figures['pout_dbm']:.2f} | {mw(figures['pin'])} | {mw(figures['pdc'])} |"
                      f" {figures['pae']:.1f} | {figures['de']:.1f} | {figures['peak']:.3f} |"
-                     f" {figures['turn_on']:.3f} | {', '.join(misses(figures, limits)) or 'none'} |")
+                     f" {figures['turn_on']:.3f} | {', '.join(misses(figures, limits)) or 'none'} |"
+                     f" {mw(figures['pin_rfin'])} | {rfin_pae(figures):.1f} |")
     return lines
+
+
+def rfin_pae(figures):
+    """PAE with the power into rfin in place of the generator's, for comparison with papers that use it."""
+    return 100 * (figures["pout"] - figures["pin_rfin"]) / figures["pdc"]
 
 
 def loss_table(figures):
@@ -446,7 +464,8 @@ def report(result, archives):
                       f" (Pin) is {mw(slow['pin'])} mW and its own loss is {mw(slow['losses']['switch'])} mW.", ""]
 
         # FAULTS
-        lines += ["| Fault | Corner | Rows failed | Margins, against the clean design | Figures |", "|---|---|---|---|---|"]
+        lines += ["| Fault | Corner | Rows caught (pass clean, fail with the fault) | Margins, against the clean design |"
+                  " Figures |", "|---|---|---|---|---|"]
         lines += [f"| {' | '.join(row)} |" for row in fault_rows(group, limits)] + [""]
     return "\n".join(lines) + "\n"
 
