@@ -282,3 +282,86 @@ is built and the case is run.
        binding row holds there.
      - Description of the crossings outside CI (order of work, step 7).
        Pending row.
+
+Second review of issues 3, 4 and 8
+==================================
+
+Issue 14 (Repairs from the second review) reports faults found by reading
+the code of issues 3, 4 and 8 and by runs of the two chosen sizing points.
+Each is mended in the product, and each has the test or run named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Row
+     - Fault
+     - Mend
+     - Test or run
+   * - R1
+     - The kit's PCell loader writes each preprocessed module to a fixed
+       name in the temporary directory and deletes it, so processes that
+       load the kit at once delete each other's files. Eight processes
+       started together failed 4, 1 and 1 times in three tries on the code
+       before the mend (``FileNotFoundError`` on ``bondpad_code_pre.py`` and
+       ``via_stack_code_pre.py``).
+     - ``welgen.tech.pcell_library`` loads the kit with a temporary
+       directory of its own, made for the load and removed after it.
+     - ``tests/test_tech_loader.py`` starts eight processes that load the
+       kit at the same moment and needs all eight to succeed. It passed
+       three times in a row after the mend.
+   * - R2
+     - The bias time constant was R times the coupling MIM alone. An enable
+       run of the bypass point settled the gate's mean with 115.3 ns at
+       ``slow_hot`` against the 86.7 ns assumed, so the bench's settling
+       windows were closer than one time constant and the study note's
+       claim that the bias settles within the enable time was wrong.
+     - The time constant counts the switch's gate at 2.38 fF/um (the switch
+       on at the fast corner, which loads the gate most). The bench's
+       windows and the search's cap on the bias resistor use it.
+     - ``test_gate_capacitance_per_um`` repeats the ngspice AC run at the
+       three corners. ``bench.enable_time_constant`` fits the gate's mean
+       of an enable run, with tests of the fit, and a test holds the
+       estimate of the chosen bypass point against it.
+   * - R3
+     - The fault table of the sizing report listed rows that the clean
+       design already fails as catches (``pae`` for ``c0_missing`` in
+       ``classe_base`` at ``slow_hot``).
+     - The table lists only rows that pass clean and fail with the fault,
+       with both margins of every row, and a void run catches nothing.
+     - Tests of ``sizing.fault_rows`` in ``tests/test_classe_sizing.py``.
+   * - R4
+     - The comment on ``MIM_MIN`` called 80 fF the kit's 7 um square, but
+       the kit's least ``cap_cmim`` (1.14 um) is about 2 fF.
+     - The comment says that 80 fF is our own floor and why.
+     - None needed, a comment.
+   * - R5
+     - The loss table of the base network listed a C4 that the network does
+       not have.
+     - The bench charges losses only to the MIMs that a point holds.
+     - ``test_figures_of_a_sine`` and the regenerated sizing report.
+   * - R6
+     - Pin is the generator's power and includes the loss in its own 50 ohm,
+       which papers that use the power into ``rfin`` leave out.
+     - Pin is unchanged. The bench also measures the power into ``rfin``,
+       and the sizing report prints it and the PAE it gives beside Pin.
+     - The ngspice test of the bench holds Pin less the power into ``rfin``
+       against the generator current squared times 50 ohm.
+   * - R7
+     - Two reasons of expected failures in ``tests/test_classe_printed.py``
+       named the wrong quantity (A1's error given as kappa's, and A2's
+       relative error given as an angle).
+     - Both reasons are corrected.
+     - Tests that compute the figures each reason quotes.
+   * - R8
+     - The study note did not list that equation 18 as printed needs
+       t - t1, nor that equation 70 (E8) has sin(phi) for sin(2 phi) and
+       lacks the kappa^2 w0^2 V_DD^2 factor, that equation 33 holds only at
+       beta = 0 and that equation 36 leaves out the -(1 - alpha) Ia cos
+       term. The code's docstrings blamed the text conversion where the
+       note called the same forms findings about the paper.
+     - The note lists all four with the other findings, and the docstrings
+       and the note say the same thing.
+     - Strict expected failures and passing tests in
+       ``tests/test_classe_printed.py``, including a comparison of
+       equations 33 and 36 with the solver, and run S3 of the study note.

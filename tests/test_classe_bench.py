@@ -206,6 +206,7 @@ def test_figures_of_a_sine():
     assert result.pdc == pytest.approx(0.45 * 2e-3, rel=1e-9)
     assert result.pin == pytest.approx(0.54 ** 2 * 1.5 / 100, rel=1e-6)
     assert result.pin_rfin == pytest.approx(result.pin / 2, rel=1e-6)
+    assert set(result.losses) == {"l0", "l1", "switch", "c0", "c1", "c2", "c3"}
     assert result.switch_rms == pytest.approx(3e-3 / math.sqrt(2), rel=1e-6)
     assert result.peak == pytest.approx(1.2, abs=1e-9)
     assert result.turn_on == pytest.approx((0.2 + 0.5 * (1 - math.cos(PHASE))) / 0.45, rel=1e-4)
@@ -443,3 +444,43 @@ def test_gate_capacitance_per_um(tmp_path):
     # The fast corner loads the gate most, so the time constant taken with it is the longest
     for name in ("typical", "slow_hot"):
         assert gate_capacitance(tmp_path, corners[name]) < fast
+
+
+# ENABLE RUN
+
+def settling_gate(tau, start=0.37, final=0.918, stop=800e-9):
+    times = np.arange(0, round(stop / bench.STEP) + 1) * bench.STEP
+    mean = final - (final - start) * np.exp(-times / tau)
+    return times, mean + 0.6 * np.sin(2 * math.pi * F0 * times)
+
+
+@pytest.mark.parametrize("tau", [60e-9, 115e-9])
+def test_gate_time_constant_of_an_exponential(tau):
+    assert bench.gate_time_constant(*settling_gate(tau)) == pytest.approx(tau, rel=0.01)
+
+
+def test_gate_time_constant_of_a_rising_and_a_falling_gate():
+    rising = bench.gate_time_constant(*settling_gate(100e-9, start=0.2, final=0.9))
+    falling = bench.gate_time_constant(*settling_gate(100e-9, start=0.9, final=0.2))
+    assert rising == pytest.approx(100e-9, rel=0.01)
+    assert falling == pytest.approx(100e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("times, gate, message", [
+    (*settling_gate(100e-9, stop=40e-9), "too few"),
+    (*settling_gate(400e-9), "not settled"),
+    (*settling_gate(100e-9, start=0.918), "starts at its final mean"),
+])
+def test_gate_time_constant_refuses(times, gate, message):
+    with pytest.raises(BenchError, match=message):
+        bench.gate_time_constant(times, gate)
+
+
+def test_enable_deck_steps_en_and_the_bias():
+    text = bench.enable_deck(amplifier(), slow_hot())
+    assert ".ic" not in text
+    assert "Ven en 0 pulse(0 1.08 0" in text
+    assert f"Vbias bias 0 pulse(0 {bench.number(0.65 * 1.08)} 0" in text
+    assert ".tran 5e-12 8e-07 0 5e-12" in text
+    with pytest.raises(BenchError, match="ac drive"):
+        bench.enable_deck(dc_amplifier(), slow_hot())

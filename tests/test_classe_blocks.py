@@ -48,8 +48,7 @@ def test_make_and_signoff_build_the_same_cells():
 
 # CHOSEN POINTS AGAINST A NEW RUN
 
-@pytest.mark.parametrize("name", sorted(sizing.POINTS))
-def test_chosen_point_simulates_as_reported(name, tmp_path):
+def chosen(name):
     from welgen.classe import bench, search, spiral
 
     point = sizing.POINTS[name]
@@ -59,14 +58,31 @@ def test_chosen_point_simulates_as_reported(name, tmp_path):
     assert coils["l0"].henry == pytest.approx(point["l0"]["henry"], rel=1e-12)
     fields = ("drive", "switch_width", "gate_switch_width", "c0", "c1", "c2", "c3", "c4", "coupling",
               "bias_ratio", "bias_resistor")
-    amplifier = bench.Amplifier(network=name.removeprefix("classe_"), l0=coils["l0"], l1=coils["l1"],
-                                **{field: point[field] for field in fields})
-    figures = bench.simulate(amplifier, corners[search.SEARCH_CORNER], tmp_path / "run")
+    return bench.Amplifier(network=name.removeprefix("classe_"), l0=coils["l0"], l1=coils["l1"],
+                           **{field: point[field] for field in fields})
+
+
+@pytest.mark.parametrize("name", sorted(sizing.POINTS))
+def test_chosen_point_simulates_as_reported(name, tmp_path):
+    from welgen.classe import bench, search
+
+    point = sizing.POINTS[name]
+    amplifier = chosen(name)
+    figures = bench.simulate(amplifier, bench.corners()[search.SEARCH_CORNER], tmp_path / "run")
     reported = point[search.SEARCH_CORNER]
     assert figures.settled
     assert figures.pae == pytest.approx(reported["pae"], abs=0.01)
     assert figures.pout_dbm == pytest.approx(reported["pout_dbm"], abs=0.01)
     assert figures.peak == pytest.approx(reported["peak"], abs=1e-3)
+
+
+def test_bias_time_bounds_an_enable_run(tmp_path):
+    # An enable run of the chosen bypass point settles the gate's mean at slow_hot, where it is slowest
+    from welgen.classe import bench
+
+    amplifier = chosen("classe_bypass")
+    fitted = bench.enable_time_constant(amplifier, bench.corners()["slow_hot"], tmp_path)
+    assert fitted <= amplifier.bias_time <= 1.15 * fitted
 
 
 @pytest.mark.parametrize("width, fingers, finger_width", [

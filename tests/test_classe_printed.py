@@ -1,11 +1,12 @@
+import dataclasses
 import math
 
 import pytest
 
 from welgen.classe import printed
-from welgen.classe.equations import off_state
-from welgen.classe.printed import CORRECTED, POINTS, RMS_CORRECTED, Reading, RmsReading
-from welgen.classe.waveform import NetworkError, nominal
+from welgen.classe.equations import design, off_state
+from welgen.classe.printed import CORRECTED, POINTS, RMS_CORRECTED, Reading, RmsReading, e8, e8_quadrature, il0_ramp_printed
+from welgen.classe.waveform import NetworkError, nominal, steady_state
 
 TOLERANCE = printed.TOLERANCE
 EXACT = 1e-9                  # for forms that should agree to rounding
@@ -39,11 +40,20 @@ def test_equation_50_derived_last_term():
 # EQUATIONS 15 TO 17
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "Equations 15 and 17 with a2 = 2 pi (1 - D)(q - 1) + phi as printed, at our phi: A1 and kappa are off by"
-    " up to 52 relative (kappa -25.99 against 2.50 at q = 1.65, D = 0.5). They agree only at q = 1.5,"
-    " D = 0.5, where 2 pi (1 - D)(q - 1) = pi / 2 makes the sign of phi irrelevant."))
+    "Equations 15 and 17 with a2 = 2 pi (1 - D)(q - 1) + phi as printed, at our phi: A1 is off by up to 52"
+    " relative (-9.52 against -0.179 at q = 1.65, D = 0.5) and kappa by up to 11.4 (-25.99 against 2.50 at the"
+    " same point). They agree only at q = 1.5, D = 0.5, where 2 pi (1 - D)(q - 1) = pi / 2 makes the sign of"
+    " phi irrelevant."))
 def test_equations_15_17_as_printed():
     assert max(printed.coefficient_errors(1)) <= TOLERANCE
+
+
+def test_equations_15_17_errors_named_in_the_reason():
+    ours = off_state(1.65, 0.5)
+    a1, kappa = printed.amplitude_a1_kappa(1.65, 0.5, ours.phi, 1)
+    assert printed.relative(a1, ours.a1) == pytest.approx(52.2, abs=0.05)
+    assert printed.relative(kappa, ours.kappa) == pytest.approx(11.4, abs=0.05)
+    assert max(printed.coefficient_errors(1)) == pytest.approx(52.2, abs=0.05)
 
 
 def test_equations_15_17_with_a2_minus_phi():
@@ -56,9 +66,19 @@ def test_equation_16():
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "Equations 15 to 17 with phi from equation 20: the best of the 16 readings (n = n2, D on, a2 with -phi,"
-    " kappa > 0) is off by 3.0 (phi in rad) at q = 0.8, D = 0.4, because equation 20 fails at D = 0.4."))
+    " kappa > 0) is off by 3.0 relative in A2 at q = 0.8, D = 0.4, where phi is off by 0.245 rad, because"
+    " equation 20 fails at D = 0.4."))
 def test_equations_15_to_17_with_20():
     assert least_worst({reading.label: printed.state_errors(reading) for reading in printed.READINGS}) <= TOLERANCE
+
+
+def test_equations_15_to_17_with_20_errors_named_in_the_reason():
+    reading = Reading("n2", "on", -1, "positive")
+    assert printed.best({item.label: printed.state_errors(item) for item in printed.READINGS})[0] == reading.label
+    ours, state = off_state(0.8, 0.4), printed.printed_state(0.8, 0.4, reading)
+    assert printed.relative(state.a2, ours.a2) == pytest.approx(3.0, abs=0.05)
+    assert abs(printed.wrap(state.phi - ours.phi)) == pytest.approx(0.245, abs=0.001)
+    assert max(printed.state_errors(reading)) == pytest.approx(3.0, abs=0.05)
 
 
 def test_equations_15_to_17_with_derived_g1():
@@ -228,3 +248,80 @@ def test_no_points():
 def test_report_runs():
     text = printed.report()
     assert "EQUATION 20" in text and "EQUATION 26" in text and "VERDICTS" in text
+
+
+# EQUATION 18
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "Equation 18 as printed, VDD t / L0 + iL(t1), jumps by VDD t1 / L0 at t1 (q^2 t1 over Ceq w0 VDD,"
+    " 6.37 at q = 1.3, D = 0.4); the ramp needs t - t1."))
+def test_equation_18_as_printed_is_continuous():
+    for q, duty in POINTS:
+        ours = off_state(q, duty)
+        assert float(il0_ramp_printed(ours, ours.turn_on)) == pytest.approx(float(ours.il0(ours.turn_on)), rel=TOLERANCE)
+
+
+def test_equation_18_with_t_less_t1_is_periodic():
+    for q, duty in POINTS:
+        ours = off_state(q, duty)
+        assert float(ours.il0(2 * math.pi)) == pytest.approx(float(ours.il0(0.0)), rel=EXACT, abs=EXACT)
+
+
+# EQUATION 70 (E8)
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "E8 as printed has sin(phi) where the integral of cos^2 over the on interval needs sin(2 phi), and lacks"
+    " the factor kappa^2 w0^2 VDD^2 of the drain current; it is 0.155 of its integral at q = 0.8, D = 0.4."))
+def test_equation_70_as_printed():
+    for q, duty in POINTS:
+        ours = off_state(q, duty)
+        assert printed.relative(e8(ours, "printed"), e8_quadrature(ours)) <= TOLERANCE
+
+
+def test_equation_70_derived():
+    for q, duty in POINTS:
+        ours = off_state(q, duty)
+        assert printed.relative(e8(ours, "derived"), e8_quadrature(ours)) <= EXACT
+
+
+# EQUATIONS 33 AND 36 AGAINST THE SOLVER
+# A designed classe_base network at small losses (spiral Q 1000, MIM Q 10000, Ron 0.02 ohm), whose C1
+# and C2 rms currents are read off the solver's losses.
+
+def solver_rms(beta, alpha=0.2):
+    result = design(1.3, alpha, beta, 2e-3)
+    values = dataclasses.replace(result.network.with_quality(1000.0, 10000.0), ron=0.02)
+    state = steady_state(values.network(), 400e6, 0.4, points=8000)
+    scale = result.ceq * 2 * math.pi * 400e6 * result.vdd
+    return {name: math.sqrt(state.loss(name) / getattr(values, f"r_{name}")) / scale for name in ("c1", "c2")}
+
+
+@pytest.fixture(scope="module")
+def solved():
+    return {beta: solver_rms(beta) for beta in (0.02, 0.5)}
+
+
+def test_equation_33_at_small_beta(solved):
+    assert printed.c1_rms_printed(off_state(1.3, 0.4)) == pytest.approx(solved[0.02]["c1"], rel=0.02)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "Equation 33 takes the L0 current's E1 to E6 for C1, which holds only at beta = 0. At beta = 0.5"
+    " (q = 1.3, alpha = 0.2) it gives 1.745 against the solver's 1.141, 53% high."))
+def test_equation_33_at_half_beta(solved):
+    assert printed.c1_rms_printed(off_state(1.3, 0.4)) == pytest.approx(solved[0.5]["c1"], rel=0.1)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "Equation 36 leaves out the -(1 - alpha) Ia cos(w0 t + phi) term of the C2 current. At q = 1.3,"
+    " alpha = 0.2, beta = 0.5 it gives 0.719 against the solver's 3.035."))
+def test_equation_36(solved):
+    assert printed.c2_rms_printed(off_state(1.3, 0.4), 0.5) == pytest.approx(solved[0.5]["c2"], rel=0.1)
+
+
+@pytest.mark.parametrize("beta", [0.02, 0.5])
+def test_capacitor_currents_with_every_term(solved, beta):
+    # The solver does not take the output current as sinusoidal, which costs up to 2.4% here
+    c1, c2 = printed.capacitor_rms_quadrature(off_state(1.3, 0.4), 0.2, beta)
+    assert c1 == pytest.approx(solved[beta]["c1"], rel=0.05)
+    assert c2 == pytest.approx(solved[beta]["c2"], rel=0.05)

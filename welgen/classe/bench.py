@@ -495,3 +495,81 @@ def figures(times, vectors, amplifier, corner):
              abs(gate_late - gate_early) / abs(gate_late) if gate_late else math.inf)
     return Figures(power, harmonics, pdc, pin, pin_rfin, float(np.max(drain)), turn_on / corner.vdd, losses,
                    math.sqrt(late.mean(vectors["i(vsw)"] ** 2)), max(drift) <= SETTLED, drift, corner.vdd)
+
+
+# ENABLE RUN
+# The gate's mean after en and the bias step up with the LO running, from no preset. This checks
+# the bias time constant that the windows are set from; the enable row has a bench of its own.
+
+ENABLE_STOP = 800e-9          # s
+FIT_SPAN = (0.8, 0.05)        # share of the first period's distance to the final mean, where the fit runs
+FINAL_PERIODS = 20
+
+
+def enable_deck(amplifier, corner, stop=ENABLE_STOP):
+    """The sizing deck with en and the bias stepping up at t = 0 and the coupling MIM uncharged."""
+    if amplifier.drive != "ac":
+        raise BenchError("an enable run needs the ac drive")
+    vbias = amplifier.bias_ratio * corner.vlo
+    changes = {
+        "Ven ": f"Ven en 0 pulse(0 {number(corner.vlo)} 0 {number(EDGE)} {number(EDGE)} 1 2)",
+        "Vbias ": f"Vbias bias 0 pulse(0 {number(vbias)} 0 {number(EDGE)} {number(EDGE)} 1 2)",
+        ".tran ": f".tran {number(STEP)} {number(stop)} 0 {number(STEP)}",
+        ".ic ": None,
+    }
+    lines, seen = [], set()
+    for line in deck(amplifier, corner, title=f"classe_{amplifier.network} enable run").splitlines():
+        start = next((key for key in changes if line.startswith(key)), None)
+        if start is not None:
+            seen.add(start)
+            if changes[start] is None:
+                continue
+            line = changes[start]
+        lines.append(line)
+    if seen != set(changes):
+        raise BenchError(f"the sizing deck lacks {sorted(set(changes) - seen)}")
+    return "\n".join(lines) + "\n"
+
+
+def gate_time_constant(times, gate):
+    """Time constant of the gate's mean per period, fitted on a log scale, s."""
+    periods = int(round((times[-1] - times[0]) * F0 + 1e-6))
+    if periods < 2 * FINAL_PERIODS:
+        raise BenchError(f"{periods} periods are too few to fit the gate's settling")
+    means = np.array([Span(times, index, 1).mean(gate) for index in range(periods)])
+    final = float(np.mean(means[-FINAL_PERIODS:]))
+    distance = final - means
+    first = distance[0]
+    if not abs(first) > 1e-6:
+        raise BenchError("the gate starts at its final mean")
+    share = distance / first
+    fitted = np.nonzero((share < FIT_SPAN[0]) & (share > FIT_SPAN[1]))[0]
+    if len(fitted) < 5:
+        raise BenchError(f"only {len(fitted)} periods between {FIT_SPAN[0]} and {FIT_SPAN[1]} of the first distance")
+    tail = means[-FINAL_PERIODS:]
+    if float(np.max(tail) - np.min(tail)) > SETTLED * abs(first):
+        raise BenchError("the gate's mean has not settled by the end of the run")
+    slope = np.polyfit((fitted + 0.5) / F0, np.log(share[fitted]), 1)[0]
+    if not slope < 0:
+        raise BenchError("the gate's mean moves away from its final value")
+    return -1 / slope
+
+
+def enable_time_constant(amplifier, corner, folder):
+    """Run the enable deck in folder and return the fitted time constant of the gate's mean, s."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise BenchError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "enable.cir").write_text(enable_deck(amplifier, corner))
+    (folder / ".spiceinit").write_text(spiceinit())
+    with open(folder / "ngspice.log", "w") as log:
+        status = subprocess.run([executable, "-b", "enable.cir"], cwd=folder, env=environment(),
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise BenchError(f"ngspice exit status {status} in {folder}")
+    check_log((folder / "ngspice.log").read_text(errors="replace"))
+    times, vectors = read_wave(folder / "wave.txt")
+    (folder / "wave.txt").unlink()
+    return gate_time_constant(times, vectors["v(g)"])

@@ -41,9 +41,10 @@ class OffState:
     [0, 2 pi (1 - D)] while off. The current alpha Ia cos(w0 t + phi) leaves the
     drain into the tapped capacitor.
 
-    Two printed terms are read as the derivation gives them. Equation 13 prints
+    Three printed terms are read as the derivation gives them. Equation 13 prints
     a sine and a trailing "+ V_DD"; the derivative of equation 11 gives a cosine
-    and no constant. Equation 18 is the on-state ramp of L0.
+    and no constant. Equation 18, the on-state ramp of L0, prints VDD t / L0 +
+    iL(t1), which jumps at t1; the ramp needs t - t1.
     """
 
     q: float
@@ -93,7 +94,8 @@ def off_state(q, duty):
     With kappa cos(phi) and kappa sin(phi) as unknowns in place of kappa and
     phi, all four conditions are linear, so one 4 x 4 system gives A1, A2,
     kappa and phi. This stands in for equations 15 to 17 and 20, whose printed
-    forms do not survive the text conversion.
+    forms are wrong under every plausible reading of the text conversion, a
+    finding about the paper (welgen.classe.printed holds each one).
     """
     if not q > 0 or abs(q - 1) < 1e-9:
         raise NetworkError(f"q = {q} must be positive and not 1 (equation 11 divides by q^2 - 1)")

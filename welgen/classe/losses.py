@@ -5,7 +5,9 @@ Power Amplifier", section 3. As there, each element's current is taken from
 the lossless design and charged to its series resistance, so the budget holds
 to first order in the losses. The rms values are the integrals of equation 24
 and its kin, taken by quadrature of the section 2 waveforms, because the closed
-forms of Appendix B do not survive the text conversion.
+forms of Appendix B and the capacitor currents of equations 33 and 36 are wrong
+under every plausible reading of the text conversion. Such a form is a finding
+about the paper, not about our copy (welgen.classe.printed holds each one).
 """
 
 import dataclasses

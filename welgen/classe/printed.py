@@ -318,6 +318,73 @@ def loss_term_quadrature(state, nodes=QUADRATURE_NODES):
     return tuple(terms)
 
 
+# EQUATIONS 18, 33, 36 AND 70
+# Currents of C1 and C2 over Ceq w0 VDD, with C0 = beta Ceq, C1 C2 / (C1 + C2) = (1 - beta) Ceq and
+# alpha = C1 / (C1 + C2), so that the drain current is kappa cos(theta + phi) and Ia is kappa / alpha.
+
+def il0_ramp_printed(state, theta):
+    """Equation 18 as printed, VDD t / L0 + iL(t1), where the ramp needs t - t1."""
+    return float(state.il0(state.turn_on)) + state.q * state.q * np.asarray(theta, dtype=float)
+
+
+def e8(state, form="printed"):
+    """Equation 70, the on interval's share of the C1 current, with D of Appendix B the off-fraction.
+
+    "printed" is the form as it stands. "derived" is the integral of (kappa cos(theta + phi))^2 over
+    the on interval, which has sin(2 phi) for the printed sin(phi) and the factor kappa^2, that is
+    kappa^2 w0^2 VDD^2 in the paper's units.
+    """
+    _choice("form", form, ("printed", "derived"))
+    off = 1 - state.duty
+    phi = state.phi
+    if form == "printed":
+        return PERIOD / 2 * (1 - off) + (math.sin(phi) - math.sin(4 * math.pi * off + 2 * phi)) / 4
+    return state.kappa ** 2 * (PERIOD / 2 * (1 - off) + (math.sin(2 * phi) - math.sin(4 * math.pi * off + 2 * phi)) / 4)
+
+
+def e8_quadrature(state, nodes=QUADRATURE_NODES):
+    nodes = _nodes(nodes)
+    return _gauss(lambda t: (state.kappa * np.cos(t + state.phi)) ** 2, state.turn_on, PERIOD, nodes)
+
+
+def c1_rms_printed(state, e8_form="derived"):
+    """Equation 33 with the integrals of E1 to E6 and the E8 of e8_form, the radical over the whole sum.
+
+    E1 to E6 are the L0 current's, so the form holds where the C1 current is the L0 current while
+    off, which is beta = 0.
+    """
+    return math.sqrt((sum(loss_term_quadrature(state)[:6]) + e8(state, e8_form)) / PERIOD)
+
+
+def c2_rms_printed(state, beta):
+    """Equation 36, the series capacitance times the rms of dV1/dt while off, as in equation 30."""
+    q = state.q
+    terms = loss_term_quadrature(state)
+    total = terms[0] + terms[1] + terms[2] / q ** 4 + terms[3] + terms[4] / q ** 2 + terms[5] / q ** 2
+    return (1 - beta) * math.sqrt(total / PERIOD)
+
+
+def capacitor_rms_quadrature(state, alpha, beta, nodes=QUADRATURE_NODES):
+    """rms of the C1 and C2 currents over the period, from the tap's charge balance."""
+    nodes = _nodes(nodes)
+    start = state.turn_on
+
+    def drain(t):
+        return state.kappa * np.cos(t + state.phi)
+
+    def c1(t):
+        return np.where(t <= start, (1 - beta) * state.dv1(t), 0.0) + drain(t)
+
+    def c2(t):
+        return np.where(t <= start, (1 - beta) * state.dv1(t), 0.0) - (1 - alpha) / alpha * drain(t)
+
+    result = []
+    for current in (c1, c2):
+        square = sum(_gauss(lambda t: current(t) ** 2, low, high, nodes) for low, high in ((0.0, start), (start, PERIOD)))
+        result.append(math.sqrt(square / PERIOD))
+    return tuple(result)
+
+
 # COMPARISON
 
 def wrap(angle, span=2 * math.pi):
@@ -437,7 +504,29 @@ def verdicts(points=POINTS):
                              {CORRECTED.label: state_errors(CORRECTED, points)}),
         "26 rms iL0": ({reading.label: rms_errors(reading, points) for reading in RMS_READINGS},
                        {RMS_CORRECTED.label: rms_errors(RMS_CORRECTED, points)}),
+        "70 E8": ({"printed": e8_errors("printed", points)}, {"derived": e8_errors("derived", points)}),
+        "33 rms iC1": ({f"at beta={beta}": capacitor_errors(0, beta, points) for beta in CAPACITOR_BETAS}, {}),
+        "36 rms iC2": ({f"at beta={beta}": capacitor_errors(1, beta, points) for beta in CAPACITOR_BETAS}, {}),
     }
+
+
+CAPACITOR_ALPHA = 0.2
+CAPACITOR_BETAS = (0.0, 0.5)
+
+
+def e8_errors(form, points=POINTS):
+    """Relative error of equation 70 against its integral."""
+    return [relative(e8(off_state(q, duty), form), e8_quadrature(off_state(q, duty))) for q, duty in _points(points)]
+
+
+def capacitor_errors(index, beta, points=POINTS):
+    """Relative error of equation 33 (index 0) or 36 (index 1) against the C1 or C2 current with every term."""
+    errors = []
+    for q, duty in _points(points):
+        ours = off_state(q, duty)
+        value = c1_rms_printed(ours) if index == 0 else c2_rms_printed(ours, beta)
+        errors.append(relative(value, capacitor_rms_quadrature(ours, CAPACITOR_ALPHA, beta)[index]))
+    return errors
 
 
 # REPORT
@@ -511,6 +600,23 @@ def report(points=POINTS):
                                               in zip(terms, loss_term_quadrature(ours))])
         _table(lines, f"APPENDIX B ({reading.label}), each E term over the quadrature of the integral it stands for",
                ["q", "D", "E1", "E2", "E3", "E4", "E5", "E6", "E7"], rows)
+
+    _table(lines, "EQUATION 70, E8 over the integral of the drain current squared over the on interval",
+           ["q", "D", "kappa", "printed", "derived"],
+           [[f"{q}", f"{duty}", f"{states[q, duty].kappa:.6f}"]
+            + [f"{e8(states[q, duty], form) / e8_quadrature(states[q, duty]):.6f}" for form in ("printed", "derived")]
+            for q, duty in points])
+
+    rows = []
+    for q, duty in points:
+        ours = states[q, duty]
+        for beta in CAPACITOR_BETAS:
+            c1, c2 = capacitor_rms_quadrature(ours, CAPACITOR_ALPHA, beta)
+            rows.append([f"{q}", f"{duty}", f"{beta}", f"{c1:.6f}", f"{c1_rms_printed(ours):.6f}", f"{c2:.6f}",
+                         f"{c2_rms_printed(ours, beta):.6f}"])
+    _table(lines, f"EQUATIONS 33 AND 36, rms of iC1 and iC2 over Ceq w0 VDD at alpha = {CAPACITOR_ALPHA},"
+           " every term against the printed form (E8 derived)",
+           ["q", "D", "beta", "iC1", "eq 33", "iC2", "eq 36"], rows)
 
     lines.append("")
     lines.append("VERDICTS, worst error over the points (phi in rad, the others relative)")

@@ -31,6 +31,7 @@ The free choices are q, alpha, beta and Pout. The sizing search picks them. The 
 Our copy of the paper is a text conversion. These readings were taken, and each is stated in the code.
 
 - Equation 13 prints a sine and a trailing "+ V_DD". The derivative of equation 11 gives a cosine and no constant, and the code uses that.
+- Equation 18 prints the on-state ramp as V_DD t / L0 + i(t1), which jumps by V_DD t1 / L0 at t1. The ramp needs t - t1, and the code uses that.
 - Equations 25 and 27 print I_L0 and r_L0 where r_L0 and r_L1 are meant.
 - Equation 23 names a variable h that the appendix never defines. Pdc is taken as VDD times the mean L0 current, as the text says.
 - The closed forms 15 to 17 and 20 are not used. In their place `off_state(q, D)` solves V1(0) = 0, V1(t1) = 0, dV1(t1)/dt = 0 and a periodic L0 current as one 4 x 4 linear system in A1, A2, kappa cos(phi) and kappa sin(phi). It agrees with the solver to 2e-5 in the peak and 3e-5 in kappa (run S1, section Equation 11 against the solver).
@@ -43,8 +44,13 @@ We also coded the printed closed forms as they stand, with every plausible readi
 | 15, 17 (A1, kappa), at our phi | a2 with -phi in place of +phi | 2.4e-13 | reproduces only with the sign changed. As printed, off by up to 52 relative |
 | 20 (phi) | n = n2 in g1, D the on-fraction | 0.245 rad | fails at D = 0.4. It is exact at D = 0.5 only because sin(n1) = 0 there |
 | 26 (rms of iL0), Appendix B | D the off-fraction, plain products in E4 to E6 | 2.41 relative | fails. The printed squares are off by up to 30.5 |
+| 70 (E8) | D the off-fraction | 0.964 relative | fails. It prints sin(phi) where the integral of the on interval needs sin(2 phi), and lacks the factor kappa^2 w0^2 V_DD^2 of the drain current |
+| 33 (rms of iC1) | E8 as derived, the radical over the whole sum | 0.533 relative at beta = 0.5 | holds only at beta = 0. It reuses the L0 current's E1 to E6, which are the C1 current only when C0 is absent |
+| 36 (rms of iC2) | as printed | 0.928 relative | fails. It leaves out the -(1 - alpha) Ia cos(w0 t + phi) term of the C2 current |
 
-Appendix A treats D as the on-fraction and Appendix B as the off-fraction (E1, E2 and E7 match their integrals only that way). These are findings about the paper. The design uses none of the failing forms, and the failing comparisons stay in `tests/test_classe_printed.py` as strict expected failures.
+Appendix A treats D as the on-fraction and Appendix B as the off-fraction (E1, E2 and E7 match their integrals only that way). Equations 33 and 36 were also held against the solver at q = 1.3, alpha = 0.2 and small losses. At beta = 0.5 equation 33 gives 53% more C1 current than the solver and equation 36 gives a quarter of its C2 current, while the currents with every term agree with the solver within 2.4% (tests of `tests/test_classe_printed.py`).
+
+A form that is wrong under every plausible reading of the text conversion is a finding about the paper, not about our copy, and the code says the same. The design uses none of the failing forms. `welgen.classe.losses` integrates the element currents and does not use equations 33, 36 or 70. The failing comparisons stay in `tests/test_classe_printed.py` as strict expected failures.
 
 ## Solver
 

@@ -2,7 +2,6 @@
 
 # Printed closed forms against our solution
 
-```
 Printed closed forms against off_state, D the on-fraction, tolerance 1e-06
 
 EQUATION 20, phi as printed tan^-1, so ours is also shown modulo pi
@@ -165,6 +164,42 @@ APPENDIX B (D=on products), each E term over the quadrature of the integral it s
   1.65  0.4  0.746923  0.588012  0.786639  180.814874   29.022510   0.385193  4.808844
   1.65  0.5  1.000000  1.000000  1.321343    1.000000    4.819349   0.808074  1.000000
 
+EQUATION 70, E8 over the integral of the drain current squared over the on interval
+     q    D     kappa   printed   derived
+   0.8  0.4  2.129945  0.155167  1.000000
+   0.8  0.5  4.534506  0.035635  1.000000
+   1.2  0.4  1.153470  0.591461  1.000000
+   1.2  0.5  3.077329  0.084233  1.000000
+   1.3  0.4  1.082588  0.774201  1.000000
+   1.3  0.5  2.721739  0.114175  1.000000
+   1.5  0.4  1.534167  0.463446  1.000000
+   1.5  0.5  2.300227  0.188544  1.000000
+  1.65  0.4  2.255847  0.211378  1.000000
+  1.65  0.5  2.503597  0.168869  1.000000
+
+EQUATIONS 33 AND 36, rms of iC1 and iC2 over Ceq w0 VDD at alpha = 0.2, every term against the printed form (E8 derived)
+     q    D  beta       iC1     eq 33        iC2     eq 36
+   0.8  0.4   0.0  1.377998  1.377998   6.926646  1.428795
+   0.8  0.4   0.5  1.254290  1.377998   6.451784  0.714398
+   0.8  0.5   0.0  2.988107  2.988107  13.708028  1.897775
+   0.8  0.5   0.5  2.950329  2.988107  13.240151  0.948887
+   1.2  0.4   0.0  1.561542  1.561542   3.721243  1.435018
+   1.2  0.4   0.5  1.018338  1.561542   3.425051  0.717509
+   1.2  0.5   0.0  2.503594  2.503594   9.355448  1.891921
+   1.2  0.5   0.5  2.146308  2.503594   8.985943  0.945960
+   1.3  0.4   0.0  1.745438  1.745438   3.141011  1.437511
+   1.3  0.4   0.5  1.140030  1.745438   3.017343  0.718755
+   1.3  0.5   0.0  2.480138  2.480138   8.206066  1.890249
+   1.3  0.5   0.5  2.008544  2.480138   7.899871  0.945125
+   1.5  0.4   0.0  2.283436  2.283436   3.620857  1.444317
+   1.5  0.4   0.5  1.635220  2.283436   3.930453  0.722159
+   1.5  0.5   0.0  2.676668  2.676668   6.484994  1.886951
+   1.5  0.5   0.5  2.003719  2.676668   6.426632  0.943475
+  1.65  0.4   0.0  2.821032  2.821032   5.440004  1.451761
+  1.65  0.4   0.5  2.173573  2.821032   5.884327  0.725881
+  1.65  0.5   0.0  3.070804  3.070804   6.536454  1.884919
+  1.65  0.5   0.5  2.322432  3.070804   6.748805  0.942459
+
 VERDICTS, worst error over the points (phi in rad, the others relative)
   20 phi (mod pi)    n=n1 D=on                                   6.793e-01  fails
   20 phi (mod pi)    n=n1 D=off                                  6.271e-01  fails
@@ -201,4 +236,13 @@ VERDICTS, worst error over the points (phi in rad, the others relative)
   26 rms iL0         D=on products                               2.411e+00  fails
   26 rms iL0         D=off products J-derived                    2.452e-15  reproduces
   26 rms iL0         best printed reading: D=off products, worst 2.411e+00
+  70 E8              printed                                     9.644e-01  fails
+  70 E8              derived                                     5.075e-15  reproduces
+  70 E8              best printed reading: printed, worst 9.644e-01
+  33 rms iC1         at beta=0.0                                 1.242e-15  reproduces
+  33 rms iC1         at beta=0.5                                 5.334e-01  fails
+  33 rms iC1         best printed reading: at beta=0.0, worst 1.242e-15
+  36 rms iC2         at beta=0.0                                 8.616e-01  fails
+  36 rms iC2         at beta=0.5                                 9.283e-01  fails
+  36 rms iC2         best printed reading: at beta=0.0, worst 8.616e-01
 ```
