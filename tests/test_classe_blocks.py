@@ -49,17 +49,14 @@ def test_make_and_signoff_build_the_same_cells():
 # CHOSEN POINTS AGAINST A NEW RUN
 
 def chosen(name):
-    from welgen.classe import bench, search, spiral
+    from welgen.classe import bench
+    from welgen.classe import sizing as study
 
     point = sizing.POINTS[name]
-    corners = bench.corners()
-    coils = {coil: search.inductor(spiral.Spiral(point[coil]["width"], point[coil]["space"], point[coil]["diameter"],
-                                                 point[coil]["turns"]), corners) for coil in ("l0", "l1")}
-    assert coils["l0"].henry == pytest.approx(point["l0"]["henry"], rel=1e-12)
-    fields = ("drive", "switch_width", "gate_switch_width", "c0", "c1", "c2", "c3", "c4", "coupling",
-              "bias_ratio", "bias_resistor")
-    return bench.Amplifier(network=name.removeprefix("classe_"), l0=coils["l0"], l1=coils["l1"],
-                           **{field: point[field] for field in fields})
+    amplifier = study.chosen_amplifier(name, point, bench.corners())
+    assert amplifier.l0.henry == pytest.approx(point["l0"]["henry"], rel=1e-12)
+    assert amplifier.l1.henry == pytest.approx(point["l1"]["henry"], rel=1e-12)
+    return amplifier
 
 
 @pytest.mark.parametrize("name", sorted(sizing.POINTS))

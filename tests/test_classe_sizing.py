@@ -293,3 +293,15 @@ def test_power_into_rfin_gives_its_own_pae():
 def test_bias_time_of_a_recorded_point():
     amplifier = {"bias_resistor": 40e3, "coupling": 2.1e-12, "switch_width": 350.0}
     assert sizing.bias_time(amplifier) == pytest.approx(40e3 * (2.1e-12 + 350 * 2.38e-15))
+
+
+# ENABLE RUNS
+
+def test_enable_command_fails_when_a_run_fails(monkeypatch, capsys):
+    def failing(amplifier, corner, folder):
+        raise bench.BenchError("ngspice exit status 1")
+
+    monkeypatch.setattr(bench, "enable_time_constant", failing)
+    with pytest.raises(SystemExit, match="an enable run failed"):
+        sizing.main(["enable", "--workers", "1"])
+    assert "failed: ngspice exit status 1" in capsys.readouterr().out

@@ -124,9 +124,13 @@ def check_corners(corners):
     return found
 
 
-def run_all(tasks, workers):
+def run_all_jobs(function, tasks, workers):
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(job, tasks))
+        return list(pool.map(function, tasks))
+
+
+def run_all(tasks, workers):
+    return run_all_jobs(job, tasks, workers)
 
 
 def misses(figures, limits):
@@ -470,6 +474,45 @@ def report(result, archives):
     return "\n".join(lines) + "\n"
 
 
+# ENABLE RUNS OF THE CHOSEN POINTS
+
+def chosen_amplifier(name, point, corners):
+    """The amplifier of one chosen point of welgen/blocks/sizing.py."""
+    from . import spiral
+
+    coils = {coil: search.inductor(spiral.Spiral(point[coil]["width"], point[coil]["space"], point[coil]["diameter"],
+                                                 point[coil]["turns"]), corners) for coil in ("l0", "l1")}
+    fields = ("drive", "switch_width", "gate_switch_width", "c0", "c1", "c2", "c3", "c4", "coupling",
+              "bias_ratio", "bias_resistor")
+    return bench.Amplifier(network=name.removeprefix("classe_"), l0=coils["l0"], l1=coils["l1"],
+                           **{field: point[field] for field in fields})
+
+
+def enable_job(task):
+    amplifier, corner, folder = task
+    try:
+        return bench.enable_time_constant(amplifier, corner, folder)
+    except BenchError as error:
+        return str(error)
+
+
+def enable_table(points, workers, corners):
+    """Bias time constant of each chosen point against the fit of an enable run at each corner."""
+    names = ("typical", "slow_hot", "fast_cold")
+    amplifiers = {name: chosen_amplifier(name, point, corners) for name, point in sorted(points.items())}
+    tasks = [(amplifier, corners[corner], Path("build", "search", "enable", name, corner))
+             for name, amplifier in amplifiers.items() for corner in names]
+    outcomes = run_all_jobs(enable_job, tasks, workers)
+    lines = ["| Point | Estimate (ns) | MIM alone (ns) | " + " | ".join(f"Enable run at {name} (ns)" for name in names) + " |",
+             "|---|---|---|---|---|---|"]
+    for index, (name, amplifier) in enumerate(amplifiers.items()):
+        fitted = outcomes[index * len(names):(index + 1) * len(names)]
+        cells = [f"{value * 1e9:.1f}" if isinstance(value, float) else f"failed: {value}" for value in fitted]
+        lines.append(f"| {name} | {amplifier.bias_time * 1e9:.1f} |"
+                     f" {amplifier.bias_resistor * amplifier.coupling * 1e9:.1f} | {' | '.join(cells)} |")
+    return lines, outcomes
+
+
 # COMMAND
 
 def load_archives(folders):
@@ -496,7 +539,20 @@ def main(arguments=None):
     write = commands.add_parser("report", help="the report and the chosen parameters")
     write.add_argument("folders", nargs="+", type=Path)
     write.add_argument("--checks", type=Path, default=CHECK_FILE)
+    enable = commands.add_parser("enable", help="enable runs of the chosen points against their bias time constant")
+    enable.add_argument("--workers", type=int, default=2)
     options = parser.parse_args(arguments)
+
+    if options.command == "enable":
+        from ..blocks.sizing import POINTS
+
+        if options.workers < 1:
+            raise SystemExit("at least one worker")
+        lines, outcomes = enable_table(POINTS, options.workers, bench.corners())
+        print("\n".join(lines))
+        if not all(isinstance(value, float) for value in outcomes):
+            raise SystemExit("an enable run failed")
+        return
 
     if options.command == "check":
         if options.workers < 1:
