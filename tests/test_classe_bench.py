@@ -107,18 +107,58 @@ def test_corner_with_unknown_cap_raises():
 # AMPLIFIER
 
 def test_amplifiers_of_both_networks_build():
-    assert amplifier().bias_time == pytest.approx(3000.0 * (5e-12 + 800 * bench.GATE_CAPACITANCE))
+    assert amplifier().bias_time == pytest.approx(3000.0 * (1.1 * 5e-12 + 800 * bench.GATE_CAPACITANCE))
     dc_amplifier()
     amplifier(network="bypass", drive="dc", c4=2e-12, coupling=0.0, bias_ratio=0.0, bias_resistor=0.0)
 
 
 def test_bias_time_counts_the_switch_gate():
-    # 20 kOhm charging 5 pF and 800 um at 2.38 fF/um, 138.1 ns, where the MIM alone gives 100 ns
+    # 20 kOhm charging 5 pF at its largest corner (5.5 pF) and 800 um at 2.38 fF/um, 148.1 ns, where the
+    # MIM alone gives 100 ns
     wide = amplifier(bias_resistor=20e3)
-    assert wide.bias_time == pytest.approx(138.08e-9, rel=1e-4)
+    assert wide.bias_time == pytest.approx(148.08e-9, rel=1e-4)
     assert amplifier(bias_resistor=20e3, switch_width=400.0).bias_time < wide.bias_time
-    assert bench.timing(wide).gap == 56
-    assert bench.timing(amplifier(bias_resistor=20e3, switch_width=10.0)).gap == 41
+    assert bench.timing(wide).gap == 60
+    assert bench.timing(amplifier(bias_resistor=20e3, switch_width=10.0)).gap == 45
+
+
+def test_gate_load_takes_the_largest_mim_corner():
+    assert bench.gate_load(2e-12, 0.0) == pytest.approx(2.2e-12)
+    assert bench.gate_load(0.0, 100.0) == pytest.approx(100 * bench.GATE_CAPACITANCE)
+
+
+CAP_DECK = """* cap_cmim of 20 um square at the corner {corner}
+
+.lib {models}/cornerCAP.lib {corner}
+
+Vc c 0 dc 0 ac 1
+Xc c 0 cap_cmim w=20u l=20u
+
+.control
+set num_threads=1
+ac lin 1 400e6 400e6
+let cmim = -imag(i(vc)) / (2 * pi * 400e6)
+print cmim
+echo {done}
+.endc
+
+.end
+"""
+
+
+def mim_at(tmp_path, corner):
+    folder = tmp_path / corner
+    folder.mkdir()
+    return capacitance(folder, CAP_DECK.replace("{corner}", corner), "cmim")
+
+
+def test_largest_mim_corner_is_the_kits(tmp_path):
+    # A second simulation: the kit's cap_wcs over cap_typ on one drawn MIM, and cap_bcs below both
+    typical = mim_at(tmp_path, "cap_typ")
+    largest = mim_at(tmp_path, "cap_wcs")
+    least = mim_at(tmp_path, "cap_bcs")
+    assert largest / typical == pytest.approx(bench.MIM_LARGEST, rel=0.01)
+    assert least < typical < largest
 
 
 @pytest.mark.parametrize("changes, message", [

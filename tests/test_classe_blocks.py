@@ -73,11 +73,12 @@ def test_chosen_point_simulates_as_reported(name, tmp_path):
     assert figures.peak == pytest.approx(reported["peak"], abs=1e-3)
 
 
-def test_bias_time_bounds_an_enable_run(tmp_path):
-    # An enable run of the chosen bypass point settles the gate's mean at slow_hot, where it is slowest
+@pytest.mark.parametrize("name", sorted(sizing.POINTS))
+def test_bias_time_bounds_an_enable_run(name, tmp_path):
+    # An enable run of the chosen point settles the gate's mean at slow_hot, where it is slowest
     from welgen.classe import bench
 
-    amplifier = chosen("classe_bypass")
+    amplifier = chosen(name)
     fitted = bench.enable_time_constant(amplifier, bench.corners()["slow_hot"], tmp_path)
     assert fitted <= amplifier.bias_time <= 1.15 * fitted
 

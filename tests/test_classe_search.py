@@ -100,7 +100,7 @@ def test_decode_caps_the_bias_time():
 
 
 def test_decode_keeps_a_bias_time_under_the_limit():
-    load = 30e-12 + 630 * bench.GATE_CAPACITANCE
+    load = 1.1 * 30e-12 + 630 * bench.GATE_CAPACITANCE
     resistor = 0.99 * BIAS_LIMIT / load
     point = search.decode("base", "ac", with_bias(30e-12, resistor), CORNERS, LIMITS)
     assert point.amplifier.switch_width == 630.0
@@ -109,10 +109,11 @@ def test_decode_keeps_a_bias_time_under_the_limit():
 
 
 def test_decode_caps_with_the_switch_gate():
-    # Under the limit with the coupling MIM alone, over it with the 630 um switch's gate
+    # Under the limit with the coupling MIM alone, over it with the MIM's largest corner and the 630 um
+    # switch's gate
     resistor = 0.99 * BIAS_LIMIT / 30e-12
     point = search.decode("base", "ac", with_bias(30e-12, resistor), CORNERS, LIMITS)
-    assert point.amplifier.bias_resistor == pytest.approx(BIAS_LIMIT / (30e-12 + 630 * bench.GATE_CAPACITANCE))
+    assert point.amplifier.bias_resistor == pytest.approx(BIAS_LIMIT / (1.1 * 30e-12 + 630 * bench.GATE_CAPACITANCE))
 
 
 def test_decode_of_an_undrawable_spiral_raises():

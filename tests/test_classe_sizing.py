@@ -292,7 +292,7 @@ def test_power_into_rfin_gives_its_own_pae():
 
 def test_bias_time_of_a_recorded_point():
     amplifier = {"bias_resistor": 40e3, "coupling": 2.1e-12, "switch_width": 350.0}
-    assert sizing.bias_time(amplifier) == pytest.approx(40e3 * (2.1e-12 + 350 * 2.38e-15))
+    assert sizing.bias_time(amplifier) == pytest.approx(40e3 * (1.1 * 2.1e-12 + 350 * 2.38e-15))
 
 
 # ENABLE RUNS

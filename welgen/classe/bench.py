@@ -28,6 +28,7 @@ MIM_MAX = 8e-12               # F, one cap_cmim
 # within the extracted capacitance of the node it sits on, so the search leaves it out.
 MIM_MIN = 80e-15              # F, a square of about 7 um
 MIM_AREA = 1.5e-15            # F/um2, cap_carea of the typical corner
+MIM_LARGEST = 1.1             # cap_carea of the kit's cap_wcs corner over cap_typ, which slow_hot takes
 MIM_PERIMETER = 40e-18        # F/um, CJSW of cmim_core
 MEASURED = 10                 # periods in each window
 SETTLE = 30                   # periods ahead of the early window
@@ -37,6 +38,12 @@ STEP = 5e-12                  # s, largest time step and sample spacing
 # The switch on at the fast corner (ff, -40 C, gate at 1.32 V, drain at 0.05 V) loads the gate
 # most, so the bias time constant taken with it is never short of the true one.
 GATE_CAPACITANCE = 2.38e-15   # F/um of switch, test_classe_bench re-simulates it
+
+
+def gate_load(coupling, switch_width):
+    """Largest capacitance that the bias resistor charges over the corners, F: the coupling MIM at its
+    largest corner and the switch's gate."""
+    return MIM_LARGEST * coupling + GATE_CAPACITANCE * switch_width
 
 
 class BenchError(RuntimeError):
@@ -176,12 +183,12 @@ class Amplifier:
 
     @property
     def gate_load(self):
-        """Capacitance that the bias resistor charges, F: the coupling MIM and the switch's gate."""
-        return self.coupling + GATE_CAPACITANCE * self.switch_width
+        """Largest capacitance that the bias resistor charges over the corners, F."""
+        return gate_load(self.coupling, self.switch_width)
 
     @property
     def bias_time(self):
-        """Time constant of the gate bias, s."""
+        """Time constant of the gate bias at its slowest corner, an estimate never short of an enable run, s."""
         return self.bias_resistor * self.gate_load
 
 

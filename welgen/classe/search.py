@@ -182,8 +182,8 @@ def decode(network, drive, unit, corners, limits):
     extra = {}
     if drive == "ac":
         values["coupling"] = mim(values["coupling"], "coupling")
-        gate_load = values["coupling"] + bench.GATE_CAPACITANCE * values["switch_width"]
-        values["bias_resistor"] = min(values["bias_resistor"], bias_time_limit(limits) / gate_load)
+        load = bench.gate_load(values["coupling"], values["switch_width"])
+        values["bias_resistor"] = min(values["bias_resistor"], bias_time_limit(limits) / load)
         extra = dict(coupling=values["coupling"], bias_ratio=values["bias_ratio"],
                      bias_resistor=values["bias_resistor"])
     amplifier = Amplifier(network, drive, values["switch_width"], values["gate_switch_width"], c0, c1, c2, c3,

@@ -229,7 +229,7 @@ def pf(farad):
 
 
 def bias_time(amplifier):
-    return amplifier["bias_resistor"] * (amplifier["coupling"] + bench.GATE_CAPACITANCE * amplifier["switch_width"])
+    return amplifier["bias_resistor"] * bench.gate_load(amplifier["coupling"], amplifier["switch_width"])
 
 
 def mw(watt):
