@@ -317,12 +317,23 @@ Each is mended in the product, and each has the test or run named here.
        windows were closer than one time constant and the study note's
        claim that the bias settles within the enable time was wrong.
      - The time constant counts the switch's gate at 2.38 fF/um (the switch
-       on at the fast corner, which loads the gate most). The bench's
-       windows and the search's cap on the bias resistor use it.
+       on at the fast corner, which loads the gate most) and the coupling
+       MIM at its largest corner (the kit's ``cap_wcs``, 1.1 times typical,
+       which ``slow_hot`` takes). With the gate alone and the MIM typical,
+       the base point's estimate (57.9 ns) was still 1% short of its enable
+       run at ``slow_hot`` (58.5 ns). The bench's windows and the search's
+       cap on the bias resistor use the mended estimate, and the search was
+       run again with it.
      - ``test_gate_capacitance_per_um`` repeats the ngspice AC run at the
-       three corners. ``bench.enable_time_constant`` fits the gate's mean
-       of an enable run, with tests of the fit, and a test holds the
-       estimate of the chosen bypass point against it.
+       three corners and ``test_largest_mim_corner_is_the_kits`` the MIM
+       corners. ``bench.enable_time_constant`` fits the gate's mean of an
+       enable run, with tests of the fit, and a test holds the estimate of
+       each chosen point between its enable run at ``slow_hot`` and 1.15
+       times it. ``python -m welgen.classe.sizing enable --workers 2`` at
+       commit f30b57d on 2026-12-24, over the points that issue 4 chose,
+       fitted 54.2, 58.5 and 50.4 ns (base) and 108.4, 115.3 and 103.5 ns
+       (bypass) at ``typical``, ``slow_hot`` and ``fast_cold``; run S8 of
+       the study note repeats it on the points chosen again.
    * - R3
      - The fault table of the sizing report listed rows that the clean
        design already fails as catches (``pae`` for ``c0_missing`` in

@@ -148,7 +148,7 @@ Each run is one transient of the amplifier at one corner (`welgen.classe.bench`)
 | DC drive | the series switch drives the gate directly |
 | switch | one instance, 10 um fingers, L = 0.45 um |
 
-The bench runs 30 periods, then two windows of 10 periods that are at least one bias time constant apart. The bias time constant is the bias resistor times the coupling MIM and the switch's gate, which we take as 2.38 fF per um of switch (an ngspice AC run of `sg13_hv_nmos` on at the fast corner, the most that the gate presents at any corner, which a test repeats). Pout is the 400 MHz component of v(rfout) over the late window. Pdc counts `vdd`, `en` and the bias source, and Pin is the mean power of the LO generator. A run whose Pout or mean gate voltage moves by more than 1% between the windows is void. The drain voltage at turn-on is read where the gate rises through the middle of its swing.
+The bench runs 30 periods, then two windows of 10 periods that are at least one bias time constant apart. The bias time constant is the bias resistor times the coupling MIM at its largest corner (the kit's `cap_wcs`, 1.1 times typical) and the switch's gate, which we take as 2.38 fF per um of switch (an ngspice AC run of `sg13_hv_nmos` on at the fast corner, the most that the gate presents at any corner). Tests repeat both. It is an estimate meant never to be short of the true time constant, and an enable run of each chosen point holds it to that (run S8). Pout is the 400 MHz component of v(rfout) over the late window. Pdc counts `vdd`, `en` and the bias source, and Pin is the mean power of the LO generator. A run whose Pout or mean gate voltage moves by more than 1% between the windows is void. The drain voltage at turn-on is read where the gate rises through the middle of its swing.
 
 Note that the bias source, the bias resistor and the pull-down of the gate are ideal or left out. The bias cell is not designed yet, so its own current is not in Pdc, and the bias is assumed to follow `vlo` at every corner. Its upper bound, 0.85 `vlo` (0.92 V at the slow corner), is our estimate of what a mirror fed from `en` leaves after its pmos.
 
@@ -159,7 +159,7 @@ The search maximises PAE at `slow_hot` and charges 10 points for each dB of Pout
 - In `classe_base` the search varies q, the designed Pout, alpha and beta of the design equations, trims of L1 and C3, the switch and series-switch widths, the spiral widths and, with AC drive, the bias, the coupling MIM and the bias resistor. The switch's own drain capacitance (0.43 fF/um, an ngspice AC run that a test repeats) is taken off C0.
 - In `classe_bypass` it varies C0 to C3, L0, L1 and the trap resonance directly, because the design equations do not hold for that network.
 - Each spiral is drawn with the turn count that gives the smallest outer size for its inductance and width. The space is 2.1 um, or 5 um above 5 um of width.
-- The bias time constant, with the switch's gate, is held under 200 ns / ln 10 = 87 ns, so that the gate's mean is expected to settle to 90% within the `enable_time` row. That row itself is judged by the enable bench of the block, not by this estimate.
+- The bias time constant, with the switch's gate and the MIM's largest corner, is held under 200 ns / ln 10 = 87 ns, so that the gate's mean is expected to settle to 90% within the `enable_time` row. That row itself is judged by the enable bench of the block, not by this estimate.
 - The block area is the rectangle of the two spirals side by side with 40 um between them, over a strip that holds the MIMs (1.5 fF/um2 with 50% overhead), the switch (2 um2 per um) and 20,000 um2 for the bias cell and routing.
 
 The best points of the three seeds of each network agree within 1 point of PAE after 2000 runs each (run S5).
