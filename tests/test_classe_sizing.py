@@ -297,11 +297,22 @@ def test_bias_time_of_a_recorded_point():
 
 # ENABLE RUNS
 
-def test_enable_command_fails_when_a_run_fails(monkeypatch, capsys):
+def test_enable_command_fails_when_a_run_fails(monkeypatch, capsys, tmp_path):
     def failing(amplifier, corner, folder):
         raise bench.BenchError("ngspice exit status 1")
 
     monkeypatch.setattr(bench, "enable_time_constant", failing)
     with pytest.raises(SystemExit, match="an enable run failed"):
-        sizing.main(["enable", "--workers", "1"])
+        sizing.main(["enable", "--workers", "1", "--output", str(tmp_path / "enable.md")])
     assert "failed: ngspice exit status 1" in capsys.readouterr().out
+    assert not (tmp_path / "enable.md").exists()
+
+
+def test_enable_command_writes_its_table(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "enable_time_constant", lambda amplifier, corner, folder: 50e-9)
+    sizing.main(["enable", "--workers", "1", "--output", str(tmp_path / "enable.md")])
+    text = (tmp_path / "enable.md").read_text()
+    assert text.startswith("# Enable runs of the chosen points")
+    from welgen.blocks.sizing import POINTS
+
+    assert text.count("| 50.0 | 50.0 | 50.0 |") == len(POINTS)
