@@ -10,7 +10,7 @@ DESIGNS = classe_base classe_bypass
 SOURCES = $(shell find welgen -name '*.py')
 GDS = $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 
-.PHONY: all setup import-check test check rules study sizing signoff clean
+.PHONY: all setup import-check test check rules study sizing enable signoff clean
 
 all: $(GDS)
 
@@ -82,6 +82,10 @@ build/search/checks.json: $(foreach search,$(SEARCH_FOLDERS),$(search)/done)
 
 sizing: build/search/checks.json
 	$(PYTHON) -m welgen.classe.sizing report $(SEARCH_FOLDERS)
+
+# enable runs of the chosen points against their bias time constant (about a minute on 3 cores)
+enable: $(INSTALLED)
+	$(PYTHON) -m welgen.classe.sizing enable --workers 3 --output doc/study/enable.md
 
 # SIGN-OFF
 signoff: all
