@@ -58,7 +58,7 @@ study: $(INSTALLED)
 	$(PYTHON) -m welgen.classe.study
 	$(PYTHON) -m welgen.classe.fit
 
-# SIZING SEARCH (about 100 minutes on 8 cores with make -j8 sizing)
+# SIZING SEARCH (114 minutes on 8 cores with make -j10 sizing)
 SEARCH_base-ac-seed1 = base ac --seed 1 --runs 2000
 SEARCH_base-ac-seed2 = base ac --seed 2 --runs 2000
 SEARCH_base-ac-seed3 = base ac --seed 3 --runs 2000

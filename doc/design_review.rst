@@ -16,7 +16,7 @@ short ngspice search, not of runs made in this project.
 The first landing contains the package ``welgen`` with ``tech.py``,
 ``cell.py`` and the primitives ``GuardRing``, ``CmimArray`` and ``MosArray``.
 The cells of ``classe_base`` are built from them at the point that the sizing
-search chose: the switch ``classe_switch`` (340 um of ``sg13_hv_nmos``) and
+search chose: the switch ``classe_switch`` (520 um of ``sg13_hv_nmos``) and
 the MIM arrays ``classe_c0`` to ``classe_c3`` and ``classe_cc``. That point
 misses the ``pae`` row at the slow corner, so the cells stay provisional. ``signoff run``
 takes the cells of both designs through DRC, LVS, extraction with wiring
@@ -62,9 +62,11 @@ Findings
        2 mW, spiral Q = 6 and Ron = 2 ohm, L0 took 37% to 48% of Pdc in
        that note's run S1. The slow-corner sizing search gives the loss of
        each element (runs S5 to S7 of that note). L0 takes 28% of Pdc in
-       ``classe_base`` and 23% in ``classe_bypass`` at ``slow_hot``, and
-       neither network reaches 20% PAE at every check. The ``pae`` row stays
-       open, on signoff/pending.
+       ``classe_base`` and 23% in ``classe_bypass`` at ``slow_hot``. The
+       base network misses 20% PAE there (15.34%), and the bypass network
+       meets it at every check by 0.01 points at least (20.01% at slow MOS
+       with bcs MIMs), before mismatch, the bias cell and extraction. The
+       ``pae`` row stays open, on signoff/pending.
    * - O2
      - With 1.2 V on the gate, Ron x W is 4.7 kOhm um and the drive costs
        0.75 to 0.88 uW per um. A Pin line of 0.15 mW allows about 200 um,
@@ -75,12 +77,13 @@ Findings
        Pin + Isw_rms^2 Ron at the slow corner. Because a bias from ``vdd``
        leaves the gate high level at 0.84 V there, the bias cell is supplied
        by ``en`` at ``vlo``, or the gate is driven DC through a pass device.
-     - The sizing search chose 340 um (base) and 350 um (bypass) at the slow
-       corner with the gate AC coupled and biased at 0.85 ``vlo``. At
-       ``slow_hot`` the base switch costs 0.25 mW of Pin and 0.68 mW of its
-       own loss (``doc/study/sizing.md``). DC drive reached only -10% and
-       -4% PAE. ``classe_switch`` is drawn at 340 um and stays provisional,
-       on signoff/pending, because the point misses ``pae``.
+     - The sizing search (run S5 to S7 of the study note, issue 14) chose
+       520 um (base) and 330 um (bypass) at the slow corner with the gate
+       AC coupled and biased at 0.838 and 0.850 ``vlo``. At ``slow_hot``
+       the base switch costs 0.38 mW of Pin and 1.02 mW of its own loss
+       (``doc/study/sizing.md``). DC drive reached only -10% and -4% PAE.
+       ``classe_switch`` is drawn at 520 um and stays provisional, on
+       signoff/pending, because the base point misses ``pae``.
    * - O3
      - The base network of Table 2 switches at zero voltage only with the
        switch on for about 60% of the period. At 40% on it peaks at 7.5 V with
@@ -127,8 +130,8 @@ Findings
        is centred between them. A crossing with fast MOS, bcs capacitors,
        0.55 V and 85 C is added.
      - The sizing search checks its points at both MIM extremes at each MOS
-       corner. The largest steady-state peak of the chosen points is 1.31 V
-       (base) and 0.94 V (bypass), both with fast MOS, because the points
+       corner. The largest steady-state peak of the chosen points is 1.29 V
+       (base) and 0.96 V (bypass), both with fast MOS, because the points
        switch hard. The crossings of all three benches outside CI are open,
        on signoff/pending.
    * - L2
@@ -143,10 +146,12 @@ Findings
        miss with these numbers, and no design is weakened to catch it.
      - ``faults`` step of each ``signoff run``, once the ``classe_base``
        benches and the two circuit faults exist. The sizing study ran both
-       faults on the schematic of each chosen point. The half-width switch
-       fails ``pout`` at ``slow_hot`` in both networks. The missing C0 fails
-       only ``pae``, which the clean base already misses, and nothing in the
-       bypass network, so it is a miss in both. Only the layout faults
+       faults on the schematic of each chosen point (run S6 of the study
+       note, issue 14). The half-width switch fails ``pout`` and ``pae`` at
+       ``slow_hot`` in the bypass network. In the base network it leaves
+       ``pout`` 0.38 dB over its row and lowers only ``pae``, which the clean
+       base already misses, so it is a miss there. The missing C0 fails no
+       row that passes clean in either network, so it is a miss in both. Only the layout faults
        ``guard_ring_cut`` and ``rule_m1e_wrong`` are planted so far. Open, on
        signoff/pending.
    * - L3
@@ -194,8 +199,9 @@ Findings
        both rows, the study says so with numbers and the row is carried with
        three recorded attempts.
      - The area table of the sizing search (``doc/study/sizing.md``) shows no
-       gain above 600,000 um2. The chosen points come to 481,719 um2 (base)
-       and 544,223 um2 (bypass) by the study's estimate. The ``area`` row of
+       gain above 600,000 um2 for the base network and 0.06 points for the
+       bypass network. The chosen points come to 488,212 um2 (base) and
+       599,490 um2 (bypass) by the study's estimate. The ``area`` row of
        each block is open until the blocks are laid out, on signoff/pending.
 
 B1 is merged into O2, B2 into O1, B3 into O3 and L1, and B5 into L5.

@@ -295,6 +295,15 @@ def test_bias_time_of_a_recorded_point():
     assert sizing.bias_time(amplifier) == pytest.approx(40e3 * (1.1 * 2.1e-12 + 350 * 2.38e-15))
 
 
+def test_point_table_counts_turns():
+    item = entry(1, 20.0)
+    item["l0"] |= {"width": 9.0, "space": 5.0, "diameter": 180.0, "turns": 1}
+    item["l1"] |= {"width": 8.0, "space": 5.0, "diameter": 150.0, "turns": 9}
+    lines = sizing.point_table(item)
+    assert "d = 180 um, 1 turn;" in lines[-2]
+    assert "d = 150 um, 9 turns;" in lines[-1]
+
+
 # ENABLE RUNS
 
 def test_enable_command_fails_when_a_run_fails(monkeypatch, capsys, tmp_path):

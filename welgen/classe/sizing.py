@@ -289,7 +289,8 @@ def point_table(entry):
     if amplifier["drive"] == "ac":
         lines += [f"| coupling MIM | {pf(amplifier['coupling'])} pF |",
                   f"| bias resistor | {amplifier['bias_resistor'] / 1e3:.3g} kOhm"
-                  f" (time constant {bias_time(amplifier) * 1e9:.1f} ns with the switch's gate) |",
+                  f" (time constant {bias_time(amplifier) * 1e9:.1f} ns with the switch's gate"
+                  " and the MIM at its largest corner) |",
                   f"| gate bias | {amplifier['bias_ratio']:.3f} vlo |"]
     for name in ("c0", "c1", "c2", "c3", "c4"):
         if name == "c4" and amplifier["network"] == "base":
@@ -299,8 +300,9 @@ def point_table(entry):
     for name in ("l0", "l1"):
         coil = entry[name]
         ohms = ", ".join(f"{corner} {value:.2f}" for corner, value in coil["ohm"].items())
+        turns = f"{coil['turns']} turn" + ("" if coil["turns"] == 1 else "s")
         lines.append(f"| {name.upper()} | {coil['henry'] * 1e9:.2f} nH, w = {coil['width']:g} um,"
-                     f" s = {coil['space']:g} um, d = {coil['diameter']:g} um, {coil['turns']} turns;"
+                     f" s = {coil['space']:g} um, d = {coil['diameter']:g} um, {turns};"
                      f" series ohm {ohms} |")
     return lines
 

@@ -71,11 +71,11 @@ The kit rules that the generators draw to are in `tech.RULES` under the kit's DR
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `classe_switch` | `sg13_hv_nmos`, L = 0.45 um, 34 fingers of 10 um (340 um), in a closed substrate ring | `d`, `g`, `vss` |
-| `classe_c0` | C0 on the drain, 2 x 2 `cap_cmim` units of 19.1 um, 2.20 pF | `top`, `vss` |
-| `classe_c1` | C1 from the drain to the tap, 4 x 4 units of 25.755 um, 15.99 pF | `top`, `bottom` |
-| `classe_c2` | C2 from the tap to ground, 3 x 2 units of 22.775 um, 4.69 pF | `top`, `vss` |
-| `classe_c3` | C3 on the output, one unit of 17.085 um, 0.441 pF | `top`, `vss` |
-| `classe_cc` | coupling MIM from the LO to the gate, 2 x 2 units of 23.265 um, 3.26 pF | `top`, `bottom` |
+| `classe_switch` | `sg13_hv_nmos`, L = 0.45 um, 52 fingers of 10 um (520 um), in a closed substrate ring | `d`, `g`, `vss` |
+| `classe_c0` | C0 on the drain, 2 x 1 `cap_cmim` units of 25.7 um, 1.99 pF | `top`, `vss` |
+| `classe_c1` | C1 from the drain to the tap, 9 x 8 units of 25.49 um, 70.5 pF | `top`, `bottom` |
+| `classe_c2` | C2 from the tap to ground, 3 x 3 units of 23.61 um, 7.56 pF | `top`, `vss` |
+| `classe_c3` | C3 on the output, one unit of 25.505 um, 0.980 pF | `top`, `vss` |
+| `classe_cc` | coupling MIM from the LO to the gate, 3 x 2 units of 22.01 um, 4.38 pF | `top`, `bottom` |
 
-The cells are drawn from the `classe_base` point of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (section Sizing at the slow corner of `doc/study/classe.md`). That point misses the `pae` row at the slow corner, so every cell is provisional. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again, which takes about 100 minutes on 8 cores.
+The cells are drawn from the `classe_base` point of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (section Sizing at the slow corner of `doc/study/classe.md`). That point misses the `pae` row at the slow corner, so every cell is provisional. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again, which took 114 minutes on 8 cores with `make -j10 sizing` (run S5 of the study note). `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).

@@ -4,110 +4,109 @@
 
 | Network | Drive | Holds every check | PAE at slow_hot (%) | Least PAE (%) | Least Pout (dBm) | Largest peak (V) | Largest turn-on (vdd) | Block area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| classe_base | AC | no | 14.96 | 13.60 | -3.20 | 1.308 | 0.831 | 481719 |
-| classe_bypass | AC | no | 20.49 | 19.97 | -2.69 | 0.941 | 1.016 | 544223 |
+| classe_base | AC | no | 15.34 | 14.16 | -1.36 | 1.287 | 0.817 | 488212 |
+| classe_bypass | AC | yes | 20.85 | 20.01 | -3.11 | 0.959 | 0.997 | 599490 |
 
 ## classe_base, AC gate drive
 
 | Search | Runs | Best feasible PAE at slow_hot (%) | Its run | Area (um2) |
 |---|---|---|---|---|
-| base-ac-seed1 | 2000 | none (best PAE 14.62%, Pout -1.22 dBm) | 1535 | 483868 |
-| base-ac-seed1-zvs0.1 | 2000 | none (best PAE -13.01%, Pout -4.00 dBm) | 1982 | 591266 |
-| base-ac-seed2 | 2000 | none (best PAE 14.96%, Pout -3.01 dBm) | 1848 | 447837 |
-| base-ac-seed3 | 2000 | none (best PAE 14.81%, Pout -2.12 dBm) | 1960 | 582080 |
+| base-ac-seed1 | 2000 | none (best PAE 14.26%, Pout -0.80 dBm) | 1877 | 570986 |
+| base-ac-seed1-zvs0.1 | 2000 | none (best PAE -9.47%, Pout -4.00 dBm) | 1985 | 572586 |
+| base-ac-seed2 | 2000 | none (best PAE 15.34%, Pout -1.14 dBm) | 917 | 488212 |
+| base-ac-seed3 | 2000 | none (best PAE 15.16%, Pout -2.98 dBm) | 1992 | 550612 |
 
 | Block area (um2) | Best PAE at slow_hot (%) | Pout (dBm) | Peak (V) | Search, run |
 |---|---|---|---|---|
 | 0 to 200000 | none | | | |
-| 200000 to 300000 | -8.53 | -3.22 | 0.688 | base-ac-seed2, 319 |
-| 300000 to 400000 | 13.29 | -2.51 | 0.782 | base-ac-seed2, 974 |
-| 400000 to 500000 | 14.96 | -3.01 | 0.772 | base-ac-seed2, 1848 |
-| 500000 to 600000 | 14.81 | -2.12 | 0.763 | base-ac-seed3, 1960 |
-| 600000 to 700000 | 14.75 | -1.93 | 0.757 | base-ac-seed3, 1181 |
-| 700000 to 800000 | 14.17 | -3.20 | 0.764 | base-ac-seed2, 1932 |
-| 800000 to 1000000 | 12.39 | -1.64 | 0.737 | base-ac-seed1, 1393 |
+| 200000 to 300000 | -32.69 | -3.55 | 0.610 | base-ac-seed1, 335 |
+| 300000 to 400000 | -1.29 | -1.80 | 0.747 | base-ac-seed1, 484 |
+| 400000 to 500000 | 15.34 | -1.14 | 0.765 | base-ac-seed2, 917 |
+| 500000 to 600000 | 15.17 | -2.96 | 0.768 | base-ac-seed3, 1924 |
+| 600000 to 700000 | 15.02 | -2.85 | 0.769 | base-ac-seed3, 1358 |
+| 700000 to 800000 | 13.71 | -0.93 | 0.761 | base-ac-seed1, 1882 |
+| 800000 to 1000000 | 13.08 | -1.00 | 0.755 | base-ac-seed1, 1724 |
 
 | Candidate | Search, run | PAE at slow_hot (%) | Area (um2) | Least Pout (dBm) | Least PAE (%) | Largest peak (V) | Largest turn-on (vdd) | Checks missed |
 |---|---|---|---|---|---|---|---|---|
-| 0 | base-ac-seed2, 1848 | 14.96 | 447837 | -3.29 | 13.6 | 1.299 | 0.830 | 2 of 7 |
-| 1 | base-ac-seed2, 1889 | 14.96 | 481719 | -3.20 | 13.6 | 1.308 | 0.831 | 2 of 7 |
-| 2 | base-ac-seed2, 1924 | 14.90 | 472774 | -3.43 | 13.5 | 1.296 | 0.833 | 2 of 7 |
-| 3 | base-ac-seed2, 1545 | 14.87 | 435754 | -3.39 | 13.5 | 1.322 | 0.836 | 2 of 7 |
-| 4 | base-ac-seed3, 1960 | 14.81 | 582080 | -2.43 | 13.4 | 1.254 | 0.833 | 2 of 7 |
-| 5 | base-ac-seed3, 1971 | 14.77 | 574770 | -2.48 | 13.3 | 1.269 | 0.828 | 2 of 7 |
-| 6 | base-ac-seed3, 1998 | 14.76 | 578158 | -2.50 | 13.3 | 1.264 | 0.833 | 2 of 7 |
-| 7 | base-ac-seed3, 1859 | 14.73 | 584286 | -2.44 | 13.3 | 1.271 | 0.828 | 2 of 7 |
-| 8 | base-ac-seed1, 1535 | 14.62 | 483868 | -1.55 | 13.2 | 1.230 | 0.824 | 2 of 7 |
-| 9 | base-ac-seed1, 1554 | 14.56 | 513700 | -1.83 | 13.1 | 1.212 | 0.826 | 2 of 7 |
-| 10 | base-ac-seed1, 1676 | 14.55 | 550078 | -2.02 | 13.0 | 1.217 | 0.831 | 2 of 7 |
-| 11 | base-ac-seed1, 1722 | 14.51 | 514668 | -1.99 | 13.0 | 1.200 | 0.831 | 2 of 7 |
-| 12 | base-ac-seed1-zvs0.1, 358 | 2.74 | 551783 | -1.28 | 1.7 | 1.245 | 0.844 | 7 of 7 |
-| 13 | base-ac-seed1-zvs0.1, 322 | 0.52 | 499187 | -3.08 | -0.6 | 1.357 | 0.783 | 5 of 7 |
-| 14 | base-ac-seed1-zvs0.1, 328 | -1.93 | 560372 | -2.45 | -2.5 | 0.910 | 1.093 | 7 of 7 |
-| 15 | base-ac-seed1-zvs0.1, 523 | -2.00 | 589613 | -4.07 | -3.6 | 1.814 | 0.624 | 5 of 7 |
+| 0 | base-ac-seed2, 917 | 15.34 | 488212 | -1.36 | 14.2 | 1.287 | 0.817 | 2 of 7 |
+| 1 | base-ac-seed3, 1924 | 15.17 | 539967 | -3.20 | 14.0 | 1.287 | 0.850 | 2 of 7 |
+| 2 | base-ac-seed3, 1992 | 15.16 | 550612 | -3.21 | 14.0 | 1.284 | 0.853 | 2 of 7 |
+| 3 | base-ac-seed3, 1983 | 15.15 | 549674 | -3.20 | 14.0 | 1.283 | 0.855 | 2 of 7 |
+| 4 | base-ac-seed3, 1966 | 15.13 | 545374 | -3.18 | 14.0 | 1.285 | 0.852 | 2 of 7 |
+| 5 | base-ac-seed2, 1232 | 14.87 | 545528 | -1.28 | 13.7 | 1.304 | 0.815 | 2 of 7 |
+| 6 | base-ac-seed2, 1366 | 14.87 | 502472 | -0.93 | 13.9 | 1.281 | 0.815 | 2 of 7 |
+| 7 | base-ac-seed2, 1344 | 14.83 | 507268 | -0.93 | 13.8 | 1.283 | 0.816 | 2 of 7 |
+| 8 | base-ac-seed1, 1877 | 14.26 | 570986 | -1.00 | 13.1 | 1.295 | 0.821 | 2 of 7 |
+| 9 | base-ac-seed1, 1846 | 14.19 | 596329 | -0.92 | 13.1 | 1.292 | 0.820 | 2 of 7 |
+| 10 | base-ac-seed1, 1869 | 14.19 | 568049 | -1.01 | 13.1 | 1.293 | 0.821 | 2 of 7 |
+| 11 | base-ac-seed1, 1847 | 14.10 | 570450 | -0.98 | 13.0 | 1.294 | 0.820 | 2 of 7 |
+| 12 | base-ac-seed1-zvs0.1, 447 | 7.44 | 546167 | -2.81 | 6.3 | 1.202 | 0.814 | 7 of 7 |
+| 13 | base-ac-seed1-zvs0.1, 553 | 7.28 | 583112 | -3.80 | 5.9 | 1.476 | 0.680 | 3 of 7 |
+| 14 | base-ac-seed1-zvs0.1, 585 | 7.18 | 576393 | -2.51 | 6.4 | 1.390 | 0.662 | 6 of 7 |
+| 15 | base-ac-seed1-zvs0.1, 648 | 7.06 | 587900 | -2.56 | 6.4 | 1.401 | 0.679 | 6 of 7 |
 
-### Stand-in point (no point holds at every check): candidate 1
+### Stand-in point (no point holds at every check): candidate 0
 
 | Element | Value |
 |---|---|
-| switch | 340 um of sg13_hv_nmos, L = 0.45 um, 34 fingers of 10 um |
-| LO series switch | nmos 21.5 um and pmos 43.0 um, L = 0.13 um |
-| coupling MIM | 3.26 pF |
-| bias resistor | 14.2 kOhm (time constant 46.4 ns) |
-| gate bias | 0.839 vlo |
-| C0 (MIM) | 2.2 pF |
-| C1 (MIM) | 16 pF |
-| C2 (MIM) | 4.69 pF |
-| C3 (MIM) | 0.441 pF |
-| L0 | 14.72 nH, w = 12.73 um, s = 5 um, d = 290.02 um, 5 turns; series ohm typical 6.16, slow_hot 9.89, fast_cold 3.22 |
-| L1 | 0.30 nH, w = 15.57 um, s = 5 um, d = 129.43 um, 1 turns; series ohm typical 0.38, slow_hot 0.60, fast_cold 0.20 |
+| switch | 520 um of sg13_hv_nmos, L = 0.45 um, 52 fingers of 10 um |
+| LO series switch | nmos 28.5 um and pmos 57.0 um, L = 0.13 um |
+| coupling MIM | 4.38 pF |
+| bias resistor | 14.3 kOhm (time constant 86.9 ns with the switch's gate and the MIM at its largest corner) |
+| gate bias | 0.838 vlo |
+| C0 (MIM) | 1.99 pF |
+| C1 (MIM) | 70.5 pF |
+| C2 (MIM) | 7.56 pF |
+| C3 (MIM) | 0.98 pF |
+| L0 | 10.42 nH, w = 13.98 um, s = 5 um, d = 311.28 um, 4 turns; series ohm typical 4.40, slow_hot 7.00, fast_cold 2.35 |
+| L1 | 0.13 nH, w = 8.84 um, s = 5 um, d = 58.03 um, 1 turn; series ohm typical 0.35, slow_hot 0.55, fast_cold 0.18 |
 
-Variables of the search on a bound: bias_ratio at its most (0.85).
+Variables of the search on a bound: none.
 
 | Area part | um2 |
 |---|---|
-| l0 | 268241 |
-| l1 | 48881 |
-| capacitors | 26583 |
-| switch | 680 |
+| l0 | 263887 |
+| l1 | 18558 |
+| capacitors | 85367 |
+| switch | 1040 |
 | support | 20000 |
-| block | 481719 |
+| block | 488212 |
 
-| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses |
-|---|---|---|---|---|---|---|---|---|
-| typical | 0.36 | 0.337 | 2.642 | 28.4 | 41.1 | 1.030 | 0.684 | none |
-| slow_hot | -2.92 | 0.254 | 1.714 | 15.0 | 29.8 | 0.769 | 0.831 | pae 14.96% |
-| fast_cold | 2.67 | 0.431 | 4.029 | 35.2 | 45.9 | 1.308 | 0.537 | none |
-| typical/cap_bcs | 0.26 | 0.330 | 2.688 | 27.2 | 39.5 | 1.057 | 0.653 | none |
-| typical/cap_wcs | 0.42 | 0.345 | 2.604 | 29.1 | 42.3 | 1.006 | 0.727 | none |
-| slow_hot/cap_bcs | -3.20 | 0.245 | 1.722 | 13.6 | 27.8 | 0.798 | 0.798 | pae 13.60% |
-| fast_cold/cap_wcs | 2.77 | 0.453 | 3.787 | 38.0 | 49.9 | 1.239 | 0.659 | none |
+| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses | Power into rfin (mW) | PAE with the power into rfin (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 2.21 | 0.508 | 4.049 | 28.5 | 41.0 | 1.021 | 0.677 | none | 0.318 | 33.2 |
+| slow_hot | -1.14 | 0.380 | 2.539 | 15.3 | 30.3 | 0.765 | 0.817 | pae 15.34% | 0.268 | 19.7 |
+| fast_cold | 4.56 | 0.653 | 6.496 | 34.0 | 44.0 | 1.287 | 0.567 | none | 0.366 | 38.4 |
+| typical/cap_bcs | 2.16 | 0.494 | 4.179 | 27.5 | 39.3 | 1.046 | 0.641 | none | 0.309 | 31.9 |
+| typical/cap_wcs | 2.22 | 0.520 | 3.945 | 29.0 | 42.2 | 0.998 | 0.732 | none | 0.328 | 33.9 |
+| slow_hot/cap_bcs | -1.36 | 0.363 | 2.599 | 14.2 | 28.1 | 0.792 | 0.773 | pae 14.16% | 0.255 | 18.3 |
+| fast_cold/cap_wcs | 4.53 | 0.690 | 5.958 | 36.1 | 47.7 | 1.222 | 0.717 | none | 0.392 | 41.1 |
 
 Losses at slow_hot:
 
 | Part | Loss (uW) | Share of Pdc |
 |---|---|---|
-| switch | 677.2 | 39.5% |
-| l0 | 486.7 | 28.4% |
-| bias | 11.6 | 0.7% |
-| l1 | 6.6 | 0.4% |
-| c1 | 0.5 | 0.0% |
-| c2 | 0.4 | 0.0% |
+| switch | 1019.7 | 40.2% |
+| l0 | 700.7 | 27.6% |
+| bias | 10.5 | 0.4% |
+| l1 | 9.1 | 0.4% |
+| c2 | 1.3 | 0.0% |
+| c1 | 0.3 | 0.0% |
 | c0 | 0.1 | 0.0% |
 | c3 | 0.0 | 0.0% |
-| c4 | 0.0 | 0.0% |
-| LO path (generator's 50 ohm, series switch, gate) and rest of Pin | 274.5 | 16.0% |
+| LO path (generator's 50 ohm, series switch, gate) and rest of Pin | 407.8 | 16.1% |
 
-The switch carries 5.90 mA rms at slow_hot. Its drive power (Pin) is 0.254 mW and its own loss is 0.677 mW.
+The switch carries 8.65 mA rms at slow_hot. Its drive power (Pin) is 0.380 mW and its own loss is 1.020 mW.
 
-| Fault | Corner | Rows failed | Margins, against the clean design | Figures |
+| Fault | Corner | Rows caught (pass clean, fail with the fault) | Margins, against the clean design | Figures |
 |---|---|---|---|---|
-| switch_half_width | typical | none | pout +2.52 (clean +4.36), pae +5.33 (clean +8.36), vswitch_peak +1.07 (clean +0.97) | -1.48 dBm, 25.3%, 0.929 V |
-| switch_half_width | slow_hot | pout, pae | pout -1.49 (clean +1.08), pae -8.86 (clean -5.04), vswitch_peak +1.31 (clean +1.23) | -5.49 dBm, 11.1%, 0.688 V |
-| switch_half_width | fast_cold | none | pout +5.57 (clean +6.67), pae +18.23 (clean +15.16), vswitch_peak +0.77 (clean +0.69) | 1.57 dBm, 38.2%, 1.233 V |
-| c0_missing | typical | none | pout +4.07 (clean +4.36), pae +2.86 (clean +8.36), vswitch_peak +0.85 (clean +0.97) | 0.07 dBm, 22.9%, 1.149 V |
-| c0_missing | slow_hot | pae | pout +0.63 (clean +1.08), pae -8.58 (clean -5.04), vswitch_peak +1.16 (clean +1.23) | -3.37 dBm, 11.4%, 0.838 V |
-| c0_missing | fast_cold | none | pout +6.57 (clean +6.67), pae +9.34 (clean +15.16), vswitch_peak +0.52 (clean +0.69) | 2.57 dBm, 29.3%, 1.484 V |
+| switch_half_width | typical | none | pout +4.39 (clean +6.21), pae +5.99 (clean +8.50), vswitch_peak +1.07 (clean +0.98) | 0.39 dBm, 26.0%, 0.927 V |
+| switch_half_width | slow_hot | none | pout +0.38 (clean +2.86), pae -7.98 (clean -4.66), vswitch_peak +1.31 (clean +1.23) | -3.62 dBm, 12.0%, 0.688 V |
+| switch_half_width | fast_cold | none | pout +7.49 (clean +8.56), pae +18.19 (clean +13.96), vswitch_peak +0.77 (clean +0.71) | 3.49 dBm, 38.2%, 1.226 V |
+| c0_missing | typical | none | pout +6.16 (clean +6.21), pae +6.09 (clean +8.50), vswitch_peak +0.91 (clean +0.98) | 2.16 dBm, 26.1%, 1.086 V |
+| c0_missing | slow_hot | none | pout +2.71 (clean +2.86), pae -6.16 (clean -4.66), vswitch_peak +1.20 (clean +1.23) | -1.29 dBm, 13.8%, 0.802 V |
+| c0_missing | fast_cold | none | pout +8.61 (clean +8.56), pae +11.62 (clean +13.96), vswitch_peak +0.62 (clean +0.71) | 4.61 dBm, 31.6%, 1.378 V |
 
 ## classe_base, DC gate drive
 
@@ -144,7 +143,7 @@ The switch carries 5.90 mA rms at slow_hot. Its drive power (Pin) is 0.254 mW an
 | C2 (MIM) | 7.45 pF |
 | C3 (MIM) | 0.145 pF |
 | L0 | 11.41 nH, w = 13.1 um, s = 5 um, d = 230.73 um, 5 turns; series ohm typical 4.94, slow_hot 7.71, fast_cold 2.65 |
-| L1 | 0.18 nH, w = 11.68 um, s = 5 um, d = 79.51 um, 1 turns; series ohm typical 0.34, slow_hot 0.54, fast_cold 0.18 |
+| L1 | 0.18 nH, w = 11.68 um, s = 5 um, d = 79.51 um, 1 turn; series ohm typical 0.34, slow_hot 0.54, fast_cold 0.18 |
 
 Variables of the search on a bound: none.
 
@@ -157,15 +156,15 @@ Variables of the search on a bound: none.
 | support | 20000 |
 | block | 418415 |
 
-| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses |
-|---|---|---|---|---|---|---|---|---|
-| typical | 1.05 | 0.798 | 3.052 | 15.6 | 41.7 | 0.982 | 0.739 | pae 15.56% |
-| slow_hot | -3.90 | 0.571 | 1.587 | -10.3 | 25.7 | 0.694 | 0.885 | pae -10.29% |
-| fast_cold | 4.24 | 1.088 | 4.746 | 33.0 | 55.9 | 1.320 | 0.575 | none |
-| typical/cap_bcs | 0.95 | 0.794 | 3.127 | 14.4 | 39.8 | 1.006 | 0.725 | pae 14.41% |
-| typical/cap_wcs | 1.09 | 0.802 | 2.974 | 16.2 | 43.2 | 0.959 | 0.772 | pae 16.21% |
-| slow_hot/cap_bcs | -4.23 | 0.567 | 1.610 | -11.8 | 23.5 | 0.715 | 0.869 | pout -4.23 dBm, pae -11.77% |
-| fast_cold/cap_wcs | 4.15 | 1.103 | 4.339 | 34.5 | 59.9 | 1.234 | 0.678 | none |
+| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses | Power into rfin (mW) | PAE with the power into rfin (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 1.05 | 0.798 | 3.052 | 15.6 | 41.7 | 0.982 | 0.739 | pae 15.56% | 0.395 | 28.7 |
+| slow_hot | -3.90 | 0.571 | 1.587 | -10.3 | 25.7 | 0.694 | 0.885 | pae -10.29% | 0.327 | 5.1 |
+| fast_cold | 4.24 | 1.088 | 4.746 | 33.0 | 55.9 | 1.320 | 0.575 | none | 0.471 | 46.0 |
+| typical/cap_bcs | 0.95 | 0.794 | 3.127 | 14.4 | 39.8 | 1.006 | 0.725 | pae 14.41% | 0.392 | 27.3 |
+| typical/cap_wcs | 1.09 | 0.802 | 2.974 | 16.2 | 43.2 | 0.959 | 0.772 | pae 16.21% | 0.400 | 29.7 |
+| slow_hot/cap_bcs | -4.23 | 0.567 | 1.610 | -11.8 | 23.5 | 0.715 | 0.869 | pout -4.23 dBm, pae -11.77% | 0.323 | 3.4 |
+| fast_cold/cap_wcs | 4.15 | 1.103 | 4.339 | 34.5 | 59.9 | 1.234 | 0.678 | none | 0.486 | 48.7 |
 
 Losses at slow_hot:
 
@@ -178,122 +177,123 @@ Losses at slow_hot:
 | c1 | 0.2 | 0.0% |
 | c0 | 0.0 | 0.0% |
 | c3 | 0.0 | 0.0% |
-| c4 | 0.0 | 0.0% |
 | LO path (generator's 50 ohm, series switch, gate) and rest of Pin | 622.0 | 39.2% |
 
 The switch carries 5.95 mA rms at slow_hot. Its drive power (Pin) is 0.571 mW and its own loss is 0.778 mW.
 
-| Fault | Corner | Rows failed | Margins, against the clean design | Figures |
+| Fault | Corner | Rows caught (pass clean, fail with the fault) | Margins, against the clean design | Figures |
 |---|---|---|---|---|
-| switch_half_width | typical | pae | pout +2.90 (clean +5.05), pae -5.48 (clean -4.44), vswitch_peak +1.12 (clean +1.02) | -1.10 dBm, 14.5%, 0.879 V |
-| switch_half_width | slow_hot | pout, pae | pout -3.36 (clean +0.10), pae -31.94 (clean -30.29), vswitch_peak +1.39 (clean +1.31) | -7.36 dBm, -11.9%, 0.615 V |
+| switch_half_width | typical | none | pout +2.90 (clean +5.05), pae -5.48 (clean -4.44), vswitch_peak +1.12 (clean +1.02) | -1.10 dBm, 14.5%, 0.879 V |
+| switch_half_width | slow_hot | pout | pout -3.36 (clean +0.10), pae -31.94 (clean -30.29), vswitch_peak +1.39 (clean +1.31) | -7.36 dBm, -11.9%, 0.615 V |
 | switch_half_width | fast_cold | none | pout +6.99 (clean +8.24), pae +14.11 (clean +13.01), vswitch_peak +0.78 (clean +0.68) | 2.99 dBm, 34.1%, 1.223 V |
-| c0_missing | typical | pae | pout +4.79 (clean +5.05), pae -7.29 (clean -4.44), vswitch_peak +0.97 (clean +1.02) | 0.79 dBm, 12.7%, 1.031 V |
-| c0_missing | slow_hot | pout, pae | pout -0.29 (clean +0.10), pae -31.99 (clean -30.29), vswitch_peak +1.28 (clean +1.31) | -4.29 dBm, -12.0%, 0.717 V |
+| c0_missing | typical | none | pout +4.79 (clean +5.05), pae -7.29 (clean -4.44), vswitch_peak +0.97 (clean +1.02) | 0.79 dBm, 12.7%, 1.031 V |
+| c0_missing | slow_hot | pout | pout -0.29 (clean +0.10), pae -31.99 (clean -30.29), vswitch_peak +1.28 (clean +1.31) | -4.29 dBm, -12.0%, 0.717 V |
 | c0_missing | fast_cold | none | pout +8.13 (clean +8.24), pae +9.15 (clean +13.01), vswitch_peak +0.59 (clean +0.68) | 4.13 dBm, 29.1%, 1.409 V |
 
 ## classe_bypass, AC gate drive
 
 | Search | Runs | Best feasible PAE at slow_hot (%) | Its run | Area (um2) |
 |---|---|---|---|---|
-| bypass-ac-seed1 | 2000 | 20.56 | 1993 | 599776 |
-| bypass-ac-seed1-zvs0.1 | 2000 | none (best PAE -5.28%, Pout -3.99 dBm) | 1994 | 591889 |
-| bypass-ac-seed2 | 2000 | 20.62 | 1987 | 598876 |
-| bypass-ac-seed3 | 2000 | 20.49 | 1964 | 545041 |
+| bypass-ac-seed1 | 2000 | none (best PAE 19.97%, Pout -2.48 dBm) | 1981 | 597094 |
+| bypass-ac-seed1-zvs0.1 | 2000 | none (best PAE -6.93%, Pout -3.60 dBm) | 1942 | 599567 |
+| bypass-ac-seed2 | 2000 | 20.62 | 1983 | 599280 |
+| bypass-ac-seed3 | 2000 | 20.85 | 1947 | 598322 |
 
 | Block area (um2) | Best PAE at slow_hot (%) | Pout (dBm) | Peak (V) | Search, run |
 |---|---|---|---|---|
 | 0 to 200000 | none | | | |
 | 200000 to 300000 | -5.39 | -3.86 | 0.558 | bypass-ac-seed2, 230 |
 | 300000 to 400000 | 8.01 | -3.98 | 0.677 | bypass-ac-seed2, 275 |
-| 400000 to 500000 | 18.66 | -2.88 | 0.645 | bypass-ac-seed3, 559 |
-| 500000 to 600000 | 20.62 | -2.73 | 0.628 | bypass-ac-seed2, 1987 |
-| 600000 to 700000 | 20.64 | -2.74 | 0.631 | bypass-ac-seed2, 1999 |
-| 700000 to 800000 | 19.12 | -3.22 | 0.630 | bypass-ac-seed3, 439 |
-| 800000 to 1000000 | 17.00 | -3.59 | 0.613 | bypass-ac-seed1, 238 |
+| 400000 to 500000 | 19.11 | -2.72 | 0.646 | bypass-ac-seed1, 858 |
+| 500000 to 600000 | 20.85 | -2.81 | 0.646 | bypass-ac-seed3, 1947 |
+| 600000 to 700000 | 20.91 | -2.79 | 0.645 | bypass-ac-seed3, 1924 |
+| 700000 to 800000 | 19.47 | -1.98 | 0.631 | bypass-ac-seed2, 550 |
+| 800000 to 1000000 | 16.67 | -3.59 | 0.613 | bypass-ac-seed1, 238 |
 
 | Candidate | Search, run | PAE at slow_hot (%) | Area (um2) | Least Pout (dBm) | Least PAE (%) | Largest peak (V) | Largest turn-on (vdd) | Checks missed |
 |---|---|---|---|---|---|---|---|---|
-| 0 | bypass-ac-seed2, 1987 | 20.62 | 598876 | -3.01 | 19.8 | 0.940 | 1.019 | 1 of 7 |
-| 1 | bypass-ac-seed2, 1875 | 20.61 | 598251 | -3.01 | 19.9 | 0.937 | 1.024 | 1 of 7 |
-| 2 | bypass-ac-seed2, 1995 | 20.60 | 596794 | -2.94 | 19.8 | 0.940 | 1.017 | 1 of 7 |
-| 3 | bypass-ac-seed2, 1882 | 20.59 | 597391 | -2.99 | 19.8 | 0.943 | 1.019 | 1 of 7 |
-| 4 | bypass-ac-seed1, 1993 | 20.56 | 599776 | -2.80 | 19.7 | 0.993 | 0.972 | 1 of 7 |
-| 5 | bypass-ac-seed1, 1996 | 20.56 | 598795 | -2.81 | 19.8 | 0.996 | 0.971 | 1 of 7 |
-| 6 | bypass-ac-seed1, 1981 | 20.56 | 599340 | -2.80 | 19.8 | 0.993 | 0.972 | 1 of 7 |
-| 7 | bypass-ac-seed1, 1952 | 20.55 | 599415 | -2.80 | 19.8 | 0.995 | 0.972 | 1 of 7 |
-| 8 | bypass-ac-seed3, 1964 | 20.49 | 545041 | -2.69 | 20.0 | 0.942 | 1.016 | 1 of 7 |
-| 9 | bypass-ac-seed3, 1968 | 20.49 | 543775 | -2.69 | 20.0 | 0.941 | 1.016 | 1 of 7 |
-| 10 | bypass-ac-seed3, 1931 | 20.49 | 544223 | -2.69 | 20.0 | 0.941 | 1.016 | 1 of 7 |
-| 11 | bypass-ac-seed3, 1979 | 20.49 | 545114 | -2.69 | 20.0 | 0.943 | 1.016 | 1 of 7 |
-| 12 | bypass-ac-seed1-zvs0.1, 363 | 4.70 | 420333 | -3.91 | 4.4 | 1.111 | 0.873 | 5 of 7 |
-| 13 | bypass-ac-seed1-zvs0.1, 515 | 4.10 | 576132 | -3.06 | 3.2 | 1.412 | 0.502 | 7 of 7 |
-| 14 | bypass-ac-seed1-zvs0.1, 513 | 1.53 | 565134 | -2.61 | 1.2 | 1.428 | 0.368 | 7 of 7 |
-| 15 | bypass-ac-seed1-zvs0.1, 608 | 1.01 | 528726 | -3.34 | -0.7 | 1.471 | 0.525 | 7 of 7 |
+| 0 | bypass-ac-seed3, 1947 | 20.85 | 598322 | -3.11 | 20.0 | 0.961 | 1.002 | 0 of 7 |
+| 1 | bypass-ac-seed3, 1995 | 20.85 | 599742 | -3.12 | 20.0 | 0.957 | 0.999 | 0 of 7 |
+| 2 | bypass-ac-seed3, 1976 | 20.85 | 599490 | -3.11 | 20.0 | 0.959 | 0.997 | 0 of 7 |
+| 3 | bypass-ac-seed3, 1948 | 20.85 | 599974 | -3.13 | 20.0 | 0.958 | 0.998 | 1 of 7 |
+| 4 | bypass-ac-seed2, 1983 | 20.62 | 599280 | -2.60 | 19.8 | 0.966 | 0.969 | 1 of 7 |
+| 5 | bypass-ac-seed2, 1960 | 20.62 | 599051 | -2.61 | 19.8 | 0.962 | 0.973 | 1 of 7 |
+| 6 | bypass-ac-seed2, 1981 | 20.62 | 599909 | -2.61 | 19.9 | 0.963 | 0.970 | 1 of 7 |
+| 7 | bypass-ac-seed2, 1964 | 20.62 | 599194 | -2.60 | 19.8 | 0.966 | 0.970 | 1 of 7 |
+| 8 | bypass-ac-seed1, 1981 | 19.97 | 597094 | -2.66 | 19.5 | 0.980 | 0.998 | 2 of 7 |
+| 9 | bypass-ac-seed1, 2000 | 19.96 | 595942 | -2.65 | 19.5 | 0.980 | 0.998 | 2 of 7 |
+| 10 | bypass-ac-seed1, 1938 | 19.96 | 598741 | -2.68 | 19.5 | 0.978 | 1.001 | 2 of 7 |
+| 11 | bypass-ac-seed1, 1953 | 19.96 | 593590 | -2.66 | 19.5 | 0.981 | 0.994 | 2 of 7 |
+| 12 | bypass-ac-seed1-zvs0.1, 410 | 4.27 | 573128 | -1.59 | 3.1 | 1.486 | 0.615 | 5 of 7 |
+| 13 | bypass-ac-seed1-zvs0.1, 308 | 2.58 | 523402 | -1.06 | 2.6 | 1.266 | 0.702 | 7 of 7 |
+| 14 | bypass-ac-seed1-zvs0.1, 506 | -1.51 | 599679 | -3.57 | -1.5 | 1.672 | 0.371 | 7 of 7 |
+| 15 | bypass-ac-seed1-zvs0.1, 589 | -1.99 | 598880 | -2.90 | -2.2 | 1.660 | 0.435 | 7 of 7 |
 
-### Stand-in point (no point holds at every check): candidate 10
+### Chosen point: candidate 2
+
+Candidate 0 has the best PAE that holds at every check, and candidate 2 is within 1 point of it with a lower turn-on voltage.
 
 | Element | Value |
 |---|---|
-| switch | 350 um of sg13_hv_nmos, L = 0.45 um, 35 fingers of 10 um |
-| LO series switch | nmos 23.0 um and pmos 46.0 um, L = 0.13 um |
-| coupling MIM | 2.14 pF |
-| bias resistor | 40.5 kOhm (time constant 86.7 ns) |
+| switch | 330 um of sg13_hv_nmos, L = 0.45 um, 33 fingers of 10 um |
+| LO series switch | nmos 18.5 um and pmos 37.0 um, L = 0.13 um |
+| coupling MIM | 1.66 pF |
+| bias resistor | 33.3 kOhm (time constant 86.9 ns with the switch's gate and the MIM at its largest corner) |
 | gate bias | 0.850 vlo |
-| C0 (MIM) | 0.335 pF |
-| C1 (MIM) | 43.2 pF |
-| C2 (MIM) | 1.3 pF |
-| C3 (MIM) | 38.7 pF |
-| C4 (MIM) | 1.26 pF |
-| L0 | 27.75 nH, w = 9.17 um, s = 5 um, d = 175.49 um, 9 turns; series ohm typical 11.78, slow_hot 18.65, fast_cold 6.30 |
-| L1 | 24.66 nH, w = 4.99 um, s = 2.1 um, d = 104.07 um, 11 turns; series ohm typical 15.88, slow_hot 24.88, fast_cold 8.48 |
+| C0 (MIM) | 0.1 pF |
+| C1 (MIM) | 39.3 pF |
+| C2 (MIM) | 0.889 pF |
+| C3 (MIM) | 27.3 pF |
+| C4 (MIM) | 1.34 pF |
+| L0 | 28.50 nH, w = 9 um, s = 5 um, d = 180.63 um, 9 turns; series ohm typical 12.12, slow_hot 19.15, fast_cold 6.48 |
+| L1 | 24.98 nH, w = 8.33 um, s = 5 um, d = 157.46 um, 9 turns; series ohm typical 11.89, slow_hot 18.60, fast_cold 6.36 |
 
-Variables of the search on a bound: c3 at its most (4e-11), l1 at its most (2.5e-08), bias_ratio at its most (0.85).
+Variables of the search on a bound: l1 at its most (2.5e-08), bias_ratio at its most (0.85).
 
 | Area part | um2 |
 |---|---|
-| l0 | 231582 |
-| l1 | 100216 |
-| capacitors | 86939 |
-| switch | 700 |
+| l0 | 233588 |
+| l1 | 200775 |
+| capacitors | 70530 |
+| switch | 660 |
 | support | 20000 |
-| block | 544223 |
+| block | 599490 |
 
-| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses |
-|---|---|---|---|---|---|---|---|---|
-| typical | 0.49 | 0.324 | 2.488 | 31.9 | 45.0 | 0.781 | 0.996 | none |
-| slow_hot | -2.45 | 0.245 | 1.576 | 20.5 | 36.1 | 0.627 | 1.000 | none |
-| fast_cold | 2.48 | 0.407 | 4.304 | 31.7 | 41.1 | 0.931 | 0.963 | none |
-| typical/cap_bcs | 0.33 | 0.315 | 2.468 | 31.0 | 43.8 | 0.777 | 0.999 | none |
-| typical/cap_wcs | 0.61 | 0.331 | 2.508 | 32.6 | 45.8 | 0.786 | 0.996 | none |
-| slow_hot/cap_bcs | -2.69 | 0.235 | 1.521 | 20.0 | 35.4 | 0.624 | 1.016 | pae 19.97% |
-| fast_cold/cap_wcs | 2.81 | 0.431 | 4.192 | 35.3 | 45.6 | 0.941 | 0.995 | none |
+| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses | Power into rfin (mW) | PAE with the power into rfin (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.09 | 0.286 | 2.347 | 31.3 | 43.5 | 0.800 | 0.951 | none | 0.197 | 35.1 |
+| slow_hot | -2.80 | 0.219 | 1.463 | 20.9 | 35.8 | 0.644 | 0.972 | none | 0.167 | 24.4 |
+| fast_cold | 1.94 | 0.355 | 4.233 | 28.5 | 36.9 | 0.938 | 0.904 | none | 0.221 | 31.7 |
+| typical/cap_bcs | -0.12 | 0.277 | 2.325 | 29.9 | 41.9 | 0.792 | 0.962 | none | 0.191 | 33.7 |
+| typical/cap_wcs | 0.24 | 0.294 | 2.366 | 32.3 | 44.7 | 0.805 | 0.945 | none | 0.203 | 36.1 |
+| slow_hot/cap_bcs | -3.11 | 0.208 | 1.402 | 20.0 | 34.9 | 0.639 | 0.997 | none | 0.159 | 23.6 |
+| fast_cold/cap_wcs | 2.37 | 0.379 | 4.101 | 32.9 | 42.1 | 0.959 | 0.916 | none | 0.237 | 36.3 |
 
 Losses at slow_hot:
 
 | Part | Loss (uW) | Share of Pdc |
 |---|---|---|
-| switch | 558.9 | 35.5% |
-| l0 | 368.8 | 23.4% |
-| l1 | 27.8 | 1.8% |
-| bias | 3.5 | 0.2% |
+| switch | 527.5 | 36.1% |
+| l0 | 340.1 | 23.3% |
+| l1 | 23.6 | 1.6% |
+| bias | 3.8 | 0.3% |
 | c3 | 0.2 | 0.0% |
 | c1 | 0.2 | 0.0% |
 | c4 | 0.1 | 0.0% |
-| c2 | 0.1 | 0.0% |
+| c2 | 0.0 | 0.0% |
 | c0 | 0.0 | 0.0% |
-| LO path (generator's 50 ohm, series switch, gate) and rest of Pin | 293.8 | 18.6% |
+| LO path (generator's 50 ohm, series switch, gate) and rest of Pin | 262.3 | 17.9% |
 
-The switch carries 5.31 mA rms at slow_hot. Its drive power (Pin) is 0.245 mW and its own loss is 0.559 mW.
+The switch carries 4.92 mA rms at slow_hot. Its drive power (Pin) is 0.219 mW and its own loss is 0.528 mW.
 
-| Fault | Corner | Rows failed | Margins, against the clean design | Figures |
+| Fault | Corner | Rows caught (pass clean, fail with the fault) | Margins, against the clean design | Figures |
 |---|---|---|---|---|
-| switch_half_width | typical | none | pout +3.06 (clean +4.49), pae +11.94 (clean +11.95), vswitch_peak +1.25 (clean +1.22) | -0.94 dBm, 31.9%, 0.749 V |
-| switch_half_width | slow_hot | pout, pae | pout -0.56 (clean +1.55), pae -2.66 (clean +0.49), vswitch_peak +1.41 (clean +1.37) | -4.56 dBm, 17.3%, 0.593 V |
-| switch_half_width | fast_cold | none | pout +5.67 (clean +6.48), pae +21.57 (clean +11.69), vswitch_peak +1.09 (clean +1.07) | 1.67 dBm, 41.6%, 0.911 V |
-| c0_missing | typical | none | pout +4.48 (clean +4.49), pae +11.87 (clean +11.95), vswitch_peak +1.21 (clean +1.22) | 0.48 dBm, 31.9%, 0.785 V |
-| c0_missing | slow_hot | none | pout +1.53 (clean +1.55), pae +0.47 (clean +0.49), vswitch_peak +1.37 (clean +1.37) | -2.47 dBm, 20.5%, 0.630 V |
-| c0_missing | fast_cold | none | pout +6.47 (clean +6.48), pae +11.61 (clean +11.69), vswitch_peak +1.07 (clean +1.07) | 2.47 dBm, 31.6%, 0.935 V |
+| switch_half_width | typical | none | pout +2.57 (clean +4.09), pae +11.80 (clean +11.30), vswitch_peak +1.23 (clean +1.20) | -1.43 dBm, 31.8%, 0.767 V |
+| switch_half_width | slow_hot | pout, pae | pout -1.13 (clean +1.20), pae -2.96 (clean +0.85), vswitch_peak +1.40 (clean +1.36) | -5.13 dBm, 17.0%, 0.603 V |
+| switch_half_width | fast_cold | none | pout +5.17 (clean +5.94), pae +20.98 (clean +8.52), vswitch_peak +1.07 (clean +1.06) | 1.17 dBm, 41.0%, 0.933 V |
+| c0_missing | typical | none | pout +4.09 (clean +4.09), pae +11.28 (clean +11.30), vswitch_peak +1.20 (clean +1.20) | 0.09 dBm, 31.3%, 0.801 V |
+| c0_missing | slow_hot | none | pout +1.19 (clean +1.20), pae +0.85 (clean +0.85), vswitch_peak +1.36 (clean +1.36) | -2.81 dBm, 20.8%, 0.645 V |
+| c0_missing | fast_cold | none | pout +5.94 (clean +5.94), pae +8.50 (clean +8.52), vswitch_peak +1.06 (clean +1.06) | 1.94 dBm, 28.5%, 0.939 V |
 
 ## classe_bypass, DC gate drive
 
@@ -344,15 +344,15 @@ Variables of the search on a bound: none.
 | support | 20000 |
 | block | 598456 |
 
-| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses |
-|---|---|---|---|---|---|---|---|---|
-| typical | 0.13 | 0.631 | 2.043 | 19.6 | 50.5 | 0.876 | 1.031 | pae 19.60% |
-| slow_hot | -4.00 | 0.447 | 1.192 | -4.1 | 33.4 | 0.665 | 1.050 | pae -4.08% |
-| fast_cold | 2.61 | 0.863 | 2.894 | 33.2 | 63.0 | 1.073 | 1.026 | none |
-| typical/cap_bcs | -0.03 | 0.632 | 2.010 | 18.0 | 49.4 | 0.873 | 1.046 | pae 17.99% |
-| typical/cap_wcs | 0.22 | 0.631 | 2.062 | 20.5 | 51.1 | 0.874 | 1.033 | none |
-| slow_hot/cap_bcs | -4.16 | 0.448 | 1.163 | -5.6 | 33.0 | 0.672 | 1.062 | pout -4.16 dBm, pae -5.57% |
-| fast_cold/cap_wcs | 2.83 | 0.865 | 2.934 | 36.0 | 65.4 | 1.076 | 1.027 | none |
+| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses | Power into rfin (mW) | PAE with the power into rfin (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.13 | 0.631 | 2.043 | 19.6 | 50.5 | 0.876 | 1.031 | pae 19.60% | 0.344 | 33.6 |
+| slow_hot | -4.00 | 0.447 | 1.192 | -4.1 | 33.4 | 0.665 | 1.050 | pae -4.08% | 0.277 | 10.1 |
+| fast_cold | 2.61 | 0.863 | 2.894 | 33.2 | 63.0 | 1.073 | 1.026 | none | 0.415 | 48.7 |
+| typical/cap_bcs | -0.03 | 0.632 | 2.010 | 18.0 | 49.4 | 0.873 | 1.046 | pae 17.99% | 0.344 | 32.3 |
+| typical/cap_wcs | 0.22 | 0.631 | 2.062 | 20.5 | 51.1 | 0.874 | 1.033 | none | 0.345 | 34.4 |
+| slow_hot/cap_bcs | -4.16 | 0.448 | 1.163 | -5.6 | 33.0 | 0.672 | 1.062 | pout -4.16 dBm, pae -5.57% | 0.278 | 9.1 |
+| fast_cold/cap_wcs | 2.83 | 0.865 | 2.934 | 36.0 | 65.4 | 1.076 | 1.027 | none | 0.419 | 51.2 |
 
 Losses at slow_hot:
 
@@ -365,17 +365,16 @@ Losses at slow_hot:
 | c4 | 0.2 | 0.0% |
 | c1 | 0.1 | 0.0% |
 | c2 | 0.0 | 0.0% |
-| c0 | 0.0 | 0.0% |
 | LO path (generator's 50 ohm, series switch, gate) and rest of Pin | 478.2 | 40.1% |
 
 The switch carries 4.43 mA rms at slow_hot. Its drive power (Pin) is 0.447 mW and its own loss is 0.489 mW.
 
-| Fault | Corner | Rows failed | Margins, against the clean design | Figures |
+| Fault | Corner | Rows caught (pass clean, fail with the fault) | Margins, against the clean design | Figures |
 |---|---|---|---|---|
 | switch_half_width | typical | none | pout +2.44 (clean +4.13), pae +2.03 (clean -0.40), vswitch_peak +1.19 (clean +1.12) | -1.56 dBm, 22.0%, 0.814 V |
-| switch_half_width | slow_hot | pout, pae | pout -3.29 (clean +0.00), pae -25.88 (clean -24.08), vswitch_peak +1.40 (clean +1.33) | -7.29 dBm, -5.9%, 0.596 V |
+| switch_half_width | slow_hot | pout | pout -3.29 (clean +0.00), pae -25.88 (clean -24.08), vswitch_peak +1.40 (clean +1.33) | -7.29 dBm, -5.9%, 0.596 V |
 | switch_half_width | fast_cold | none | pout +5.69 (clean +6.61), pae +20.13 (clean +13.19), vswitch_peak +0.97 (clean +0.93) | 1.69 dBm, 40.1%, 1.034 V |
-| c0_missing | typical | pae | pout +4.13 (clean +4.13), pae -0.40 (clean -0.40), vswitch_peak +1.12 (clean +1.12) | 0.13 dBm, 19.6%, 0.876 V |
-| c0_missing | slow_hot | pae | pout +0.00 (clean +0.00), pae -24.08 (clean -24.08), vswitch_peak +1.33 (clean +1.33) | -4.00 dBm, -4.1%, 0.665 V |
+| c0_missing | typical | none | pout +4.13 (clean +4.13), pae -0.40 (clean -0.40), vswitch_peak +1.12 (clean +1.12) | 0.13 dBm, 19.6%, 0.876 V |
+| c0_missing | slow_hot | none | pout +0.00 (clean +0.00), pae -24.08 (clean -24.08), vswitch_peak +1.33 (clean +1.33) | -4.00 dBm, -4.1%, 0.665 V |
 | c0_missing | fast_cold | none | pout +6.61 (clean +6.61), pae +13.19 (clean +13.19), vswitch_peak +0.93 (clean +0.93) | 2.61 dBm, 33.2%, 1.073 V |
 
