@@ -516,6 +516,43 @@ def test_gate_time_constant_refuses(times, gate, message):
         bench.gate_time_constant(times, gate)
 
 
+def test_gate_time_constant_period_count_at_its_limit():
+    # 40 periods are the least that the fit takes, 39 are refused
+    assert bench.gate_time_constant(*settling_gate(10e-9, stop=40 / F0)) == pytest.approx(10e-9, rel=0.02)
+    with pytest.raises(BenchError, match="39 periods are too few"):
+        bench.gate_time_constant(*settling_gate(10e-9, stop=39 / F0))
+
+
+def test_gate_time_constant_needs_five_fitted_periods():
+    with pytest.raises(BenchError, match="only [0-4] periods"):
+        bench.gate_time_constant(*settling_gate(2e-9))
+
+
+def stepped_tail(share):
+    # A settled gate whose last 10 periods step up by share of the distance it settled over
+    times, gate = settling_gate(60e-9)
+    stepped = gate.copy()
+    stepped[times >= times[-1] - 10 / F0] += share * (0.918 - 0.37)
+    return times, stepped
+
+
+def test_gate_time_constant_tail_spread_at_its_limit():
+    # The tail's spread over the first distance comes to 0.0097 and 0.0107 against SETTLED = 0.01
+    assert bench.gate_time_constant(*stepped_tail(0.0095)) == pytest.approx(60e-9, rel=0.05)
+    with pytest.raises(BenchError, match="not settled"):
+        bench.gate_time_constant(*stepped_tail(0.0105))
+
+
+def test_gate_time_constant_refuses_a_garbled_wave():
+    times, gate = settling_gate(100e-9)
+    broken = gate.copy()
+    broken[1000] = np.nan
+    with pytest.raises(BenchError, match="not a finite number"):
+        bench.gate_time_constant(times, broken)
+    with pytest.raises(BenchError, match="times against"):
+        bench.gate_time_constant(times[:-1], gate)
+
+
 def test_enable_deck_steps_en_and_the_bias():
     text = bench.enable_deck(amplifier(), slow_hot())
     assert ".ic" not in text

@@ -363,18 +363,18 @@ def spiceinit():
     return source.read_text() + "\nset num_threads=1\n"
 
 
-def simulate(amplifier, corner, folder, keep=False):
-    """Run one bench in folder and return its figures."""
+def run_deck(folder, name, text, keep=False):
+    """Run one deck in folder with the kit's .spiceinit; return its wave's times and vectors and the wall time."""
     executable = shutil.which("ngspice")
     if executable is None:
         raise BenchError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.cir").write_text(deck(amplifier, corner))
+    (folder / name).write_text(text)
     (folder / ".spiceinit").write_text(spiceinit())
     start = time.perf_counter()
     with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run([executable, "-b", "bench.cir"], cwd=folder, env=environment(),
+        status = subprocess.run([executable, "-b", name], cwd=folder, env=environment(),
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     wall = time.perf_counter() - start
     if status != 0:
@@ -383,6 +383,12 @@ def simulate(amplifier, corner, folder, keep=False):
     times, vectors = read_wave(folder / "wave.txt")
     if not keep:
         (folder / "wave.txt").unlink()
+    return times, vectors, wall
+
+
+def simulate(amplifier, corner, folder, keep=False):
+    """Run one bench in folder and return its figures."""
+    times, vectors, wall = run_deck(folder, "bench.cir", deck(amplifier, corner), keep)
     result = figures(times, vectors, amplifier, corner)
     return dataclasses.replace(result, wall=wall)
 
@@ -540,6 +546,11 @@ def enable_deck(amplifier, corner, stop=ENABLE_STOP):
 
 def gate_time_constant(times, gate):
     """Time constant of the gate's mean per period, fitted on a log scale, s."""
+    times, gate = np.asarray(times, dtype=float), np.asarray(gate, dtype=float)
+    if times.shape != gate.shape or times.ndim != 1:
+        raise BenchError(f"{times.shape} times against {gate.shape} gate values")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(gate))):
+        raise BenchError("the gate's wave holds a value that is not a finite number")
     periods = int(round((times[-1] - times[0]) * F0 + 1e-6))
     if periods < 2 * FINAL_PERIODS:
         raise BenchError(f"{periods} periods are too few to fit the gate's settling")
@@ -564,19 +575,5 @@ def gate_time_constant(times, gate):
 
 def enable_time_constant(amplifier, corner, folder):
     """Run the enable deck in folder and return the fitted time constant of the gate's mean, s."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise BenchError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "enable.cir").write_text(enable_deck(amplifier, corner))
-    (folder / ".spiceinit").write_text(spiceinit())
-    with open(folder / "ngspice.log", "w") as log:
-        status = subprocess.run([executable, "-b", "enable.cir"], cwd=folder, env=environment(),
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise BenchError(f"ngspice exit status {status} in {folder}")
-    check_log((folder / "ngspice.log").read_text(errors="replace"))
-    times, vectors = read_wave(folder / "wave.txt")
-    (folder / "wave.txt").unlink()
+    times, vectors, _ = run_deck(folder, "enable.cir", enable_deck(amplifier, corner))
     return gate_time_constant(times, vectors["v(g)"])
