@@ -4,15 +4,15 @@ PYTHON = $(VENV)/bin/python -P
 PIP = $(VENV)/bin/python -m pip --quiet --disable-pip-version-check --no-cache-dir
 TOOLS = 'setuptools>=70.1' pytest
 INSTALLED = $(VENV)/installed
-CELLS = classe_switch classe_c0 classe_c1 classe_c2 classe_c3 classe_cc classe_l0 classe_l1
+CELLS = classe_switch classe_c0 classe_c1 classe_c2 classe_c3 classe_cc classe_l0 classe_l1 classe_bias classe_rb classe_clamp
 SPIRALS = classe_l0 classe_l1
-RINGED = classe_switch
+RINGED = classe_switch classe_bias classe_clamp
 DESIGNS = classe_base classe_bypass
 SOURCES = $(shell find welgen -name '*.py')
 GDS = $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 EXTRACTED = $(foreach cell,$(SPIRALS),build/$(cell)/$(cell).extracted.spice)
 
-.PHONY: all extract setup import-check test check rules study sizing enable signoff clean
+.PHONY: all extract setup import-check test check rules study sizing enable drive signoff clean
 
 all: $(GDS) $(EXTRACTED)
 
@@ -99,6 +99,17 @@ sizing: build/search/checks.json
 # enable runs of the chosen points against their bias time constant (about a minute on 3 cores)
 enable: $(INSTALLED)
 	$(PYTHON) -m welgen.classe.sizing enable --workers 3 --output doc/study/enable.md
+
+# GATE DRIVE TESTBENCH at the corners and crossings, and its cost against the ideal drive
+# (about 2 minutes with 6 workers)
+drive: $(INSTALLED)
+	$(PYTHON) -m welgen.classe.drive --workers 6 --output doc/cells/gate_drive_runs.md
+
+# the same with the gate drive cells and the coupling MIM as Magic extracts them
+.PHONY: drive-extracted
+drive-extracted: all
+	signoff extract signoff/classe_base.toml classe_bias classe_rb classe_clamp classe_cc
+	$(PYTHON) -m welgen.classe.drive --workers 6 --extracted --output doc/cells/gate_drive_extracted.md
 
 # SIGN-OFF
 signoff: all

@@ -461,3 +461,88 @@ found the points below. Each is mended or listed.
        to 0.2 um, which leaves 0.495 um beside the source bus under M1.f.
      - Both are faults of ``signoff run`` with ``make check``, and
        ``tests/test_rule_checks.py`` holds drawn cases at each limit.
+
+Gate drive (issue 15)
+=====================
+
+The gate drive of ``classe_base`` is built from ``RppdResistor``, ``MosArray``
+and ``CmimArray``: the bias cell ``classe_bias``, the bias resistor
+``classe_rb`` and the clamp ``classe_clamp``, with a second control input
+``pd``. Its testbench ``welgen.classe.drive`` ran at the three corners and the
+five crossings (run D1 of ``doc/cells/gate_drive.md``). The review cases of
+the gate drive and what the work found are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Row
+     - Finding
+     - Mend
+     - Test or run
+   * - G1
+     - A clamp driven from ``vdd`` is too weak and rectifies the LO (326 uA
+       at ``slow_hot`` in the review), and one whose gate follows the LO
+       leaks 1.8 to 19 uA.
+     - The 60 um ``sg13_lv_nmos`` clamp is driven by ``pd`` at ``vlo``, the
+       complement of ``en`` from the 1.2 V domain. The power-down current
+       is 10.9 to 46.8 nA over the eight conditions.
+     - ``make drive`` (run D1), ``test_powerdown_with_lo_running``.
+   * - G2
+     - A signed sum of pin currents hides leakage, because the rectified LO
+       pushes current out through ``en``.
+     - ``welgen.measure.gate.powerdown_current`` sums magnitudes.
+     - ``test_pin_currents_add_as_magnitudes`` (+140 nA and -54 nA give
+       194 nA).
+   * - D1
+     - The mean of the sampled pin current read up to 150 nA for a pin with
+       no DC path, against mA at the LO edges, and it changed with the
+       solver's tolerance.
+     - Each pin current is read from a charge counter that ngspice
+       integrates, at ``reltol=1e-5``.
+     - ``test_powerdown_counters_match_the_operating_point`` (an operating
+       point of the same circuit), and the ``rfin`` floor of 0.39 nA at
+       most in run D1.
+   * - D2
+     - With ``en`` low the gate's rectified current left through the feed
+       and ``en`` (178 nA at ``slow_hot`` in an exploratory run).
+     - A keeper driven by ``pd`` holds the bias node at ``vss``, so the
+       current returns inside the block (up to 31 nA out of ``en`` remain).
+     - Run D1.
+   * - D3
+     - The ideal bias of the sizing point, 0.838 ``vlo``, is 1.106 V at
+       ``fast_cold`` and leaves the gate's low level over the threshold.
+     - The replica gives 0.89 V there, which gains 7.3 points of PAE at
+       ``fast_cold`` and costs 0.56 points at ``slow_hot`` against the
+       ideal bias with the straight LO.
+     - Cost table of run D1, ``test_drawn_drive_costs_under_a_point_at_slow_hot``.
+   * - D4
+     - At ``fast_hot_high`` the gate's low level is 15 mV over the
+       threshold.
+     - None yet. The next sizing run sets the feed and replica.
+     - Row ``welgen:case:gate_low_fast_hot_high`` of ``signoff/pending``.
+   * - D5
+     - The bias cell's output resistance adds to the bias resistor, so the
+       gate's time constant at ``slow_hot`` is 1.24 times the estimate
+       that the sizing bench sets its windows from. Bias settling takes
+       225 ns there.
+     - The sizing bench takes the longer time constant with the drawn
+       cells (``GateCells.time_constant``). The enable row is judged by the
+       block's enable bench.
+     - ``test_sizing_deck_straight_and_drawn``, row
+       ``welgen:case:bias_settling``.
+   * - D6
+     - The kit's model cards give ``sg13_hv_nmos`` a drain-bulk limit of
+       1.6 V, under the 2.0 V of the switch peak rows, and ``sg13_lv_nmos``
+       1.6 V from drain to source and gate. The clamp's drain reaches
+       1.53 V.
+     - The clamp is held to the 1.6 V of its model card. The switch's
+       limit is read, not resolved.
+     - Run D1, row ``welgen:case:switch_drain_bulk_soa``.
+   * - D7
+     - ``MosArray`` leaves the gates of fingers under 0.3 um apart from its
+       poly bar, and the drain strap of a finger under about 0.36 um is
+       under M1.d (found while drawing ``CurrentMirror``).
+     - None. No cell draws such fingers.
+     - Strict expected failures in ``tests/test_primitives.py``, row
+       ``welgen:cell:mos_array_narrow``.

@@ -107,6 +107,24 @@ def test_mos_array_bad_sizes(sizes):
         MosArray(name="m", **sizes)
 
 
+@pytest.mark.xfail(strict=True, reason="known miss: under 0.3 um the PCell's contact pads raise the diffusion's top, "
+                   "so the poly bar starts 75 nm over the gates' ends and leaves them apart (signoff/pending)")
+def test_narrow_fingers_join_their_gates():
+    layout = tech.new_layout()
+    cell = MosArray(name="m", model="sg13_lv_nmos", finger_width=0.15, length=0.13, fingers=2).draw(layout)
+    poly = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.GATPOLY))).merged()
+    assert poly.count() == 1
+
+
+@pytest.mark.xfail(strict=True, reason="known miss: a drain strap of a finger under about 0.36 um is under the "
+                   "0.09 um2 of M1.d (signoff/pending)")
+def test_narrow_finger_drain_strap_meets_m1d():
+    layout = tech.new_layout()
+    cell = MosArray(name="m", model="sg13_lv_nmos", finger_width=0.3, length=0.13, fingers=2).draw(layout)
+    metal = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.METAL1))).merged()
+    assert min(piece.area() for piece in metal.each()) * tech.DBU ** 2 >= 0.09
+
+
 def test_switch_netlist():
     text = SWITCH.spice()
     assert text.splitlines()[0] == ".subckt classe_switch d g vss"

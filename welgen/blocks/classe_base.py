@@ -8,6 +8,7 @@ import klayout.db as db
 from .. import tech
 from ..cell import Primitive, SizeError, box, need_length, place, record
 from ..primitives import CmimArray, GuardRing, MosArray, SpiralInductor
+from .gate_drive import ClasseBias, bias_resistor, clamp
 from .sizing import POINTS
 
 RING_CLEARANCE = 1000         # device extent to the ring, dbu
@@ -124,4 +125,6 @@ SPIRALS = [SpiralInductor(name=name, width=POINT[field]["width"], space=POINT[fi
                           diameter=POINT[field]["diameter"], turns=POINT[field]["turns"])
            for name, field in (("classe_l0", "l0"), ("classe_l1", "l1"))]
 
-CELLS = {cell.name: cell for cell in [SWITCH] + MIMS + SPIRALS}
+DRIVE = [ClasseBias(), bias_resistor(POINT["bias_resistor"]), clamp(POINT["coupling"] * 1e12)]
+
+CELLS = {cell.name: cell for cell in [SWITCH] + MIMS + SPIRALS + DRIVE}

@@ -231,9 +231,10 @@ class Timing:
         return self.periods - MEASURED
 
 
-def timing(amplifier):
+def timing(amplifier, cells=None):
     """Windows at least one bias time constant apart, after the network has settled."""
-    gap = max(MEASURED, math.ceil(amplifier.bias_time * F0 - 1e-9))
+    tau = max(amplifier.bias_time, cells.time_constant if cells else 0.0)
+    gap = max(MEASURED, math.ceil(tau * F0 - 1e-9))
     return Timing(gap, SETTLE + gap + 2 * MEASURED)
 
 
@@ -241,13 +242,29 @@ COLUMNS = ("v(d)", "v(g)", "v(out)", "v(gen)", "v(rfin)", "i(vdd)", "i(vgen)", "
            "i(vsw)", "i(vl0)", "i(vl1)", "i(vc0)", "i(vc1)", "i(vc2)", "i(vc3)", "i(vc4)", "i(vcc)")
 
 
-def deck(amplifier, corner, title=None):
-    """The amplifier at one corner, from a preset gate bias, as an ngspice deck."""
+@dataclasses.dataclass(frozen=True)
+class GateCells:
+    """A drawn bias cell, bias resistor and clamp in place of the ideal bias, and the gate's preset, V."""
+
+    subcircuits: tuple        # texts of .subckt definitions
+    instances: tuple          # lines on the nets g, bias, en, pd and 0
+    presets: dict             # corner name to the bias cell's output with en high, V
+    time_constant: float = 0.0  # s, of the bias with the cell's own output resistance, where longer
+
+
+def deck(amplifier, corner, title=None, straight=False, cells=None):
+    """The amplifier at one corner, from a preset gate bias, as an ngspice deck.
+
+    With straight the LO drives the coupling MIM with no series switch. With
+    cells the drawn gate drive replaces the ideal bias, and pd is held low.
+    """
+    if cells is not None and (amplifier.drive != "ac" or corner.name not in cells.presets):
+        raise BenchError(f"drawn gate cells need the ac drive and a preset at {corner.name}")
     if corner.spiral not in amplifier.l0.resistance or corner.spiral not in amplifier.l1.resistance:
         raise BenchError(f"no spiral resistance at corner {corner.spiral}")
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
     period = 1 / F0
-    windows = timing(amplifier)
+    windows = timing(amplifier, cells)
     fingers = round(amplifier.switch_width / FINGER_WIDTH)
     gate_fingers = max(1, round(amplifier.gate_switch_width / 5))
     vbias = amplifier.bias_ratio * corner.vlo
@@ -257,25 +274,33 @@ def deck(amplifier, corner, title=None):
              f".lib {models}/cornerMOShv.lib mos_{corner.process}",
              f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
              f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+             *([f".lib {models}/cornerRES.lib res_{corner.res}"] if cells else []),
              f".temp {number(corner.temp)}", "",
+             *(cells.subcircuits if cells else ()),
              "* SUPPLIES",
              f"Vdd vdd 0 {number(corner.vdd)}",
              f"Ven en 0 {number(corner.vlo)}", "",
              "* LO THROUGH ITS SERIES SWITCH",
              f"Vgen gen 0 pulse(0 {number(corner.vlo)} 0 {number(EDGE)} {number(EDGE)} {number(on)} {number(period)})",
-             f"Rgen gen rfin {number(RLOAD)}",
-             f"Xlon rfin en lo 0 sg13_lv_nmos w={number(amplifier.gate_switch_width)}u"
-             f" l={GATE_SWITCH_LENGTH}u ng={gate_fingers}",
-             f"Xlop rfin 0 lo en sg13_lv_pmos w={number(2 * amplifier.gate_switch_width)}u"
-             f" l={GATE_SWITCH_LENGTH}u ng={2 * gate_fingers}"]
+             f"Rgen gen rfin {number(RLOAD)}"]
+    lo = "rfin" if straight else "lo"
+    if not straight:
+        lines += [f"Xlon rfin en lo 0 sg13_lv_nmos w={number(amplifier.gate_switch_width)}u"
+                  f" l={GATE_SWITCH_LENGTH}u ng={gate_fingers}",
+                  f"Xlop rfin 0 lo en sg13_lv_pmos w={number(2 * amplifier.gate_switch_width)}u"
+                  f" l={GATE_SWITCH_LENGTH}u ng={2 * gate_fingers}"]
 
     # GATE
-    if amplifier.drive == "ac":
-        lines += mim_lines("cc", "lo", "g", amplifier.coupling)
+    if cells is not None:
+        vbias = cells.presets[corner.name]
+        lines += mim_lines("cc", lo, "g", amplifier.coupling)
+        lines += list(cells.instances) + ["Vpd pd 0 0"]
+    elif amplifier.drive == "ac":
+        lines += mim_lines("cc", lo, "g", amplifier.coupling)
         lines += [f"Rbias g bias {number(amplifier.bias_resistor)}",
                   f"Vbias bias 0 {number(vbias)}"]
     else:
-        lines += ["Vcc lo g 0", "Vbias bias 0 0"]
+        lines += [f"Vcc {lo} g 0", "Vbias bias 0 0"]
     lines += ["", "* SWITCH",
               f"Vsw d dsw 0",
               f"Xsw dsw g 0 0 sg13_hv_nmos w={number(amplifier.switch_width)}u l={SWITCH_LENGTH}u ng={fingers}", "",
@@ -310,7 +335,9 @@ def deck(amplifier, corner, title=None):
     # The coupling MIM starts at its steady charge: the gate's mean is the bias, because the
     # bias resistor carries no DC, and the LO side's mean is that of the generator.
     mean_lo = corner.vlo * (on + EDGE) / period
-    preset = f".ic v(lo)={number(mean_lo)} v(g)={number(vbias)}" if amplifier.drive == "ac" else ""
+    preset = f".ic v({lo})={number(mean_lo)} v(g)={number(vbias)}" if amplifier.drive == "ac" else ""
+    if cells is not None:
+        preset += f" v(bias)={number(vbias)}"
     lines += ["", preset,
               ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 klu",
               f".tran {number(STEP)} {number(windows.periods * period)} {number(windows.early * period)} {number(STEP)}",
@@ -366,7 +393,8 @@ def spiceinit():
 def run_deck(folder, name, text, keep=False, columns=COLUMNS):
     """Run one deck in folder with the kit's .spiceinit; return its wave's times and vectors and the wall time.
 
-    The deck writes wave.txt with a time column and then the given columns.
+    The deck writes wave.txt with a time column and then the given columns. With columns None the
+    deck writes its own files and nothing is read.
     """
     executable = shutil.which("ngspice")
     if executable is None:
@@ -383,16 +411,19 @@ def run_deck(folder, name, text, keep=False, columns=COLUMNS):
     if status != 0:
         raise BenchError(f"ngspice exit status {status} in {folder}")
     check_log((folder / "ngspice.log").read_text(errors="replace"))
+    if columns is None:
+        return None, None, wall
     times, vectors = read_wave(folder / "wave.txt", columns)
     if not keep:
         (folder / "wave.txt").unlink()
     return times, vectors, wall
 
 
-def simulate(amplifier, corner, folder, keep=False):
+def simulate(amplifier, corner, folder, keep=False, straight=False, cells=None):
     """Run one bench in folder and return its figures."""
-    times, vectors, wall = run_deck(folder, "bench.cir", deck(amplifier, corner), keep)
-    result = figures(times, vectors, amplifier, corner)
+    text = deck(amplifier, corner, straight=straight, cells=cells)
+    times, vectors, wall = run_deck(folder, "bench.cir", text, keep)
+    result = figures(times, vectors, amplifier, corner, cells)
     return dataclasses.replace(result, wall=wall)
 
 
@@ -468,11 +499,11 @@ def turn_on_voltage(times, drain, gate):
     return max(values), len(rising)
 
 
-def figures(times, vectors, amplifier, corner):
-    windows = timing(amplifier)
+def figures(times, vectors, amplifier, corner, cells=None):
+    windows = timing(amplifier, cells)
     late = Span(times, windows.late, MEASURED)
     early = Span(times, windows.early, MEASURED)
-    vbias = amplifier.bias_ratio * corner.vlo
+    vbias = amplifier.bias_ratio * corner.vlo if cells is None else cells.presets[corner.name]
 
     def pout(span):
         return span.harmonic(vectors["v(out)"]) ** 2 / (2 * RLOAD)
@@ -502,7 +533,7 @@ def figures(times, vectors, amplifier, corner):
         if farad:
             count = math.ceil(farad / MIM_MAX - 1e-9)
             losses[name] = late.mean(vectors[f"i(v{name})"] ** 2) * MIM_ESR / count
-    if amplifier.drive == "ac":
+    if amplifier.drive == "ac" and cells is None:
         losses["bias"] = late.mean((vectors["v(g)"] - vbias) ** 2) / amplifier.bias_resistor
 
     gate_late, gate_early = late.mean(vectors["v(g)"]), early.mean(vectors["v(g)"])

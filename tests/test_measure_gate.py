@@ -1,0 +1,375 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from welgen.classe.bench import F0, STEP
+from welgen.measure import gate
+from welgen.measure.gate import MeasureError
+
+CASES = Path(__file__).parent / "cases" / "gate"
+PERIOD = 1 / F0
+SAMPLES = round(PERIOD / STEP)   # a period, 500 samples
+ON = 2 * SAMPLES // 5            # samples of each period with the LO high
+
+
+def clock(periods):
+    return np.arange(periods * SAMPLES + 1) * STEP
+
+
+def square(periods, low, high):
+    """LO-like gate wave, high for 0.4 of each period, with a whole-period mean of 0.4 high + 0.6 low."""
+    index = np.arange(periods * SAMPLES + 1)
+    return np.where(index % SAMPLES < ON, high, low)
+
+
+def step(times, start, level):
+    """A 50 ps ramp from 0 to level at start."""
+    return level * np.clip((times - start) / 50e-12, 0, 1)
+
+
+def write_wave(path, names, times, *columns):
+    np.savetxt(path, np.column_stack((times, *columns)), fmt="%.9e", header=" ".join(["time", *names]), comments="")
+    return path
+
+
+# WAVE FILES
+
+def test_read_returns_the_named_columns():
+    times, vectors = gate.read(CASES / "wave.txt", ["v(en)"])
+    assert times.tolist() == pytest.approx([0, 5e-12, 10e-12])
+    assert list(vectors) == ["v(en)"]
+    assert vectors["v(en)"].tolist() == pytest.approx([0, 0.6, 1.2])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.txt", "Warning"),
+    ("one_row.txt", "1 rows, at least 2"),
+    ("backwards.txt", "time does not increase"),
+    ("not_finite.txt", "not finite"),
+    ("short_row.txt", "number of columns"),
+    ("absent.txt", "no wave file"),
+])
+def test_bad_wave_file_fails(name, message):
+    with pytest.raises(MeasureError, match=message):
+        gate.read(CASES / name, ["v(g)", "v(en)"])
+
+
+@pytest.mark.parametrize("text, message", [("", "first column is missing"), ("time v(g)\n", "0 rows")])
+def test_empty_wave_file_fails(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        gate.read(path, ["v(g)"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError, match=r"no column v\(d\)"):
+        gate.read(CASES / "wave.txt", ["v(g)", "v(d)"])
+
+
+def test_other_scale_fails():
+    with pytest.raises(MeasureError, match="first column is time, not v-sweep"):
+        gate.read(CASES / "wave.txt", ["v(g)"], scale="v-sweep")
+
+
+# THRESHOLD
+# A 520/0.45 switch reaches 100 nA x W/L at 115.6 uA.
+
+WIDTH, LENGTH = 520.0, 0.45
+LEVEL = 100e-9 * WIDTH / LENGTH
+SWEEP = np.linspace(0, 1.2, 121)
+
+
+def test_threshold_of_an_exponential_is_exact():
+    current = LEVEL * np.exp((SWEEP - 0.4537) / (1.5 * 0.02585))
+    assert gate.threshold(SWEEP, current, WIDTH, LENGTH) == pytest.approx(0.4537, abs=1e-9)
+
+
+def test_threshold_of_a_square_law_is_within_a_millivolt():
+    gain = 2e-3  # A/V2
+    known = 0.3 + math.sqrt(LEVEL / gain)
+    current = gain * np.clip(SWEEP - 0.3, 0, None) ** 2 + 1e-12
+    assert gate.threshold(SWEEP, current, WIDTH, LENGTH) == pytest.approx(known, abs=1e-3)
+
+
+def test_sweep_that_never_reaches_the_level_fails():
+    current = 0.9 * LEVEL * SWEEP / SWEEP[-1]
+    with pytest.raises(MeasureError, match="never reaches"):
+        gate.threshold(SWEEP, current, WIDTH, LENGTH)
+
+
+def test_sweep_that_starts_above_the_level_fails():
+    current = LEVEL * np.exp((SWEEP + 0.1) / 0.04)
+    with pytest.raises(MeasureError, match="start of the sweep"):
+        gate.threshold(SWEEP, current, WIDTH, LENGTH)
+
+
+def test_current_out_of_the_drain_fails():
+    current = -LEVEL * np.exp((SWEEP - 0.4537) / 0.04)
+    with pytest.raises(MeasureError, match="nowhere positive"):
+        gate.threshold(SWEEP, current, WIDTH, LENGTH)
+
+
+def test_negative_current_below_the_crossing_fails():
+    current = LEVEL * np.exp((SWEEP - 0.4537) / 0.04)
+    current[45] = -1e-9
+    with pytest.raises(MeasureError, match="not positive"):
+        gate.threshold(SWEEP, current, WIDTH, LENGTH)
+
+
+# GATE BIAS
+
+def test_settled_square_wave_gives_its_mean():
+    bias, drift = gate.gate_bias(clock(40), square(40, -0.1, 0.9), tau=0)
+    assert bias == pytest.approx(0.3, rel=1e-12)
+    assert drift == pytest.approx(0, abs=1e-12)
+
+
+def drifting(drift, settling=40e-9, tau=50e-9, periods=60):
+    """Gate wave with an exponential approach whose mean moves by drift between the windows at tau."""
+    times = clock(periods)
+    gap = math.ceil(tau * F0 - 1e-9)
+
+    def share(first):
+        start, stop = first * PERIOD, (first + 10) * PERIOD
+        return settling / (stop - start) * (math.exp(-start / settling) - math.exp(-stop / settling))
+
+    late, early = share(periods - 10), share(periods - 10 - gap)
+    amplitude = drift * 0.3 / (early - late + drift * late)
+    return times, square(periods, -0.1, 0.9) - amplitude * np.exp(-times / settling)
+
+
+@pytest.mark.parametrize("drift", [0.005, 0.0099])
+def test_drift_inside_the_limit_passes(drift):
+    times, wave = drifting(drift)
+    bias, found = gate.gate_bias(times, wave, tau=50e-9)
+    assert found == pytest.approx(drift, rel=1e-6)
+    assert bias < 0.3
+
+
+@pytest.mark.parametrize("drift", [0.0101, 0.015])
+def test_drift_past_the_limit_voids_the_run(drift):
+    times, wave = drifting(drift)
+    with pytest.raises(MeasureError, match="run is void"):
+        gate.gate_bias(times, wave, tau=50e-9)
+
+
+@pytest.mark.parametrize("periods, tau, passing", [(19, 0, False), (20, 0, True),
+                                                   (33, 60e-9, False), (34, 60e-9, True)])
+def test_run_must_hold_both_windows(periods, tau, passing):
+    times, wave = clock(periods), square(periods, -0.1, 0.9)
+    if passing:
+        assert gate.gate_bias(times, wave, tau)[0] == pytest.approx(0.3)
+    else:
+        with pytest.raises(MeasureError, match="cannot hold two windows"):
+            gate.gate_bias(times, wave, tau)
+
+
+# GATE LEVELS
+
+def sample(period, share=0.5):
+    return round((period + share) * SAMPLES)
+
+
+@pytest.mark.parametrize("order", [(1.0, 0.95), (0.95, 1.0)])
+@pytest.mark.parametrize("function", [gate.gate_levels, gate.powerdown_gate])
+def test_levels_take_the_last_periods_only(order, function):
+    times, wave = clock(30), square(30, -0.1, 0.9)
+    wave[sample(5, 0.1)], wave[sample(6, 0.7)] = 1.5, -0.8
+    wave[sample(22, 0.1)], wave[sample(27, 0.1)] = order
+    wave[sample(23, 0.7)], wave[sample(26, 0.7)] = (-0.2, -0.15) if order[0] > order[1] else (-0.15, -0.2)
+    if function is gate.gate_levels:
+        assert function(times, wave) == (-0.2, 1.0)
+    else:
+        assert function(times, wave) == 1.0
+
+
+def test_levels_of_a_short_run_fail():
+    with pytest.raises(MeasureError, match="too short"):
+        gate.gate_levels(clock(9), square(9, -0.1, 0.9))
+
+
+# BIAS SETTLING
+
+VLO = 1.2
+EN_START = 1e-9
+EN_CROSSING = EN_START + 25e-12
+
+
+def rise(periods=120, tau=20e-9, settled=0.7):
+    times = clock(periods)
+    ripple = square(periods, -0.1, 0.15)
+    wave = settled * (1 - np.exp(-np.clip(times - EN_CROSSING, 0, None) / tau)) + ripple
+    return times, step(times, EN_START, VLO), wave
+
+
+def test_first_order_rise_settles_in_ln10_tau():
+    times, en, wave = rise()
+    assert gate.bias_settling(times, en, wave, VLO) == pytest.approx(math.log(10) * 20e-9, abs=PERIOD)
+
+
+def test_settling_counts_from_the_last_entry_into_the_band():
+    times, en, wave = rise()
+    dip = (times >= 40 * PERIOD) & (times < 44 * PERIOD)
+    wave[dip] = 0.8 * wave[dip]
+    assert gate.bias_settling(times, en, wave, VLO) == pytest.approx(44 * PERIOD - EN_CROSSING, rel=1e-9)
+
+
+def test_no_en_crossing_fails():
+    times, _, wave = rise()
+    with pytest.raises(MeasureError, match="en never rises"):
+        gate.bias_settling(times, step(times, EN_START, 0.55), wave, VLO)
+
+
+def test_gate_that_is_still_moving_never_settles():
+    times, en, _ = rise()
+    ramp = 0.1 + 0.05 * np.clip(times / PERIOD - 110, 0, None)
+    with pytest.raises(MeasureError, match="never settles"):
+        gate.bias_settling(times, en, ramp, VLO)
+
+
+def test_settled_gate_that_is_not_positive_fails():
+    times, en, wave = rise()
+    with pytest.raises(MeasureError, match="not positive"):
+        gate.bias_settling(times, en, -wave, VLO)
+
+
+def test_gate_settled_before_en_fails():
+    times, _, wave = rise()
+    with pytest.raises(MeasureError, match="before en rises"):
+        gate.bias_settling(times, step(times, 10e-9, VLO), 0.7 + 0 * wave, VLO)
+
+
+# POWER-DOWN CURRENT
+
+def test_pin_currents_add_as_magnitudes():
+    runs = {"rfin_low": {"vdd": 140e-9, "en": -54e-9}, "lo_running": {"vdd": 20e-9, "en": -10e-9}}
+    worst = gate.powerdown_current(runs)
+    assert worst.run == "rfin_low"
+    assert worst.current == pytest.approx(194e-9)
+    assert worst.pins == {"vdd": 140e-9, "en": -54e-9}
+
+
+@pytest.mark.parametrize("larger", gate.RUNS)
+@pytest.mark.parametrize("order", [gate.RUNS, gate.RUNS[::-1]])
+def test_larger_run_is_picked_in_either_order(larger, order):
+    currents = {run: {"vdd": 60e-9 if run == larger else 50e-9, "rfin": -5e-9} for run in gate.RUNS}
+    worst = gate.powerdown_current({run: currents[run] for run in order})
+    assert worst.run == larger
+    assert worst.current == pytest.approx(65e-9)
+
+
+@pytest.mark.parametrize("runs, message", [
+    ({"rfin_low": {"vdd": 1e-9}}, "no power-down run lo_running"),
+    ({"lo_running": {"vdd": 1e-9}}, "no power-down run rfin_low"),
+    ({"rfin_low": {"vdd": 1e-9, "en": 1e-9}, "lo_running": {"vdd": 1e-9}}, "lo_running: no current of pin en"),
+    ({"rfin_low": {"vdd": float("nan")}, "lo_running": {"vdd": 1e-9}}, "rfin_low: current of pin vdd is nan"),
+    ({"rfin_low": {"vdd": 1e-9}, "lo_running": {"vdd": None}}, "lo_running: no current of pin vdd"),
+])
+def test_incomplete_power_down_runs_fail(runs, message):
+    with pytest.raises(MeasureError, match=message):
+        gate.powerdown_current(runs)
+
+
+def test_mean_current_over_the_last_periods():
+    times = clock(30)
+    current = np.where(times < 20 * PERIOD, 1e-3, -80e-9) + 1e-9 * square(30, -0.4, 0.6)
+    assert gate.mean_current(times, current) == pytest.approx(-80e-9, rel=1e-9)
+
+
+# ENABLE EDGE
+
+@pytest.mark.parametrize("order", [(1.6, 1.4), (1.4, 1.6)])
+def test_enable_edge_takes_the_peak_after_en(order):
+    times = clock(20)
+    drain = 0.5 + 0 * times
+    drain[sample(2)] = 1.9
+    drain[sample(8)], drain[sample(12)] = order
+    peak, moment = gate.enable_edge(times, step(times, 10e-9, VLO), drain, VLO)
+    assert peak == 1.6
+    assert moment == pytest.approx((8.5 if order[0] > order[1] else 12.5) * PERIOD)
+
+
+def test_enable_edge_without_en_fails():
+    times = clock(20)
+    with pytest.raises(MeasureError, match="en never rises"):
+        gate.enable_edge(times, 0 * times, 0.5 + 0 * times, VLO)
+
+
+# COMMAND
+
+def test_command_fails_on_a_garbled_file(capsys):
+    status = gate.main(["run", str(CASES / "garbled.txt"), "--tau", "0", "--threshold", "0.45"])
+    assert status == 1
+    assert "Warning" in capsys.readouterr().err
+
+
+def test_run_command_prints_one_figure_a_line(tmp_path, capsys):
+    path = write_wave(tmp_path / "run.txt", ["v(g)"], clock(40), square(40, -0.1, 0.9))
+    status = gate.main(["run", str(path), "--tau", "10e-9", "--vlo", "1.2", "--threshold", "0.45"])
+    assert status == 0
+    figures = {name: (float(value), unit) for name, value, unit in map(str.split, capsys.readouterr().out.splitlines())}
+    assert figures["gate_bias"] == (pytest.approx(0.3), "V")
+    assert figures["gate_bias_ratio"] == (pytest.approx(25), "%")
+    assert figures["gate_low"] == (pytest.approx(-0.1), "V")
+    assert figures["off_margin"] == (pytest.approx(-0.55), "V")
+    assert figures["on_margin"] == (pytest.approx(0.45), "V")
+
+
+def test_enable_command(tmp_path, capsys):
+    times, en, wave = rise()
+    path = write_wave(tmp_path / "enable.txt", ["v(en)", "v(g)", "v(d)"], times, en, wave, 0.5 + 0 * times)
+    assert gate.main(["enable", str(path), "--vlo", "1.2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("bias_settling 4") and lines[0].endswith(" ns")
+    assert lines[1] == "enable_drain_peak 0.5 V"
+
+
+def test_powerdown_command(tmp_path, capsys):
+    times = clock(12)
+    lo = write_wave(tmp_path / "lo.txt", ["v(g)", "i(vdd)", "i(ven)"], times, square(12, -0.3, 0.2),
+                    20e-9 + 0 * times, -10e-9 + 0 * times)
+    low = write_wave(tmp_path / "low.txt", ["i(vdd)", "i(ven)"], times, 140e-9 + 0 * times, -54e-9 + 0 * times)
+    assert gate.main(["powerdown", str(lo), str(low), "--pins", "vdd=i(vdd)", "en=i(ven)"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["powerdown_gate 0.2 V", "powerdown_current 194 nA"]
+    assert "powerdown_rfin_low_en -54 nA" in lines
+
+
+def test_threshold_command(tmp_path, capsys):
+    current = LEVEL * np.exp((SWEEP - 0.4537) / 0.04)
+    path = tmp_path / "sweep.txt"
+    np.savetxt(path, np.column_stack((SWEEP, -current)), fmt="%.9e", header="v-sweep i(vd)", comments="")
+    assert gate.main(["threshold", str(path), "--width", "520", "--length", "0.45", "--current", "i(vd)",
+                      "--negate"]) == 0
+    assert capsys.readouterr().out == "threshold 0.4537 V\n"
+
+
+# CHARGE COUNTERS
+
+def counter(current, periods=20, farad=1e-12):
+    times = np.arange(0, periods / F0 + 1e-15, 5e-12)
+    # a steady current under a periodic charge swing a thousand times larger, which nets to nothing each period
+    charge = current * times + 1e-12 * np.sin(2 * np.pi * times * F0) ** 2
+    return times, charge / farad
+
+
+def test_charge_current_reads_the_steady_current():
+    times, charge = counter(37e-9)
+    assert gate.charge_current(times, charge, 1e-12) == pytest.approx(37e-9, rel=1e-3)
+    times, charge = counter(-54e-9, farad=2e-12)
+    assert gate.charge_current(times, charge, 2e-12) == pytest.approx(-54e-9, rel=1e-3)
+
+
+def test_charge_current_refuses_a_short_run_and_bad_settings():
+    times, charge = counter(1e-9, periods=10)
+    with pytest.raises(gate.MeasureError, match="cannot hold"):
+        gate.charge_current(times, charge, 1e-12)
+    times, charge = counter(1e-9)
+    for farad in (0.0, -1e-12, math.nan):
+        with pytest.raises(gate.MeasureError, match="counter"):
+            gate.charge_current(times, charge, farad)
+    with pytest.raises(gate.MeasureError, match="share of a period"):
+        gate.charge_current(times, charge, 1e-12, phase=1.0)

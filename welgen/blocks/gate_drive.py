@@ -1,0 +1,188 @@
+"""Gate drive of the class-E switch: bias cell, bias resistor and gate clamp."""
+
+import dataclasses
+import math
+
+import klayout.db as db
+
+from .. import tech
+from ..cell import Primitive, SizeError, box, need_count, need_length, place, record
+from ..primitives import CmimArray, GuardRing, MosArray
+from ..primitives.rppd_resistor import HEAD, SUBCIRCUIT_GAIN, CARD_GAIN, RppdResistor, sheet
+
+RING_CLEARANCE = 1000         # device extent to the ring, dbu
+
+# Clamp width per pF of coupling MIM. 60 um of sg13_lv_nmos held the power-down current of the
+# 4.38 pF point to about 15 nA at every corner and crossing (doc/cells/gate_drive.md), and the
+# LO reaches the gate through the MIM, so the clamp scales with it.
+CLAMP_UM_PER_PF = 60.0 / 4.38
+
+
+def renamed(lines, nets):
+    """Instance lines with their nodes renamed by nets; the model and parameters stay."""
+    out = []
+    for line in lines:
+        words = line.split()
+        parameters = [index for index, word in enumerate(words) if "=" in word]
+        model = (parameters[0] if parameters else len(words)) - 1
+        missing = [node for node in words[1:model] if node not in nets]
+        if missing:
+            raise SizeError(f"nodes {', '.join(missing)} of '{line}' have no net in the parent")
+        out.append(" ".join([words[0], *(nets[node] for node in words[1:model]), *words[model:]]))
+    return out
+
+
+def rppd_length(ohm, width, segments, corner="typ"):
+    """Segment length in um on the 5 nm grid that brings segments of rppd nearest to ohm."""
+    weff = width + SUBCIRCUIT_GAIN + CARD_GAIN
+    body = ohm / segments - 2 * HEAD / (width * 1e-6)
+    if not body > 0:
+        raise SizeError(f"{ohm} ohm in {segments} segments of {width} um is less than their heads")
+    grid = tech.GRID * tech.DBU
+    return round(body * weff / sheet(corner) / grid) * grid
+
+
+def bias_resistor(ohm, width=1.0, segments=3):
+    return RppdResistor(name="classe_rb", width=width, length=round(rppd_length(ohm, width, segments), 3),
+                        segments=segments)
+
+
+# RINGED ARRAY
+
+def ringed(cell, array, ring_width, drain, gate):
+    """Place a MosArray in a closed substrate ring, sources to the ring, and record drain, gate and vss."""
+    layout = cell.layout()
+    device = array.draw(layout)
+    shapes = {shape.net: shape for shape in place(cell, device)}
+    contents = device.bbox()
+    opening = contents.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    ring = GuardRing(name=f"guard_ring_{cell.name}", inner_width=opening.width() * tech.DBU,
+                     inner_height=opening.height() * tech.DBU, width=ring_width)
+    ring.must_hold(contents.width() * tech.DBU, contents.height() * tech.DBU, RING_CLEARANCE * tech.DBU)
+    sides = place(cell, ring.draw(layout), db.Trans(opening.left, opening.bottom))
+
+    # SOURCES TO THE RING
+    source = shapes["s"].box
+    box(cell, tech.METAL1, source.left, opening.bottom, source.right, source.bottom)
+
+    # PORTS (vss on the ring's lower side)
+    record(cell, gate, "Metal1", shapes["g"].box)
+    record(cell, drain, "Metal2", shapes["d"].box)
+    lower = min(sides, key=lambda shape: shape.box.top)
+    record(cell, "vss", "Metal1", lower.box)
+
+
+# CLAMP
+
+@dataclasses.dataclass(frozen=True)
+class ClasseClamp(Primitive):
+    """The sg13_lv_nmos from the switch's gate to vss, driven by pd, in a substrate ring.
+
+    With en low pd is at vlo and the clamp holds the gate while the LO runs
+    through the coupling MIM. With en high pd is low, and the clamp's drain
+    swings with the gate to about 1.5 V, under the 1.6 V VDS_MAX and VGD_MAX
+    that the kit's sg13_lv_nmos model cards give.
+    """
+
+    name: str = "classe_clamp"
+    width: float = 60.0
+    finger_width: float = 5.0
+    length: float = 0.13
+    ring_width: float = 0.8
+
+    def check(self):
+        need_length(self.name, "width", self.width)
+        need_length(self.name, "finger_width", self.finger_width)
+        self.array()
+
+    def array(self):
+        fingers = self.width / self.finger_width
+        if abs(fingers - round(fingers)) > 1e-9:
+            raise SizeError(f"{self.name}: width {self.width} um is no whole number of {self.finger_width} um fingers")
+        return MosArray(name=f"{self.name}_mos", model="sg13_lv_nmos", finger_width=self.finger_width,
+                        fingers=round(fingers), length=self.length, source_bus=2.0, drain_bus=2.0)
+
+    @property
+    def ports(self):
+        return ("g", "pd", "vss")
+
+    def devices(self):
+        return [self.array().device_line("g", "pd", "vss", "vss")]
+
+    def draw_into(self, cell):
+        ringed(cell, self.array(), self.ring_width, drain="g", gate="pd")
+
+
+def clamp(coupling_pf, finger_width=5.0):
+    """The clamp for a coupling MIM, at the nearest even count of fingers."""
+    need_length("classe_clamp", "finger_width", finger_width)
+    fingers = 2 * max(1, round(CLAMP_UM_PER_PF * coupling_pf / finger_width / 2))
+    return ClasseClamp(width=round(fingers * finger_width, 3), finger_width=finger_width)
+
+
+# BIAS CELL
+
+@dataclasses.dataclass(frozen=True)
+class ClasseBias(Primitive):
+    """The gate bias: a diode-connected sg13_hv_nmos replica of the switch fed from en through rppd.
+
+    The replica has the switch's length, so the bias follows the switch's
+    threshold over corners. A MIM holds the bias node against the LO current
+    that the bias resistor carries, and an sg13_lv_nmos keeper driven by pd
+    holds it at vss with en low, so that the gate's rectified current returns
+    to vss and not through en.
+    """
+
+    name: str = "classe_bias"
+    feed_width: float = 1.0
+    feed_length: float = 9.25
+    feed_segments: int = 4
+    replica_finger: float = 0.5
+    replica_fingers: int = 4
+    replica_length: float = 0.45
+    keeper_finger: float = 1.0
+    keeper_fingers: int = 2
+    keeper_length: float = 0.13
+    hold_side: float = 25.0   # side of the square MIM on the bias node, um
+    ring_width: float = 0.8
+
+    def check(self):
+        need_count(self.name, "replica_fingers", self.replica_fingers, least=2)
+        need_count(self.name, "keeper_fingers", self.keeper_fingers, least=2)
+        need_length(self.name, "hold_side", self.hold_side, least=tech.CMIM_MIN_SIDE_UM)
+        self.feed()
+        self.replica()
+        self.keeper()
+
+    def feed(self):
+        return RppdResistor(name=f"{self.name}_feed", width=self.feed_width, length=self.feed_length,
+                            segments=self.feed_segments)
+
+    def replica(self):
+        return MosArray(name=f"{self.name}_replica", model="sg13_hv_nmos", finger_width=self.replica_finger,
+                        fingers=self.replica_fingers, length=self.replica_length)
+
+    def keeper(self):
+        return MosArray(name=f"{self.name}_keeper", model="sg13_lv_nmos", finger_width=self.keeper_finger,
+                        fingers=self.keeper_fingers, length=self.keeper_length)
+
+    def hold(self):
+        return CmimArray(name=f"{self.name}_hold", unit_width=self.hold_side, unit_length=self.hold_side,
+                         top_net="bias", bottom_net="vss")
+
+    @property
+    def ports(self):
+        return ("en", "pd", "bias", "vss")
+
+    def devices(self):
+        feed = self.feed()
+        inner = {f"n{index}": f"feed{index}" for index in range(1, feed.segments)}
+        lines = renamed(feed.devices(), {"a": "en", "b": "bias", "vss": "vss", **inner})
+        lines.append(self.replica().device_line("bias", "bias", "vss", "vss", index=1))
+        lines.append(self.keeper().device_line("bias", "pd", "vss", "vss", index=2))
+        lines += self.hold().devices()
+        return lines
+
+    def draw_into(self, cell):
+        from .bias_layout import draw_bias
+        draw_bias(self, cell)

@@ -48,13 +48,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `welgen/tech.py` | layers, the rules the generators draw to, PCell loading |
 | `welgen/cell.py` | the primitive contract, recorded ports, and the SPICE, GDS and LEF writers |
-| `welgen/primitives/` | `GuardRing`, `CmimArray`, `MosArray`, `SpiralInductor` |
+| `welgen/primitives/` | `GuardRing`, `CmimArray`, `MosArray`, `CurrentMirror`, `RppdResistor`, `SpiralInductor` |
 | `welgen/extract.py` | own extraction of a cell that holds a spiral |
 | `models/inductor2.lib` | the spiral model that every simulation includes |
-| `welgen/blocks/` | cells of the amplifiers (`classe_switch`, the MIM arrays `classe_c0` to `classe_c3` and `classe_cc`, the spirals `classe_l0` and `classe_l1`), and `sizing.py`, the chosen points that the sizing search writes |
+| `welgen/blocks/` | cells of the amplifiers (`classe_switch`, the MIM arrays `classe_c0` to `classe_c3` and `classe_cc`, the spirals `classe_l0` and `classe_l1`, the gate drive `classe_bias`, `classe_rb` and `classe_clamp`), and `sizing.py`, the chosen points that the sizing search writes |
 | `welgen/checks/` | own layout checks (`guard_ring`, `latchup` for LU.b, `spacing` for the wide-line rules), which `make check` runs |
-| `welgen/measure/` | post scripts of the benches (`wiring`, the switch's extracted DC current against its schematic) |
-| `welgen/classe/` | design study of the class-E: design equations, loss budget, periodic steady-state solver, peak-voltage fit, ngspice study benches, the spiral model and the slow-corner sizing search |
+| `welgen/measure/` | post scripts of the benches (`wiring`, the switch's extracted DC current against its schematic; `gate`, the figures of the gate drive testbench) |
+| `welgen/classe/` | design study of the class-E: design equations, loss budget, periodic steady-state solver, peak-voltage fit, ngspice study benches, the spiral model, the slow-corner sizing search and the gate drive testbench (`drive`) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/` | ngspice decks |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -70,6 +70,19 @@ While it draws, each primitive records the shapes of its ports as data (net, met
 
 The kit rules that the generators draw to are in `tech.RULES` under the kit's DRC rule names. `tests/test_tech_rules.py` holds every one of them, and the MOS and MIM constants of `tech.py`, against the technology file of the kit's PCell library, and a deliberately wrong copy of M1.e in `tests/cases/` must fail that comparison.
 
+## Ports of classe_base
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| `rfin` | input | 0 to `vlo` | LO drive, a square wave at 400 MHz with duty cycle 0.4 |
+| `en` | input | `vlo` high | enable, and the supply of the gate bias cell |
+| `pd` | input | `vlo` high | power-down, the complement of `en` from the same 1.2 V domain; it drives the gate clamp |
+| `rfout` | output | | RF output into a 50 ohm load |
+| `vdd` | supply | 0.5 V | drain supply |
+| `vss` | ground | 0 V | substrate and ground |
+
+`vlo` is 1.2 V nominal (1.08 to 1.32 V over the corners). `en` and `pd` must not be high together for longer than an edge, because the keeper then draws about 0.12 mA from `en`, and must not be low together while the LO runs, because the gate is then unclamped.
+
 ## Cells
 
 | Cell | Contents | Ports |
@@ -82,7 +95,12 @@ The kit rules that the generators draw to are in `tech.RULES` under the kit's DR
 | `classe_cc` | coupling MIM from the LO to the gate, 3 x 2 units of 22.01 um, 4.38 pF | `top`, `bottom` |
 | `classe_l0` | L0, `inductor2` of 4 turns, w = 13.98 um, s = 5 um, d = 311.28 um, 10.42 nH, with a substrate tie | `la`, `lb`, `vss` |
 | `classe_l1` | L1, `inductor2` of 1 turn, w = 8.84 um, s = 5 um, d = 58.03 um, 0.129 nH, with a substrate tie | `la`, `lb`, `vss` |
+| `classe_bias` | gate bias: `rppd` feed of 9.9 kOhm from `en`, diode-connected `sg13_hv_nmos` replica of 2 um with L = 0.45 um, `sg13_lv_nmos` keeper on `pd`, 0.94 pF hold MIM; the MOS devices in a closed substrate ring (`doc/cells/gate_drive.md`) | `en`, `pd`, `bias`, `vss` |
+| `classe_rb` | bias resistor from the gate to `bias`, 3 `rppd` segments, 14.34 kOhm | `a`, `b`, `vss` |
+| `classe_clamp` | gate clamp, `sg13_lv_nmos` of 60 um, L = 0.13 um, gate on `pd`, in a closed substrate ring | `g`, `pd`, `vss` |
 
 The cells are drawn from the `classe_base` point of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (section Sizing at the slow corner of `doc/study/classe.md`). That point misses the `pae` row at the slow corner, so every cell is provisional. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again, which took 114 minutes on 8 cores with `make -j10 sizing` (run S5 of the study note). `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).
+
+`make drive` runs the gate drive testbench (`welgen.classe.drive`) at the three corners and the five crossings, and the sizing bench with the ideal and the drawn drive, and writes `doc/cells/gate_drive_runs.md` (about 2 minutes on 6 workers). `make drive-extracted` runs it on the extracted gate drive cells.
 
 Magic cannot extract the spirals, so `make all` also writes the own extracted netlist of each spiral cell (`make extract`, `build/<cell>/<cell>.extracted.spice`), which `signoff/classe_base.toml` names for sign-off. It is Magic's netlist of the cell without its spiral, written by `signoff extract`, with the spiral's instance, the resistance of its leads and its capacitance from the kit's Magic coefficients added. The spirals, their model and the extraction are described in `doc/cells/spirals.md`.
