@@ -95,7 +95,7 @@ The kit rules that the generators draw to are in `tech.RULES` under the kit's DR
 | `classe_cc` | coupling MIM from the LO to the gate, 3 x 2 units of 22.01 um, 4.38 pF | `top`, `bottom` |
 | `classe_l0` | L0, `inductor2` of 4 turns, w = 13.98 um, s = 5 um, d = 311.28 um, 10.42 nH, with a substrate tie | `la`, `lb`, `vss` |
 | `classe_l1` | L1, `inductor2` of 1 turn, w = 8.84 um, s = 5 um, d = 58.03 um, 0.129 nH, with a substrate tie | `la`, `lb`, `vss` |
-| `classe_bias` | gate bias: `rppd` feed of 9.9 kOhm from `en`, diode-connected `sg13_hv_nmos` replica of 2 um with L = 0.45 um, `sg13_lv_nmos` keeper on `pd`, 0.94 pF hold MIM; the MOS devices in a closed substrate ring (`doc/cells/gate_drive.md`) | `en`, `pd`, `bias`, `vss` |
+| `classe_bias` | gate bias: `rppd` feed of 9.8 kOhm from `en`, diode-connected `sg13_hv_nmos` replica of 2 um with L = 0.45 um, `sg13_lv_nmos` keeper on `pd`, 0.94 pF hold MIM; the MOS devices in a closed substrate ring (`doc/cells/gate_drive.md`) | `en`, `pd`, `bias`, `vss` |
 | `classe_rb` | bias resistor from the gate to `bias`, 3 `rppd` segments, 14.34 kOhm | `a`, `b`, `vss` |
 | `classe_clamp` | gate clamp, `sg13_lv_nmos` of 60 um, L = 0.13 um, gate on `pd`, in a closed substrate ring | `g`, `pd`, `vss` |
 

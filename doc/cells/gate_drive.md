@@ -14,7 +14,7 @@ rfin --||-- g ---- classe_rb ---- bias ---- classe_bias ---- en
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `classe_bias` | feed of 4 `rppd` segments of 1 x 9.25 um (9.9 kOhm) from `en` to `bias`; replica `sg13_hv_nmos` of 4 fingers of 0.5 um, L = 0.45 um, diode connected on `bias`; keeper `sg13_lv_nmos` of 2 fingers of 1 um, L = 0.13 um, from `bias` to `vss`, gate `pd`; hold MIM of 25 x 25 um (0.94 pF) on `bias`. The two MOS devices are in a closed substrate ring | `en`, `pd`, `bias`, `vss` |
+| `classe_bias` | feed of 4 `rppd` segments of 1 x 9.25 um (9.8 kOhm) from `en` to `bias`; replica `sg13_hv_nmos` of 4 fingers of 0.5 um, L = 0.45 um, diode connected on `bias`; keeper `sg13_lv_nmos` of 2 fingers of 1 um, L = 0.13 um, from `bias` to `vss`, gate `pd`; hold MIM of 25 x 25 um (0.94 pF) on `bias`. The two MOS devices are in a closed substrate ring | `en`, `pd`, `bias`, `vss` |
 | `classe_rb` | bias resistor, 3 `rppd` segments of 1 x 18.33 um, 14.34 kOhm, with a substrate tie | `a` (gate), `b` (bias), `vss` |
 | `classe_clamp` | `sg13_lv_nmos` of 12 fingers of 5 um (60 um), L = 0.13 um, drain on the gate, gate on `pd`, in a closed substrate ring | `g`, `pd`, `vss` |
 
@@ -22,11 +22,11 @@ The sizes are drawn for the present `classe_switch` (520 um) and `classe_cc` (4.
 
 ## Bias
 
-The replica has the switch's length, and its current comes from `en` through the feed. Its gate-source voltage is the switch's threshold plus an overdrive that grows with `vlo`, because more current flows at a higher `vlo`. This is the form that the gate's low level asks for: the LO swings the gate by about 0.85 `vlo` through the coupling MIM, and for a duty of 0.4 the low level sits 0.34 `vlo` under the mean. A bias of the threshold plus a share of `vlo` therefore keeps the low level a fixed step under the threshold at every corner.
+The replica has the switch's length, and its current comes from `en` through the feed. Its gate-source voltage is the switch's threshold plus an overdrive that grows with `vlo`, because more current flows at a higher `vlo`. This is the form that the gate's low level asks for: the LO swings the gate by about 0.8 `vlo` through the coupling MIM, and for a duty of 0.4 the low level sits 0.4 of that swing, about 0.32 `vlo`, under the mean. A bias of the threshold plus a share of `vlo` therefore keeps the low level a fixed step under the threshold at every corner.
 
 The hold MIM keeps the bias node still against the LO current that the bias resistor carries (about 35 uA peak). Without it the replica rectifies that current, and in an exploratory run at `slow_hot` the settling check failed. At its operating point the bias cell draws 17 uA from `en` at `slow_hot` and 49 uA at `fast_cold`, which counts in Pdc. Its output resistance is 4.8 and 2.5 kOhm there.
 
-The feed and replica were chosen among three pairs at the same output (20, 10 and 5 kOhm with 2, 4 and 8 fingers). A lower feed lowers the bias cell's output resistance, which adds to the bias resistor in the gate's time constant (9.8 kOhm for the 20 kOhm feed at `slow_hot`, 4.8 kOhm for the 10 kOhm feed), but costs current. The 10 kOhm feed took the fitted time constant at `slow_hot` from 154.5 to 119.3 ns for 0.04 points of PAE at `slow_hot` and 0.27 points at `fast_cold` (exploratory runs of `welgen.classe.drive` with the other pairs, not kept).
+The feed and replica were chosen among three pairs with nearly the same output (feeds of about 20, 10 and 5 kOhm with 2, 4 and 8 fingers). A lower feed lowers the bias cell's output resistance, which adds to the bias resistor in the gate's time constant (9.8 kOhm for the 20 kOhm feed at `slow_hot`, 4.8 kOhm for the 10 kOhm feed), but costs current. Against the 20 kOhm feed, the 10 kOhm feed took the fitted time constant at `slow_hot` from 154.5 to 119.3 ns, in an earlier version of the testbench with L0 alone on the drain, and cost 0.04 points of PAE at `slow_hot` and 0.27 points at `fast_cold` in the sizing bench. These were exploratory runs with the other pairs, not kept.
 
 We also simulated a feed through a `sg13_lv_pmos` mirror (a reference of 2 um by 1 um through about 80 kOhm to `vss`, and four output units), written as a subcircuit by hand in exploratory runs that were not kept. It tracks `vlo` less, so the gate's low level at `fast_hot_high` came 25 mV under the threshold, with 19.21% PAE at `slow_hot` and 43.57% at `fast_cold`. But its output resistance is higher, and the bias settled in 287.5 ns at `slow_hot` against 225 ns. We kept the resistor feed, which also keeps `CurrentMirror` free of a pmos layout for now.
 
@@ -34,8 +34,8 @@ We also simulated a feed through a `sg13_lv_pmos` mirror (a reference of 2 um by
 
 With `en` low the coupling MIM passes the LO to the gate, so the clamp must be strong while `en` is low. Its gate needs the LO level then, and the block has no such level of its own. We chose a second control input, `pd`, which the transmitter's 1.2 V domain drives as the complement of `en`:
 
-- With `en` low, `pd` is at `vlo`, the 60 um clamp holds the gate's peak at 0.18 to 0.30 V, and the keeper holds the bias node, so that the gate's rectified current returns to `vss` and not through `en`. Without the keeper an exploratory run at `slow_hot` drew 178 nA out of `en`.
-- With `en` high, `pd` is low and the clamp is off. Its drain capacitance is the cost, 0.4 points of PAE at `slow_hot` in an exploratory run with and without the clamp.
+- With `en` low, `pd` is at `vlo`, the 60 um clamp holds the gate's peak at 0.18 to 0.30 V, and the keeper holds the bias node, so that the gate's rectified current returns to `vss` and not through `en`. Without the keeper an exploratory run at `slow_hot` with an ideal 40 kOhm feed drew 178 nA out of `en`.
+- With `en` high, `pd` is low and the clamp is off. Its drain capacitance is the cost, 0.4 points of PAE at `slow_hot` in an exploratory run of the sizing bench with and without the clamp.
 
 A `sg13_hv_nmos` clamp would have to be about 480 um wide to hold the power-down current, and it cost 2.3 points of PAE at `slow_hot` in an exploratory run, so the clamp is thin oxide. Its drain follows the gate to 1.53 V at most (`fast_hot_high`, table below). The kit's model cards for `sg13_lv_nmos` (`sg13g2_moslv_parm.lib`) set the safe-operating limits VDS_MAX and VGD_MAX to 1.6 V, and those are the rating we hold it to, with 71 mV to spare. The process specification of the kit is a PDF that we could not read on this machine, so its own voltage table was not checked.
 
