@@ -494,7 +494,7 @@ the gate drive and what the work found are below.
      - ``welgen.measure.gate.powerdown_current`` sums magnitudes.
      - ``test_pin_currents_add_as_magnitudes`` (+140 nA and -54 nA give
        194 nA).
-   * - D1
+   * - GD1
      - The mean of the sampled pin current read up to 150 nA for a pin with
        no DC path, against mA at the LO edges, and it changed with the
        solver's tolerance.
@@ -503,25 +503,25 @@ the gate drive and what the work found are below.
      - ``test_powerdown_counters_match_the_operating_point`` (an operating
        point of the same circuit), and the ``rfin`` floor of 0.39 nA at
        most in run D1.
-   * - D2
+   * - GD2
      - With ``en`` low the gate's rectified current left through the feed
        and ``en`` (178 nA at ``slow_hot`` in an exploratory run).
      - A keeper driven by ``pd`` holds the bias node at ``vss``, so the
        current returns inside the block (up to 31 nA out of ``en`` remain).
      - Run D1.
-   * - D3
+   * - GD3
      - The ideal bias of the sizing point, 0.838 ``vlo``, is 1.106 V at
        ``fast_cold`` and leaves the gate's low level over the threshold.
      - The replica gives 0.89 V there, which gains 7.3 points of PAE at
        ``fast_cold`` and costs 0.56 points at ``slow_hot`` against the
        ideal bias with the straight LO.
      - Cost table of run D1, ``test_drawn_drive_costs_under_a_point_at_slow_hot``.
-   * - D4
+   * - GD4
      - At ``fast_hot_high`` the gate's low level is 15 mV over the
        threshold.
      - None yet. The next sizing run sets the feed and replica.
      - Row ``welgen:case:gate_low_fast_hot_high`` of ``signoff/pending``.
-   * - D5
+   * - GD5
      - The bias cell's output resistance adds to the bias resistor, so the
        gate's time constant at ``slow_hot`` is 1.24 times the estimate
        that the sizing bench sets its windows from. Bias settling takes
@@ -531,7 +531,7 @@ the gate drive and what the work found are below.
        block's enable bench.
      - ``test_sizing_deck_straight_and_drawn``, row
        ``welgen:case:bias_settling``.
-   * - D6
+   * - GD6
      - The kit's model cards give ``sg13_hv_nmos`` a drain-bulk limit of
        1.6 V, under the 2.0 V of the switch peak rows, and ``sg13_lv_nmos``
        1.6 V from drain to source and gate. The clamp's drain reaches
@@ -539,7 +539,7 @@ the gate drive and what the work found are below.
      - The clamp is held to the 1.6 V of its model card. The switch's
        limit is read, not resolved.
      - Run D1, row ``welgen:case:switch_drain_bulk_soa``.
-   * - D7
+   * - GD7
      - ``MosArray`` leaves the gates of fingers under 0.3 um apart from its
        poly bar, and the drain strap of a finger under about 0.36 um is
        under M1.d (found while drawing ``CurrentMirror``).

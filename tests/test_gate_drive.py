@@ -1,7 +1,5 @@
-import dataclasses
 import math
 
-import numpy as np
 import pytest
 
 from welgen.blocks import classe_base
@@ -151,3 +149,30 @@ def test_drawn_drive_costs_under_a_point_at_slow_hot(tmp_path):
     drawn = bench.simulate(amplifier, corner, tmp_path / "drawn", straight=True, cells=cells)
     assert ideal.settled and drawn.settled
     assert 0 <= ideal.pae - drawn.pae < 1.0
+
+
+# OPERATING POINT FILES
+
+def test_operating_values_read_after_their_indexes(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(" 0  9.0e-01  0  8.9e-01  0  1.6e-05\n")
+    assert drive.operating_values(path, 3) == [0.9, 0.89, 1.6e-05]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 0.9 0 0.89\n", "holds 4 numbers, not 6"),
+    ("0 0.9 0 0.89 0 1e-5 0 2\n", "holds 8 numbers, not 6"),
+    ("0 0.9 0 nan 0 1e-5\n", "not finite"),
+    ("0 0.9 0 volts 0 1e-5\n", "unreadable"),
+    ("", "holds 0 numbers"),
+])
+def test_garbled_operating_point_fails(tmp_path, text, message):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        drive.operating_values(path, 3)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="unreadable"):
+        drive.operating_values(tmp_path / "op.txt", 3)

@@ -217,6 +217,17 @@ def test_settling_counts_from_the_last_entry_into_the_band():
     assert gate.bias_settling(times, en, wave, VLO) == pytest.approx(44 * PERIOD - EN_CROSSING, rel=1e-9)
 
 
+@pytest.mark.parametrize("share, settled_from", [(0.099, 1), (0.101, 51)])
+def test_settling_band_edge(share, settled_from):
+    """A late period 9.9% under the settled value stays in the band, one 10.1% under leaves it."""
+    times = clock(120)
+    en = step(times, EN_START, VLO)
+    wave = np.where(times >= EN_CROSSING, 0.7, 0.0)
+    late = (times >= 50 * PERIOD) & (times < 51 * PERIOD)
+    wave[late] = 0.7 * (1 - share)
+    assert gate.bias_settling(times, en, wave, VLO) == pytest.approx(settled_from * PERIOD - EN_CROSSING, rel=1e-9)
+
+
 def test_no_en_crossing_fails():
     times, _, wave = rise()
     with pytest.raises(MeasureError, match="en never rises"):

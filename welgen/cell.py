@@ -75,6 +75,16 @@ def cuts(cell, layer, area, size, space, enclosure):
     return columns * rows
 
 
+def substrate_tie(cell, tie, net="vss"):
+    """A p+ tie to the substrate over the box tie (dbu), with contacts and Metal1, recorded as port net."""
+    implant = tech.to_dbu(tech.RULES["pSD.c1"])
+    box(cell, tech.ACTIV, tie.left, tie.bottom, tie.right, tie.top)
+    box(cell, tech.PSD, tie.left - implant, tie.bottom - implant, tie.right + implant, tie.top + implant)
+    cuts(cell, tech.CONT, tie, tech.to_dbu(tech.RULES["Cnt.a"]), tech.to_dbu(tech.RULES["Cnt.b"]),
+         tech.to_dbu(tech.RULES["Cnt.c"]))
+    return port(cell, "Metal1", net, tie)
+
+
 def _edges(b):
     return b.left, b.bottom, b.right, b.top
 

@@ -115,10 +115,7 @@ class BiasPair(Primitive):
 
         # RING
         contents = replica_cell.bbox().transformed(flip) + keeper_cell.bbox().transformed(shift) + pad
-        opening = contents.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-        ring = GuardRing(name=f"guard_ring_{self.name}", inner_width=opening.width() * tech.DBU,
-                         inner_height=opening.height() * tech.DBU, width=self.ring_width)
-        ring.must_hold(contents.width() * tech.DBU, contents.height() * tech.DBU, RING_CLEARANCE * tech.DBU)
+        ring, opening = GuardRing.around(f"guard_ring_{self.name}", contents, self.ring_width, RING_CLEARANCE)
         sides = place(cell, ring.draw(layout), db.Trans(opening.left, opening.bottom))
 
         # SOURCES TO THE RING

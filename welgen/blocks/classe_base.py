@@ -3,12 +3,10 @@
 import dataclasses
 import math
 
-import klayout.db as db
-
 from .. import tech
-from ..cell import Primitive, SizeError, box, need_length, place, record
+from ..cell import Primitive, SizeError
 from ..primitives import CmimArray, GuardRing, MosArray, SpiralInductor
-from .gate_drive import ClasseBias, bias_resistor, clamp
+from .gate_drive import ClasseBias, bias_resistor, clamp, ringed, whole_fingers
 from .sizing import POINTS
 
 RING_CLEARANCE = 1000         # device extent to the ring, dbu
@@ -25,16 +23,11 @@ class ClasseSwitch(Primitive):
     ring_width: float = 0.8
 
     def check(self):
-        need_length(self.name, "width", self.width)
-        need_length(self.name, "finger_width", self.finger_width)
-        fingers = self.width / self.finger_width
-        if abs(fingers - round(fingers)) > 1e-9:
-            raise SizeError(f"{self.name}: width {self.width} um is no whole number of {self.finger_width} um fingers")
         self.array()
 
     def array(self):
         return MosArray(name=f"{self.name}_mos", model="sg13_hv_nmos", finger_width=self.finger_width,
-                        fingers=round(self.width / self.finger_width), length=self.length,
+                        fingers=whole_fingers(self.name, self.width, self.finger_width), length=self.length,
                         source_bus=10.0, drain_bus=10.0, drain_metals=3)
 
     @property
@@ -45,29 +38,10 @@ class ClasseSwitch(Primitive):
         return [self.array().device_line("d", "g", "vss", "vss")]
 
     def ring(self, contents):
-        opening = contents.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-        ring = GuardRing(name=f"guard_ring_{self.name}", inner_width=opening.width() * tech.DBU,
-                         inner_height=opening.height() * tech.DBU, width=self.ring_width)
-        ring.must_hold(contents.width() * tech.DBU, contents.height() * tech.DBU, RING_CLEARANCE * tech.DBU)
-        return ring, opening
+        return GuardRing.around(f"guard_ring_{self.name}", contents, self.ring_width, RING_CLEARANCE)
 
     def draw_into(self, cell):
-        layout = cell.layout()
-        device = self.array().draw(layout)
-        array = {shape.net: shape for shape in place(cell, device)}
-        ring, opening = self.ring(device.bbox())
-        ring_cell = ring.draw(layout)
-        sides = place(cell, ring_cell, db.Trans(opening.left, opening.bottom))
-
-        # SOURCES TO THE RING
-        source = array["s"].box
-        box(cell, tech.METAL1, source.left, opening.bottom, source.right, source.bottom)
-
-        # PORTS (vss on the ring's lower side)
-        record(cell, "g", "Metal1", array["g"].box)
-        record(cell, "d", "Metal2", array["d"].box)
-        lower = min(sides, key=lambda shape: shape.box.top)
-        record(cell, "vss", "Metal1", lower.box)
+        ringed(cell, self.array(), self.ring_width, drain="d", gate="g", clearance=RING_CLEARANCE)
 
 
 # CELLS

@@ -1,7 +1,6 @@
 """Gate drive of the class-E switch: bias cell, bias resistor and gate clamp."""
 
 import dataclasses
-import math
 
 import klayout.db as db
 
@@ -49,16 +48,22 @@ def bias_resistor(ohm, width=1.0, segments=3):
 
 # RINGED ARRAY
 
-def ringed(cell, array, ring_width, drain, gate):
+def whole_fingers(owner, width, finger_width):
+    """The finger count of a device width, refused unless it is whole."""
+    need_length(owner, "width", width)
+    need_length(owner, "finger_width", finger_width)
+    fingers = width / finger_width
+    if abs(fingers - round(fingers)) > 1e-9:
+        raise SizeError(f"{owner}: width {width} um is no whole number of {finger_width} um fingers")
+    return round(fingers)
+
+
+def ringed(cell, array, ring_width, drain, gate, clearance=RING_CLEARANCE):
     """Place a MosArray in a closed substrate ring, sources to the ring, and record drain, gate and vss."""
     layout = cell.layout()
     device = array.draw(layout)
     shapes = {shape.net: shape for shape in place(cell, device)}
-    contents = device.bbox()
-    opening = contents.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    ring = GuardRing(name=f"guard_ring_{cell.name}", inner_width=opening.width() * tech.DBU,
-                     inner_height=opening.height() * tech.DBU, width=ring_width)
-    ring.must_hold(contents.width() * tech.DBU, contents.height() * tech.DBU, RING_CLEARANCE * tech.DBU)
+    ring, opening = GuardRing.around(f"guard_ring_{cell.name}", device.bbox(), ring_width, clearance)
     sides = place(cell, ring.draw(layout), db.Trans(opening.left, opening.bottom))
 
     # SOURCES TO THE RING
@@ -91,16 +96,12 @@ class ClasseClamp(Primitive):
     ring_width: float = 0.8
 
     def check(self):
-        need_length(self.name, "width", self.width)
-        need_length(self.name, "finger_width", self.finger_width)
         self.array()
 
     def array(self):
-        fingers = self.width / self.finger_width
-        if abs(fingers - round(fingers)) > 1e-9:
-            raise SizeError(f"{self.name}: width {self.width} um is no whole number of {self.finger_width} um fingers")
         return MosArray(name=f"{self.name}_mos", model="sg13_lv_nmos", finger_width=self.finger_width,
-                        fingers=round(fingers), length=self.length, source_bus=2.0, drain_bus=2.0)
+                        fingers=whole_fingers(self.name, self.width, self.finger_width), length=self.length,
+                        source_bus=2.0, drain_bus=2.0)
 
     @property
     def ports(self):

@@ -280,7 +280,7 @@ def deck(amplifier, corner, title=None, straight=False, cells=None):
              "* SUPPLIES",
              f"Vdd vdd 0 {number(corner.vdd)}",
              f"Ven en 0 {number(corner.vlo)}", "",
-             "* LO THROUGH ITS SERIES SWITCH",
+             "* LO" if straight else "* LO THROUGH ITS SERIES SWITCH",
              f"Vgen gen 0 pulse(0 {number(corner.vlo)} 0 {number(EDGE)} {number(EDGE)} {number(on)} {number(period)})",
              f"Rgen gen rfin {number(RLOAD)}"]
     lo = "rfin" if straight else "lo"

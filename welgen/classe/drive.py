@@ -8,8 +8,6 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from . import bench
 from .bench import EDGE, STEP, BenchError, Corner, number
 from .networks import DUTY, F0, RLOAD
@@ -181,13 +179,7 @@ def operating_currents(drive, corner, folder):
     """Pin currents of the power-down circuit with rfin low at its operating point, A, sign as ngspice gives it."""
     folder = Path(folder)
     bench.run_deck(folder, "operating.cir", operating_deck(drive, corner), columns=None)
-    try:
-        values = [float(word) for word in (folder / "operating.txt").read_text().split()]
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{folder}: operating point unreadable, {error}") from None
-    if len(values) != 2 * len(OPERATING_SOURCES):
-        raise BenchError(f"{folder}: operating point holds {len(values)} numbers")
-    return dict(zip(OPERATING_SOURCES, values[1::2]))
+    return dict(zip(OPERATING_SOURCES, operating_values(folder / "operating.txt", len(OPERATING_SOURCES))))
 
 
 def enable_periods(drive, corner):
@@ -209,6 +201,13 @@ def threshold_deck(switch, corner):
 # RUNS
 
 @dataclasses.dataclass(frozen=True)
+class BiasPoint:
+    voltage: float            # V, unloaded output
+    resistance: float         # ohm, output resistance
+    current: float            # A, drawn from en
+
+
+@dataclasses.dataclass(frozen=True)
 class Result:
     corner: str
     threshold: float          # V
@@ -219,6 +218,7 @@ class Result:
     settling: float           # s, en at half vlo to the gate's mean within 10 %
     edge: float               # V, greatest drain voltage after en rises
     tau: float                # s, bias time constant fitted on the enable run
+    cell: BiasPoint           # the bias cell alone at en high
     powerdown_gate: float     # V
     powerdown: object         # measure.PowerDown
     floors: dict              # run name to the rfin current, which has no DC path, A
@@ -234,6 +234,9 @@ def run_corner(drive, corner, folder):
                    columns=None)
     vgs, current = _sweep(folder / "threshold" / "sweep.txt")
     threshold = measure.threshold(vgs, current, switch.width, switch.length)
+
+    # BIAS CELL ALONE
+    cell = bias_point(drive, corner, folder / "bias")
 
     # ENABLE
     periods = enable_periods(drive, corner)
@@ -254,7 +257,7 @@ def run_corner(drive, corner, folder):
         if name == "lo_running":
             pd_gate = measure.powerdown_gate(times, waves["v(g)"])
     powerdown = measure.powerdown_current(runs)
-    return Result(corner.name, threshold, bias, drift, low, high, settling, edge, tau, pd_gate, powerdown, floors)
+    return Result(corner.name, threshold, bias, drift, low, high, settling, edge, tau, cell, pd_gate, powerdown, floors)
 
 
 def _run(folder, text):
@@ -286,40 +289,51 @@ def bias_deck(drive, corner):
     """Two bias cells at en high, one of them loaded by PROBE_CURRENT, at their operating point."""
     lines = [f"* classe_bias output at {corner.name}", ""] + models(corner) + [""]
     lines += drive.subcircuits(["classe_bias"])
-    lines += [f"Ven en 0 {number(corner.vlo)}", "Vpd pd 0 0",
-              "Xfree en pd free 0 classe_bias", "Xload en pd load 0 classe_bias",
+    lines += [f"Ven en 0 {number(corner.vlo)}", f"Venload enload 0 {number(corner.vlo)}", "Vpd pd 0 0",
+              "Xfree en pd free 0 classe_bias", "Xload enload pd load 0 classe_bias",
               f"Iload load 0 {number(PROBE_CURRENT)}",
-              ".control", "set num_threads=1", "op", "let out = v(free)", "let loaded = v(load)",
-              "wrdata bias.txt out loaded", f"echo {bench.DONE}", ".endc", ".end"]
+              ".control", "set num_threads=1", "set numdgt=12", "op", "let out = v(free)", "let loaded = v(load)",
+              "let current = -i(Ven)", "wrdata bias.txt out loaded current", f"echo {bench.DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def operating_values(path, count):
+    """The count values that ngspice's wrdata writes after an operating point, each behind its index."""
+    path = Path(path)
+    try:
+        words = path.read_text().split()
+    except OSError as error:
+        raise BenchError(f"{path}: operating point unreadable, {error.strerror or error}") from None
+    try:
+        values = [float(word) for word in words]
+    except ValueError as error:
+        raise BenchError(f"{path}: operating point unreadable, {error}") from None
+    if len(values) != 2 * count:
+        raise BenchError(f"{path}: operating point holds {len(values)} numbers, not {2 * count}")
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{path}: operating point holds a value that is not finite")
+    return values[1::2]
+
+
 def bias_point(drive, corner, folder):
-    """The bias cell's output, V, and its output resistance, ohm."""
+    """The bias cell's output, output resistance and current from en at en high."""
     folder = Path(folder)
     bench.run_deck(folder, "bias.cir", bias_deck(drive, corner), columns=None)
-    try:
-        words = (folder / "bias.txt").read_text().split()
-        values = [float(word) for word in words]
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{folder}: bias operating point unreadable, {error}") from None
-    if len(values) != 4:
-        raise BenchError(f"{folder}: bias operating point holds {len(values)} numbers, not 4")
-    free, loaded = values[1], values[3]
+    free, loaded, current = operating_values(folder / "bias.txt", 3)
     resistance = (free - loaded) / PROBE_CURRENT
-    if not (free > 0 and resistance > 0):
-        raise BenchError(f"{folder}: bias {free} V with output resistance {resistance} ohm")
-    return free, resistance
+    if not (free > 0 and resistance > 0 and current > 0):
+        raise BenchError(f"{folder}: bias {free} V with output resistance {resistance} ohm and {current} A from en")
+    return BiasPoint(free, resistance, current)
 
 
 def gate_cells(drive, corners, folder):
     """The drawn gate drive for the sizing bench, preset at each corner's bias cell output."""
     presets, tau = {}, 0.0
     for corner in corners:
-        voltage, resistance = bias_point(drive, corner, Path(folder) / corner.name)
-        presets[corner.name] = voltage
+        point = bias_point(drive, corner, Path(folder) / corner.name)
+        presets[corner.name] = point.voltage
         load = bench.gate_load(drive["classe_cc"].capacitance_pf() * 1e-12, drive["classe_switch"].width)
-        tau = max(tau, (drive["classe_rb"].ohm(corner.res) + resistance) * load)
+        tau = max(tau, (drive["classe_rb"].ohm(corner.res) + point.resistance) * load)
     return bench.GateCells(tuple(drive.subcircuits(["classe_rb", "classe_bias", "classe_clamp"])),
                            tuple(drive.gate_instances()), presets, tau)
 
@@ -351,6 +365,10 @@ def result_tables(results):
         lines.append(f"| {r.corner} | {r.threshold:.3f} V | {r.bias:.3f} V ({100 * r.drift:.2f} %) "
                      f"| {r.low:.3f} V ({r.low - r.threshold:+.3f}) | {r.high:.3f} V | {r.settling * 1e9:.1f} ns "
                      f"| {r.tau * 1e9:.1f} ns | {r.edge:.3f} V |")
+    lines += ["", "| Condition | Bias cell output | Output resistance | Current from en |", "|---|---|---|---|"]
+    for r in results:
+        lines.append(f"| {r.corner} | {r.cell.voltage:.3f} V | {r.cell.resistance / 1e3:.2f} kOhm "
+                     f"| {r.cell.current * 1e6:.2f} uA |")
     lines += ["", "| Condition | Power-down gate, to threshold | Current | Run | vdd | rfin | en | pd |",
               "|---|---|---|---|---|---|---|---|"]
     for r in results:

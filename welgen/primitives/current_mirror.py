@@ -4,8 +4,8 @@ from fractions import Fraction
 import klayout.db as db
 
 from .. import tech
-from ..cell import Primitive, SizeError, box, cuts, need_count, need_length, record
-from .mos_array import BUS_GAP, DRAIN_RISE, PCELLS, STRIP_HALF, VIA_END, spice_um
+from ..cell import Primitive, SizeError, box, cuts, need_count, record
+from .mos_array import BUS_GAP, DRAIN_RISE, PCELLS, STRIP_HALF, VIA_END, check_device, spice_um
 
 UNIT_GAP = 400                # diffusion of one unit to the next, dbu
 BUS = 1000                    # width of the gate, drain and source buses
@@ -81,15 +81,7 @@ class CurrentMirror(Primitive):
         if self.model in UNDRAWN:
             raise SizeError(f"{self.name}: a {self.model} mirror is not drawn yet, "
                             "since it needs an NWell and an n-tap for its bulk")
-        if self.model not in PCELLS:
-            raise SizeError(f"{self.name}: no PCell for model {self.model!r}")
-        _, least_length, least_width = PCELLS[self.model]
-        need_length(self.name, "length", self.length, least=least_length)
-        need_length(self.name, "finger_width", self.finger_width, least=least_width)
-        # The kit's PCells draw a finger under 0.3 um off the 10 nm grid without contacts
-        if self.finger_width < 0.3 and round(self.finger_width * 1000) % 10:
-            raise SizeError(f"{self.name}: finger_width = {self.finger_width} um is under 0.3 um "
-                            "and no multiple of 10 nm")
+        check_device(self.name, self.model, self.length, self.finger_width)
         need_count(self.name, "unit_fingers", self.unit_fingers)
         need_count(self.name, "reference", self.reference)
         need_count(self.name, "ratio", self.ratio)

@@ -39,6 +39,15 @@ class GuardRing(Primitive):
     def devices(self):
         return []
 
+    @classmethod
+    def around(cls, name, contents, width, clearance):
+        """The ring whose opening keeps clearance (dbu) around the box contents (dbu), and that opening."""
+        opening = contents.enlarged(clearance, clearance)
+        ring = cls(name=name, inner_width=opening.width() * tech.DBU, inner_height=opening.height() * tech.DBU,
+                   width=width)
+        ring.must_hold(contents.width() * tech.DBU, contents.height() * tech.DBU, clearance * tech.DBU)
+        return ring, opening
+
     def must_hold(self, width, height, clearance=0.0):
         """Refuse contents of width by height um that leave less than clearance to the ring."""
         if width + 2 * clearance > self.inner_width + 1e-9 or height + 2 * clearance > self.inner_height + 1e-9:

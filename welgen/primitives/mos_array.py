@@ -29,6 +29,18 @@ def spice_um(value):
     return f"{value:.6g}u"
 
 
+def check_device(owner, model, length, finger_width):
+    """Refuse a model without a PCell here, and a length or finger the kit's PCell cannot draw."""
+    if model not in PCELLS:
+        raise SizeError(f"{owner}: no PCell for model {model!r}")
+    _, least_length, least_width = PCELLS[model]
+    need_length(owner, "length", length, least=least_length)
+    need_length(owner, "finger_width", finger_width, least=least_width)
+    # The kit's PCells draw a finger under 0.3 um off the 10 nm grid without contacts
+    if finger_width < 0.3 and round(finger_width * 1000) % 10:
+        raise SizeError(f"{owner}: a finger under 0.3 um must be a multiple of 10 nm")
+
+
 @dataclasses.dataclass(frozen=True)
 class MosArray(Primitive):
     """One multi-finger kit transistor with its gate, source and drain buses.
@@ -51,14 +63,7 @@ class MosArray(Primitive):
     drain_metals: int = 2
 
     def check(self):
-        if self.model not in PCELLS:
-            raise SizeError(f"{self.name}: no PCell for model {self.model!r}")
-        _, least_length, least_width = PCELLS[self.model]
-        need_length(self.name, "length", self.length, least=least_length)
-        need_length(self.name, "finger_width", self.finger_width, least=least_width)
-        # The kit's PCells draw a finger under 0.3 um off the 10 nm grid without contacts
-        if self.finger_width < 0.3 and round(self.finger_width * 1000) % 10:
-            raise SizeError(f"{self.name}: a finger under 0.3 um must be a multiple of 10 nm")
+        check_device(self.name, self.model, self.length, self.finger_width)
         need_count(self.name, "fingers", self.fingers, least=2)
         if self.fingers % 2:
             raise SizeError(f"{self.name}: fingers = {self.fingers} must be even, so that both ends are sources")

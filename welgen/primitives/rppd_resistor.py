@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import tech
-from ..cell import CellError, Primitive, SizeError, box, cuts, need_count, need_length, port, record
+from ..cell import CellError, Primitive, SizeError, box, need_count, need_length, record, substrate_tie
 from .mos_array import spice_um
 
 PCELL = "rppd"
@@ -125,12 +125,7 @@ class RppdResistor(Primitive):
 
         # SUBSTRATE TIE
         tie = db.Box(-TIE_GAP - TIE_WIDTH, bottom.bottom, -TIE_GAP, top.top)
-        implant = tech.to_dbu(tech.RULES["pSD.c1"])
-        box(cell, tech.ACTIV, tie.left, tie.bottom, tie.right, tie.top)
-        box(cell, tech.PSD, tie.left - implant, tie.bottom - implant, tie.right + implant, tie.top + implant)
-        cuts(cell, tech.CONT, tie, tech.to_dbu(tech.RULES["Cnt.a"]), tech.to_dbu(tech.RULES["Cnt.b"]),
-             tech.to_dbu(tech.RULES["Cnt.c"]))
-        port(cell, "Metal1", "vss", tie)
+        substrate_tie(cell, tie)
 
 
 def heads(device):

@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import tech
-from ..cell import CellError, Primitive, SizeError, box, cuts, port, record
+from ..cell import CellError, Primitive, SizeError, record, substrate_tie
 from ..classe.spiral import Spiral, SpiralError
 from .mos_array import spice_um
 
@@ -75,12 +75,7 @@ class SpiralInductor(Primitive):
         # SUBSTRATE TIE
         top = -TIE_GAP
         tie = db.Box(-TIE_LENGTH // 2, top - TIE_HEIGHT, TIE_LENGTH // 2, top)
-        implant = tech.to_dbu(tech.RULES["pSD.c1"])
-        box(cell, tech.ACTIV, tie.left, tie.bottom, tie.right, tie.top)
-        box(cell, tech.PSD, tie.left - implant, tie.bottom - implant, tie.right + implant, tie.top + implant)
-        cuts(cell, tech.CONT, tie, tech.to_dbu(tech.RULES["Cnt.a"]), tech.to_dbu(tech.RULES["Cnt.b"]),
-             tech.to_dbu(tech.RULES["Cnt.c"]))
-        port(cell, "Metal1", "vss", tie)
+        substrate_tie(cell, tie)
 
 
 def split_nofill(spiral):

@@ -11,6 +11,17 @@
 | slow_bcs | 0.630 V | 0.916 V (0.00 %) | 0.569 V (-0.061) | 1.429 V | 162.5 ns | 84.7 ns | 0.804 V |
 | fast_wcs | 0.580 V | 0.867 V (0.00 %) | 0.430 V (-0.150) | 1.501 V | 182.5 ns | 105.6 ns | 1.225 V |
 
+| Condition | Bias cell output | Output resistance | Current from en |
+|---|---|---|---|
+| typical | 0.911 V | 3.49 kOhm | 29.53 uA |
+| slow_hot | 0.901 V | 4.83 kOhm | 16.46 uA |
+| fast_cold | 0.890 V | 2.49 kOhm | 48.95 uA |
+| slow_cold | 0.904 V | 3.90 kOhm | 16.48 uA |
+| fast_hot_low | 0.818 V | 3.92 kOhm | 26.45 uA |
+| fast_hot_high | 0.920 V | 3.18 kOhm | 44.75 uA |
+| slow_bcs | 0.917 V | 4.28 kOhm | 18.29 uA |
+| fast_wcs | 0.867 V | 2.75 kOhm | 42.47 uA |
+
 | Condition | Power-down gate, to threshold | Current | Run | vdd | rfin | en | pd |
 |---|---|---|---|---|---|---|---|
 | typical | 0.223 V (-0.383) | 11.47 nA | lo_running | -0.18 | -0.26 | +8.87 | -2.17 |

@@ -11,6 +11,17 @@
 | slow_bcs | 0.630 V | 0.916 V (0.00 %) | 0.568 V (-0.063) | 1.432 V | 160.0 ns | 83.9 ns | 0.805 V |
 | fast_wcs | 0.580 V | 0.867 V (0.00 %) | 0.428 V (-0.152) | 1.504 V | 180.0 ns | 104.8 ns | 1.226 V |
 
+| Condition | Bias cell output | Output resistance | Current from en |
+|---|---|---|---|
+| typical | 0.911 V | 3.48 kOhm | 29.57 uA |
+| slow_hot | 0.901 V | 4.82 kOhm | 16.48 uA |
+| fast_cold | 0.890 V | 2.48 kOhm | 49.02 uA |
+| slow_cold | 0.904 V | 3.89 kOhm | 16.50 uA |
+| fast_hot_low | 0.818 V | 3.91 kOhm | 26.49 uA |
+| fast_hot_high | 0.920 V | 3.18 kOhm | 44.82 uA |
+| slow_bcs | 0.917 V | 4.27 kOhm | 18.32 uA |
+| fast_wcs | 0.867 V | 2.74 kOhm | 42.52 uA |
+
 | Condition | Power-down gate, to threshold | Current | Run | vdd | rfin | en | pd |
 |---|---|---|---|---|---|---|---|
 | typical | 0.215 V (-0.391) | 10.86 nA | lo_running | -0.15 | +0.25 | +8.25 | -2.21 |
