@@ -77,17 +77,17 @@ study: $(INSTALLED)
 	$(PYTHON) -m welgen.study.fit
 
 # SIZING SEARCH
-# Three seeds of each network with cma, and our own strategy at the same count for comparison.
-# Each search is one process with one ngspice. A run with the drawn gate drive took 4.4 s of one
-# core in the pilot (run P1 of the design study), so 1000 runs take about 75 minutes, and
-# make -j7 sizing takes about 85 minutes on 8 cores with the corner checks.
-SEARCH_base-ac-cma-seed1 = base ac --strategy cma --seed 1 --runs 1000
-SEARCH_base-ac-cma-seed2 = base ac --strategy cma --seed 2 --runs 1000
-SEARCH_base-ac-cma-seed3 = base ac --strategy cma --seed 3 --runs 1000
-SEARCH_base-ac-own-seed1 = base ac --strategy own --seed 1 --runs 1000
-SEARCH_bypass-ac-cma-seed1 = bypass ac --strategy cma --seed 1 --runs 1000
-SEARCH_bypass-ac-cma-seed2 = bypass ac --strategy cma --seed 2 --runs 1000
-SEARCH_bypass-ac-cma-seed3 = bypass ac --strategy cma --seed 3 --runs 1000
+# Three seeds of each network with cma. Each search runs its populations in two processes with one
+# ngspice each. A run with the drawn gate drive and the gate's low level at every corner took about
+# 7.5 s of one core in run P4, so make -j6 sizing takes about 110 minutes on 8 cores.
+# The comparison with our own strategy at the same count was run P3 of the design study
+# (SEARCH_base-ac-own-seed1 = base ac --strategy own --seed 1 --runs 1000, with its score then).
+SEARCH_base-ac-cma-seed1 = base ac --strategy cma --seed 1 --runs 1000 --workers 2
+SEARCH_base-ac-cma-seed2 = base ac --strategy cma --seed 2 --runs 1000 --workers 2
+SEARCH_base-ac-cma-seed3 = base ac --strategy cma --seed 3 --runs 1000 --workers 2
+SEARCH_bypass-ac-cma-seed1 = bypass ac --strategy cma --seed 1 --runs 1000 --workers 2
+SEARCH_bypass-ac-cma-seed2 = bypass ac --strategy cma --seed 2 --runs 1000 --workers 2
+SEARCH_bypass-ac-cma-seed3 = bypass ac --strategy cma --seed 3 --runs 1000 --workers 2
 SEARCHES = $(sort $(patsubst SEARCH_%,%,$(filter SEARCH_base-% SEARCH_bypass-%,$(.VARIABLES))))
 SEARCH_FOLDERS = $(sort $(foreach search,$(SEARCHES),build/search/$(search)))
 

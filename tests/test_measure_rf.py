@@ -185,3 +185,86 @@ def test_gate_time_constant_refuses_a_garbled_wave():
         rf.gate_time_constant(times, broken)
     with pytest.raises(BenchError, match="times against"):
         rf.gate_time_constant(times[:-1], gate)
+
+
+# OUTPUT ENVELOPE
+
+def rc_envelope(tau, start, periods=200, amplitude=0.25):
+    times = clock(periods)
+    grown = np.where(times > start, 1 - np.exp(-(times - start) / tau), 0.0)
+    return times, amplitude * grown * np.sin(2 * math.pi * F0 * times)
+
+
+@pytest.mark.parametrize("tau", [20e-9, 50e-9])
+def test_envelope_time_of_an_rc_envelope(tau):
+    # Hand calculation: an envelope 1 - exp(-t / tau) reaches 90% at tau ln 10, and the carrier's
+    # crests, a quarter period apart from its zeros, put the first reach within one period after it.
+    times, output = rc_envelope(tau, start=10e-9)
+    found = rf.envelope_time(times, output, 10e-9)
+    assert tau * math.log(10) <= found + STEP
+    assert found < tau * math.log(10) + PERIOD
+
+
+def test_envelope_time_counts_from_the_start():
+    times, output = rc_envelope(30e-9, start=20e-9)
+    assert rf.envelope_time(times, output, 20e-9) == pytest.approx(rf.envelope_time(times, output, 10e-9) - 10e-9,
+                                                                    rel=0, abs=1e-15)
+
+
+@pytest.mark.parametrize("early, reached", [(0.89, 30 * PERIOD), (0.91, 0.0)])
+def test_envelope_time_share_at_its_limit(early, reached):
+    # the carrier runs at early times its final amplitude for 30 periods, just under or just over 90%
+    times = clock(80)
+    output = np.where(times < 30 * PERIOD, early, 1.0) * np.sin(2 * math.pi * F0 * times)
+    assert rf.envelope_time(times, output, 0.0) == pytest.approx(reached, rel=0, abs=PERIOD / 4)
+
+
+def test_envelope_time_refuses_an_output_over_its_share_at_the_start():
+    times = clock(60)
+    with pytest.raises(BenchError, match="over its share"):
+        rf.envelope_time(times, np.cos(2 * math.pi * F0 * times), 0.0)
+
+
+@pytest.mark.parametrize("change, settles", [(0.98 * SETTLED, True), (1.02 * SETTLED, False)])
+def test_envelope_time_settling_at_its_limit(change, settles):
+    times = clock(80)
+    steps = np.where(times >= times[-1] - 10 * PERIOD - STEP / 2, 1 + change, 1.0)
+    output = np.where(times > 5e-9, 0.2, 0.0) * steps * np.sin(2 * math.pi * F0 * times)
+    if settles:
+        rf.envelope_time(times, output, 0.0)
+    else:
+        with pytest.raises(BenchError, match="has not settled"):
+            rf.envelope_time(times, output, 0.0)
+
+
+@pytest.mark.parametrize("times, output, start, message", [
+    (clock(80), np.zeros(3), 0.0, "times against"),
+    (clock(80), np.full(len(clock(80)), np.nan), 0.0, "not a finite number"),
+    (clock(80), np.zeros(len(clock(80))), 0.0, "settled output peak is 0"),
+    (clock(80), np.sin(2 * math.pi * F0 * clock(80)), 1.0, "outside the samples"),
+    (clock(15), np.sin(2 * math.pi * F0 * clock(15)), 0.0, "too few"),
+])
+def test_envelope_time_refuses(times, output, start, message):
+    with pytest.raises(BenchError, match=message):
+        rf.envelope_time(times, output, start)
+
+
+def test_harmonics_of_a_square_wave():
+    # Hand calculation: a square wave of amplitude A has a fundamental of 4A / pi, no second
+    # harmonic and a third of 4A / (3 pi), so the third is 20 log10(1/3) = -9.54 dBc.
+    times = clock(10)
+    square = 0.5 * np.sign(np.sin(2 * math.pi * F0 * times + 1e-3))
+    span = Span(times, 0, 10)
+    first, second, third = (rf.output_power(span, square, 50.0, order) for order in (1, 2, 3))
+    assert first == pytest.approx((4 * 0.5 / math.pi) ** 2 / 100, rel=2e-3)
+    assert 10 * math.log10(third / first) == pytest.approx(-9.542, abs=0.02)
+    assert second < 1e-6 * first
+
+
+def test_output_power_of_a_rectangular_wave():
+    # Hand calculation: a rectangular wave of height A and duty D has a fundamental of
+    # (2A / pi) sin(pi D); at A = 1 V and D = 0.4 that is 0.6055 V, 3.666 mW in 50 ohm.
+    times = clock(10)
+    wave = np.where((times * F0) % 1 < 0.4, 1.0, 0.0)
+    power = rf.output_power(Span(times, 0, 10), wave, 50.0)
+    assert power == pytest.approx((2 / math.pi * math.sin(0.4 * math.pi)) ** 2 / 100, rel=2e-3)

@@ -439,8 +439,56 @@ def test_gate_capacitance_per_um(tmp_path):
 def test_enable_deck_steps_en_and_the_bias():
     text = bench.enable_deck(amplifier(), slow_hot())
     assert ".ic" not in text
-    assert "Ven en 0 pulse(0 1.08 0" in text
-    assert f"Vbias bias 0 pulse(0 {ngspice.number(0.65 * 1.08)} 0" in text
+    assert "Ven en 0 pulse(0 1.08 1e-08 " in text
+    assert f"Vbias bias 0 pulse(0 {ngspice.number(0.65 * 1.08)} 1e-08 " in text
     assert ".tran 5e-12 8e-07 0 5e-12" in text
+    assert "wrdata wave.txt " + " ".join(bench.COLUMNS) + " v(en)" in text
     with pytest.raises(BenchError, match="ac drive"):
         bench.enable_deck(dc_amplifier(), slow_hot())
+
+
+
+def test_enable_deck_with_the_drawn_cells_steps_en_alone():
+    cells = bench.GateCells(("* cells",), ("Xrb g bias 0 classe_rb",), {"slow_hot": 0.9}, 60e-9)
+    text = bench.enable_deck(amplifier(gate_switch_width=0.0), slow_hot(), cells=cells)
+    assert "Ven en 0 pulse(0 1.08 1e-08 " in text
+    assert "Vbias" not in text.replace("Vbias unused_vbias 0 0", "")
+    assert ".ic" not in text and "Xrb g bias 0 classe_rb" in text
+
+
+def enable_waves(tau=40e-9, start=bench.ENABLE_AT, drain=1.4):
+    times = np.arange(round(bench.ENABLE_STOP / STEP) + 1) * STEP
+    phase = 2 * math.pi * F0 * times
+    grown = np.where(times > start, 1 - np.exp(-(times - start) / tau), 0.0)
+    return times, {"v(en)": np.clip((times - start) / bench.EDGE, 0, 1) * 1.08,
+                   "v(out)": 0.2 * grown * np.sin(phase),
+                   "v(d)": drain * grown * (1 + np.sin(phase)) / 2,
+                   "v(g)": 0.5 * grown + 0.3 * np.sin(phase)}
+
+
+def test_enable_figures_of_known_envelopes():
+    # Hand calculation: envelopes 1 - exp(-t / tau) reach 90% at tau ln 10 from en's start, and en
+    # reaches half vlo half an edge after its start; the gate's mean has the same tau.
+    times, vectors = enable_waves()
+    found = bench.enable_figures(times, vectors, 1.08)
+    expected = 40e-9 * math.log(10) - bench.EDGE / 2
+    assert expected <= found.t90 + STEP
+    assert found.t90 < expected + 1 / F0
+    assert found.peak == pytest.approx(1.4, rel=1e-3)
+    assert found.time_constant == pytest.approx(40e-9, rel=0.03)
+
+
+def test_enable_figures_refuse_an_en_that_never_rises():
+    times, vectors = enable_waves()
+    vectors["v(en)"] = np.zeros_like(times)
+    with pytest.raises(BenchError, match="en never rises"):
+        bench.enable_figures(times, vectors, 1.08)
+
+
+def test_gate_deck_cuts_the_run_to_its_periods():
+    cells = bench.GateCells(("* cells",), ("Xrb g bias 0 classe_rb",), {"slow_hot": 0.9}, 60e-9)
+    text = bench.gate_deck(amplifier(gate_switch_width=0.0), slow_hot(), cells, periods=20)
+    assert ".tran 5e-12 5e-08 2.5e-08 5e-12" in text
+    assert ".ic " in text and "v(bias)=0.9" in text
+    with pytest.raises(BenchError, match="nothing ahead"):
+        bench.gate_deck(amplifier(gate_switch_width=0.0), slow_hot(), cells, periods=MEASURED)

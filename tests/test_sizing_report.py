@@ -9,9 +9,11 @@ from welgen.sizing.search import SearchError
 LIMITS = bench.limits()
 
 
-def result(pout_dbm=0.0, pae=30.0, peak=1.5, settled=True, turn_on=0.2, gate_low=0.5, threshold=0.6):
+def result(pout_dbm=0.0, pae=30.0, peak=1.5, settled=True, turn_on=0.2, gate_low=0.5, threshold=0.6,
+           t90=150e-9, transient=1.6):
     return {"pout_dbm": pout_dbm, "pae": pae, "peak": peak, "settled": settled, "drift": [1e-3, 2e-3],
-            "turn_on": turn_on, "gate_low": gate_low, "threshold": threshold}
+            "turn_on": turn_on, "gate_low": gate_low, "threshold": threshold,
+            "enable": {"t90": t90, "peak": transient, "time_constant": 50e-9}}
 
 
 def entry(run, score, block=400000.0, switch_width=800.0, seed=1, **figures):
@@ -105,12 +107,13 @@ def test_upper_edge_belongs_to_its_bin():
 
 def test_nothing_missed_inside_the_rows():
     assert report.misses(result(), LIMITS) == []
-    assert report.misses(result(pout_dbm=-4.0, pae=20.0, peak=2.0), LIMITS) == []
+    assert report.misses(result(pout_dbm=-4.0, pae=20.0, peak=2.0, t90=200e-9, transient=2.0), LIMITS) == []
 
 
 @pytest.mark.parametrize("changes, row", [
     (dict(pout_dbm=-4.001), "pout"), (dict(pae=19.99), "pae"), (dict(peak=2.001), "vswitch_peak"),
     (dict(settled=False), "void"), (dict(gate_low=0.5781), "gate low"),
+    (dict(t90=200.1e-9), "enable_time"), (dict(transient=2.001), "vswitch_peak_transient"),
 ])
 def test_each_row_just_past_is_missed(changes, row):
     found = report.misses(result(**changes), LIMITS)
@@ -129,6 +132,14 @@ def test_unmeasured_gate_level_is_missed(missing):
     figures = result()
     del figures[missing]
     assert report.misses(figures, LIMITS) == ["gate low level: not measured"]
+
+
+def test_enable_run_failed_or_missing_is_missed():
+    figures = result()
+    figures["enable"] = {"error": "the output envelope has not settled"}
+    assert report.misses(figures, LIMITS) == ["enable run failed: the output envelope has not settled"]
+    del figures["enable"]
+    assert report.misses(figures, LIMITS) == ["enable run: not run"]
 
 
 def test_failed_run_is_missed():
@@ -196,16 +207,40 @@ def test_unknown_fault_raises():
         report.amplifier_variant(amplifier(), "gate_open")
 
 
+def archived(unit):
+    point = search.decode("base", "ac", unit, spec.corners(), LIMITS)
+    amplifier = point.amplifier
+    return {"run": 7, "unit": list(unit), "amplifier": {field: getattr(amplifier, field) for field in (
+                "network", "drive", "switch_width", "gate_switch_width", "c0", "c1", "c2", "c3", "c4", "coupling",
+                "bias_ratio", "bias_resistor", "feed_length", "feed_segments", "replica_fingers")},
+            "l0": {"henry": amplifier.l0.henry, "ohm": amplifier.l0.resistance},
+            "l1": {"henry": amplifier.l1.henry, "ohm": amplifier.l1.resistance}}
+
+
 def test_every_check_corner_has_a_deck():
-    # A MIM corner keeps the spiral resistance of the corner that it varies
-    corners = spec.corners()
-    point = search.decode("base", "ac", [0.5] * len(search.variables("base", "ac")), corners, LIMITS)
-    plan = report.check_corners(corners)
+    # Each crossing has its own spiral resistance, and the corners keep the archive's
+    plan = report.check_corners()
+    assert [corner.name for corner in plan] == list(report.CHECKS)
+    entry = archived([0.5] * len(search.variables("base", "ac")))
+    amplifier = report.at_corners(entry, plan, LIMITS)
+    for name in ("typical", "slow_hot", "fast_cold"):
+        assert amplifier.l0.resistance[name] == entry["l0"]["ohm"][name]
+    assert amplifier.l1.resistance["slow_cold"] < amplifier.l1.resistance["slow_bcs"]
     cells = bench.GateCells(("* cells",), ("Xrb g bias 0 classe_rb",), {corner.name: 0.9 for corner in plan})
     for corner in plan:
-        text = bench.deck(point.amplifier, corner, straight=True, cells=cells)
-        assert f"cap_{corner.cap}\n" in text
-        assert f"Rl0 vdd l0r {ngspice.number(point.amplifier.l0.resistance[corner.spiral])}" in text
+        text = bench.deck(amplifier, corner, straight=True, cells=cells)
+        assert f"cap_{corner.cap}\n" in text and f"mos_{corner.process}\n" in text
+        assert f"Rl0 vdd l0r {ngspice.number(amplifier.l0.resistance[corner.name])}" in text
+
+
+def test_an_entry_whose_spiral_decodes_otherwise_is_refused():
+    entry = archived([0.5] * len(search.variables("base", "ac")))
+    entry["l1"]["henry"] *= 1.001
+    with pytest.raises(SearchError, match="l1 decodes to"):
+        report.at_corners(entry, report.check_corners(), LIMITS)
+    del entry["unit"]
+    with pytest.raises(SearchError, match="no vector"):
+        report.at_corners(entry, report.check_corners(), LIMITS)
 
 
 def checked_item(run, paes):
@@ -353,7 +388,7 @@ def test_point_table_of_a_drawn_drive():
 # ENABLE RUNS
 
 def test_enable_command_fails_when_a_run_fails(monkeypatch, capsys, tmp_path):
-    def failing(amplifier, corner, folder):
+    def failing(amplifier, corner, folder, cells):
         raise BenchError("ngspice exit status 1")
 
     monkeypatch.setattr(bench, "enable_time_constant", failing)
@@ -364,10 +399,10 @@ def test_enable_command_fails_when_a_run_fails(monkeypatch, capsys, tmp_path):
 
 
 def test_enable_command_writes_its_table(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "enable_time_constant", lambda amplifier, corner, folder: 50e-9)
+    monkeypatch.setattr(bench, "enable_time_constant", lambda amplifier, corner, folder, cells: 50e-9)
     report.main(["enable", "--workers", "1", "--output", str(tmp_path / "enable.md")])
     text = (tmp_path / "enable.md").read_text()
     assert text.startswith("# Enable runs of the chosen points")
     from welgen.blocks.sizing import POINTS
 
-    assert text.count("| 50.0 | 50.0 | 50.0 |") == len(POINTS)
+    assert text.count("| 50.0 (") == 3 * len(POINTS)

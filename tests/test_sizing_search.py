@@ -460,6 +460,27 @@ def test_gate_penalty_starts_past_the_margin():
     assert search.score(point(), result, LIMITS) == pytest.approx(result.pae)
 
 
+def test_gate_penalty_sums_every_corner_past_the_margin():
+    levels = {"slow_hot": {"low": 0.578, "threshold": 0.6}, "fast_hot_high": {"low": 0.488, "threshold": 0.5},
+              "typical": {"low": 0.5, "threshold": 0.6}}
+    result = figures()
+    # slow_hot sits on its margin; fast_hot_high is 10 mV past it
+    assert search.gate_over(levels) == pytest.approx(0.010, abs=1e-12)
+    assert search.score(point(), result, LIMITS, threshold=0.6, gates=levels) == pytest.approx(result.pae - 1.0,
+                                                                                                abs=1e-9)
+    levels["typical"]["low"] = 0.583
+    assert search.gate_over(levels) == pytest.approx(0.015, abs=1e-12)
+    # the levels at every corner take the place of the search corner's own figure
+    over = dataclasses.replace(result, gate_low=0.7)
+    assert search.score(point(), over, LIMITS, threshold=0.6, gates=levels) == pytest.approx(result.pae - 1.5,
+                                                                                              abs=1e-9)
+
+
+def test_gate_penalty_without_levels_fails():
+    with pytest.raises(KeyError):
+        search.gate_over({"slow_hot": {"threshold": 0.6}})
+
+
 def test_turn_on_penalty_starts_past_the_share():
     result = figures(turn_on=0.10)
     assert search.score(point(), result, LIMITS, turn_on=0.10) == pytest.approx(result.pae)

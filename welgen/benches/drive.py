@@ -74,7 +74,12 @@ def conditions(path=spec.LIMITS):
 
     A crossing takes vlo and inductor_q from the corner whose supply it shares.
     """
-    found = spec.corners(path)
+    return crossed(spec.corners(path))
+
+
+def crossed(corners):
+    """The corners and the five crossings made from them, by name."""
+    found = dict(corners)
     for name, process, vdd, temp, res, cap, family in CROSSINGS:
         base = found[family]
         found[name] = Corner(name, process, vdd, temp, res, cap, base.vlo, base.inductor_q)

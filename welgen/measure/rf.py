@@ -139,3 +139,43 @@ def gate_time_constant(times, gate):
     if not slope < 0:
         raise BenchError("the gate's mean moves away from its final value")
     return -1 / slope
+
+
+# OUTPUT ENVELOPE
+
+ENVELOPE_SHARE = 0.9          # of the settled peak, the enable row's 90%
+FINAL_PEAKS = 10              # periods whose mean peak is the settled envelope
+
+
+def envelope_time(times, output, start, share=ENVELOPE_SHARE, periods=FINAL_PEAKS):
+    """Time from start to the output's first reach of share of its settled peak, s.
+
+    The settled peak is the mean of the largest output in each of the last periods; the run is
+    refused unless those periods and the ones before them agree within SETTLED.
+    """
+    times, output = np.asarray(times, dtype=float), np.asarray(output, dtype=float)
+    if times.shape != output.shape or times.ndim != 1 or len(times) < 2:
+        raise BenchError(f"{times.shape} times against {output.shape} output values")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(output))):
+        raise BenchError("the output's wave holds a value that is not a finite number")
+    if not times[0] <= start < times[-1]:
+        raise BenchError(f"the start {start} s is outside the samples {times[0]} to {times[-1]} s")
+    count = int((times[-1] - start) * F0 + 1e-6)
+    if count < 2 * periods + 1:
+        raise BenchError(f"{count} periods after the start are too few for a settled envelope")
+    period = 1 / F0
+    ends = times[-1] - period * np.arange(2 * periods, -1, -1)
+    peaks = np.array([np.max(output[(times >= low) & (times <= high)]) for low, high in zip(ends[:-1], ends[1:])])
+    final, before = float(np.mean(peaks[periods:])), float(np.mean(peaks[:periods]))
+    if not final > 0:
+        raise BenchError(f"the settled output peak is {final} V")
+    if abs(final - before) > SETTLED * final:
+        raise BenchError(f"the output envelope has not settled: {before:.4g} V then {final:.4g} V")
+    level = share * final
+    after = np.nonzero(times >= start)[0][0]
+    reached = np.nonzero(output[after:] >= level)[0]
+    index = after + reached[0]
+    if index == after:
+        raise BenchError("the output is over its share of the settled peak at the start")
+    part = (level - output[index - 1]) / (output[index] - output[index - 1])
+    return float(times[index - 1] + part * (times[index] - times[index - 1])) - start

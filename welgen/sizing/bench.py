@@ -49,6 +49,7 @@ class Limits:
     area_um2: float           # most
     enable_ns: float          # most
     de_pct: float             # least, stretch
+    transient_v: float        # most, drain while enabling
 
 
 def limits(path=spec.LIMITS):
@@ -57,7 +58,8 @@ def limits(path=spec.LIMITS):
     try:
         return Limits(float(rows["pout"]["min"]), float(rows["pae"]["min"]),
                       float(rows["vswitch_peak"]["max"]), float(rows["area"]["max"]),
-                      float(rows["enable_time"]["max"]), float(rows["drain_efficiency"]["min"]))
+                      float(rows["enable_time"]["max"]), float(rows["drain_efficiency"]["min"]),
+                      float(rows["vswitch_peak_transient"]["max"]))
     except KeyError as error:
         raise BenchError(f"{path}: no row or bound {error}") from None
 
@@ -382,25 +384,43 @@ def figures(times, vectors, amplifier, corner, cells=None):
 
 
 # ENABLE RUN
-# The gate's mean after en and the bias step up with the LO running, from no preset. This checks
-# the bias time constant that the windows are set from; the enable row has a bench of its own.
+# En steps up with the LO running and the coupling MIM uncharged. The run gives the output
+# envelope's time to 90% from en at half vlo, the greatest drain voltage of the whole run, and
+# the time constant of the gate's mean, which checks the one that the windows are set from.
 
 ENABLE_STOP = 800e-9          # s
+ENABLE_AT = 4 / F0            # s, en starts to rise; the LO runs from t = 0
+ENABLE_COLUMNS = COLUMNS + ("v(en)",)
 
 
-def enable_deck(amplifier, corner, stop=ENABLE_STOP):
-    """The sizing deck with en and the bias stepping up at t = 0 and the coupling MIM uncharged."""
+@dataclasses.dataclass(frozen=True)
+class Enable:
+    t90: float                # s, from en at half vlo to 90% of the settled output peak
+    peak: float               # V, greatest drain voltage of the run
+    time_constant: float      # s, fitted to the gate's mean per period
+
+
+def enable_deck(amplifier, corner, stop=ENABLE_STOP, cells=None):
+    """The sizing deck with en stepping up at ENABLE_AT, from no preset.
+
+    With the ideal bias its source steps with en; with the drawn cells the bias cell takes en.
+    """
     if amplifier.drive != "ac":
         raise BenchError("an enable run needs the ac drive")
-    vbias = amplifier.bias_ratio * corner.vlo
+    pulse = f"pulse(0 {{}} {number(ENABLE_AT)} {number(EDGE)} {number(EDGE)} 1 2)"
     changes = {
-        "Ven ": f"Ven en 0 pulse(0 {number(corner.vlo)} 0 {number(EDGE)} {number(EDGE)} 1 2)",
-        "Vbias ": f"Vbias bias 0 pulse(0 {number(vbias)} 0 {number(EDGE)} {number(EDGE)} 1 2)",
+        "Ven ": f"Ven en 0 {pulse.format(number(corner.vlo))}",
         ".tran ": f".tran {number(STEP)} {number(stop)} 0 {number(STEP)}",
         ".ic ": None,
+        "linearize ": "linearize " + " ".join(ENABLE_COLUMNS),
+        "wrdata ": "wrdata wave.txt " + " ".join(ENABLE_COLUMNS),
     }
+    if cells is None:
+        changes["Vbias "] = f"Vbias bias 0 {pulse.format(number(amplifier.bias_ratio * corner.vlo))}"
     lines, seen = [], set()
-    for line in deck(amplifier, corner, title=f"classe_{amplifier.network} enable run").splitlines():
+    text = deck(amplifier, corner, title=f"classe_{amplifier.network} enable run",
+                straight=amplifier.gate_switch_width == 0, cells=cells)
+    for line in text.splitlines():
         start = next((key for key in changes if line.startswith(key)), None)
         if start is not None:
             seen.add(start)
@@ -413,7 +433,68 @@ def enable_deck(amplifier, corner, stop=ENABLE_STOP):
     return "\n".join(lines) + "\n"
 
 
-def enable_time_constant(amplifier, corner, folder):
+def enable_figures(times, vectors, vlo):
+    """The figures of one enable run from its waves."""
+    try:
+        _, start = levels.rising(times, vectors["v(en)"], vlo / 2, "en")
+    except levels.MeasureError as error:
+        raise BenchError(str(error)) from None
+    return Enable(rf.envelope_time(times, vectors["v(out)"], start), float(max(vectors["v(d)"])),
+                  rf.gate_time_constant(times, vectors["v(g)"]))
+
+
+def enable_run(amplifier, corner, folder, cells=None):
+    """Run the enable deck in folder and return its figures."""
+    text = enable_deck(amplifier, corner, cells=cells)
+    times, vectors, _ = ngspice.run_deck(folder, "enable.cir", text, columns=ENABLE_COLUMNS)
+    return enable_figures(times, vectors, corner.vlo)
+
+
+def enable_time_constant(amplifier, corner, folder, cells=None):
     """Run the enable deck in folder and return the fitted time constant of the gate's mean, s."""
-    times, vectors, _ = ngspice.run_deck(folder, "enable.cir", enable_deck(amplifier, corner), columns=COLUMNS)
-    return rf.gate_time_constant(times, vectors["v(g)"])
+    return enable_run(amplifier, corner, folder, cells).time_constant
+
+
+# GATE LOW LEVEL AT ANOTHER CORNER
+# A short run of the sizing deck from the preset gives the gate's least voltage over its last
+# periods, the check that the switch is held off, without the windows of the figures.
+
+GATE_PERIODS = 20             # periods of the run, the last MEASURED of them read
+
+
+def gate_deck(amplifier, corner, cells, periods=GATE_PERIODS):
+    """The sizing deck, straight LO and drawn cells, cut to periods and saving their last MEASURED."""
+    if periods <= MEASURED:
+        raise BenchError(f"{periods} periods leave nothing ahead of the {MEASURED} read")
+    period = 1 / F0
+    lines, found = [], False
+    for line in deck(amplifier, corner, title=f"classe_{amplifier.network} gate run", straight=True,
+                     cells=cells).splitlines():
+        if line.startswith(".tran "):
+            line = (f".tran {number(STEP)} {number(periods * period)} {number((periods - MEASURED) * period)}"
+                    f" {number(STEP)}")
+            found = True
+        lines.append(line)
+    if not found:
+        raise BenchError("the sizing deck lacks its .tran line")
+    return "\n".join(lines) + "\n"
+
+
+def gate_low(amplifier, corner, folder, cells, periods=GATE_PERIODS):
+    """The gate's least voltage over the last MEASURED periods of a short run, moved by what its mean still
+    lacks of the preset, V.
+
+    The gate's mean relaxes to the bias cell's output with the bias time constant, and the wave's
+    shape hardly changes over that last step, so the least voltage moves with the mean. On three
+    points of the pilot (run P4-pilot of the design study) 20 periods so moved came within 2.3 mV of
+    the full bench's late window.
+    """
+    times, vectors, _ = ngspice.run_deck(folder, "gate.cir", gate_deck(amplifier, corner, cells, periods),
+                                         columns=COLUMNS)
+    try:
+        least, _ = levels.gate_levels(times, vectors["v(g)"])
+        times, gate = levels.samples(times, vectors["v(g)"])
+        mean = levels.last_periods(times, MEASURED).mean(gate)
+    except levels.MeasureError as error:
+        raise BenchError(f"gate levels: {error}") from None
+    return least + cells.presets[corner.name] - mean

@@ -16,8 +16,8 @@ from ..measure.rf import BenchError
 CANDIDATES = 4                # best distinct points of each search taken to the corner checks
 NEAR = 1.0                    # points of PAE within which a point nearer zero-voltage switching is preferred
 AREA_BINS = (200e3, 300e3, 400e3, 500e3, 600e3, 700e3, 800e3, 1000e3)
-CHECKS = (("typical", None), ("slow_hot", None), ("fast_cold", None),
-          ("typical", "bcs"), ("typical", "wcs"), ("slow_hot", "bcs"), ("fast_cold", "wcs"))
+# the specification's three corners and the plan's five crossings (welgen.benches.drive.CROSSINGS)
+CHECKS = ("typical", "slow_hot", "fast_cold", "slow_cold", "fast_hot_low", "fast_hot_high", "slow_bcs", "fast_wcs")
 FAULTS = ("switch_half_width", "c0_missing")
 REPORT = Path("doc", "study", "sizing.md")
 CHOSEN = Path("welgen", "blocks", "sizing.py")
@@ -105,25 +105,30 @@ def amplifier_variant(amplifier, fault):
     raise SearchError(f"no fault {fault!r}")
 
 
+def gate_cells(amplifier, corner, folder):
+    """The drawn gate drive of a point with a bias cell at one corner, or None for the ideal bias."""
+    from ..benches import drive
+
+    if not amplifier.drawn_bias:
+        return None
+    return drive.gate_cells(drive.point_drive(amplifier), [corner], Path(folder) / "bias")
+
+
 def simulate(amplifier, corner, folder):
     """Figures of one bench and the switch's threshold there.
 
     A point with a bias cell runs with the drawn gate drive and the LO straight to the coupling MIM,
     as the search ran it. A point without one runs with the ideal bias and the series switch.
     """
-    from ..benches import drive
-
-    cells = None
-    if amplifier.drawn_bias:
-        cells = drive.gate_cells(drive.point_drive(amplifier), [corner], Path(folder) / "bias")
+    cells = gate_cells(amplifier, corner, folder)
     figures = bench.simulate(amplifier, corner, folder, straight=amplifier.gate_switch_width == 0, cells=cells)
     return figures, search.threshold(amplifier.switch_width, corner, folder)
 
 
 def job(task):
     """One bench in a folder of its own, for a worker process."""
-    entry, corner, fault, folder = task
-    amplifier = amplifier_variant(search.amplifier_of(entry), fault)
+    amplifier, corner, fault, folder = task
+    amplifier = amplifier_variant(amplifier, fault)
     try:
         figures, threshold = simulate(amplifier, corner, folder)
     except BenchError as error:
@@ -136,12 +141,40 @@ def job(task):
             "gate_low": figures.gate_low, "threshold": threshold}
 
 
-def check_corners(corners):
-    found = []
-    for name, cap in CHECKS:
-        corner = corners[name]
-        found.append(corner if cap is None else corner.with_cap(cap))
-    return found
+def enable_check(task):
+    """One enable run of a point in a folder of its own: t90, the run's greatest drain and the gate's time constant."""
+    amplifier, corner, folder = task
+    try:
+        found = bench.enable_run(amplifier, corner, folder, gate_cells(amplifier, corner, folder))
+    except BenchError as error:
+        return {"error": str(error)}
+    return {"t90": found.t90, "peak": found.peak, "time_constant": found.time_constant}
+
+
+def check_corners(limits_path=spec.LIMITS):
+    """The corners and crossings of the checks, in the order of CHECKS."""
+    from ..benches import drive
+
+    found = drive.conditions(limits_path)
+    return [found[name] for name in CHECKS]
+
+
+def at_corners(entry, corners, limits):
+    """The amplifier of an archive entry with its spirals' resistance at each of the corners.
+
+    The spirals are decoded again from the entry's vector, and their inductance must be the one
+    that the search simulated.
+    """
+    amplifier = search.amplifier_of(entry)
+    if "unit" not in entry:
+        raise SearchError(f"run {entry.get('run', '?')}: no vector in the entry")
+    named = {corner.name: corner for corner in corners}
+    decoded = search.decode(amplifier.network, amplifier.drive, entry["unit"], named, limits).amplifier
+    for coil in ("l0", "l1"):
+        drawn, searched = getattr(decoded, coil).henry, getattr(amplifier, coil).henry
+        if not math.isclose(drawn, searched, rel_tol=1e-9):
+            raise SearchError(f"run {entry['run']}: {coil} decodes to {drawn} H, not the archive's {searched} H")
+    return dataclasses.replace(amplifier, l0=decoded.l0, l1=decoded.l1)
 
 
 def run_all_jobs(function, tasks, workers):
@@ -153,8 +186,27 @@ def run_all(tasks, workers):
     return run_all_jobs(job, tasks, workers)
 
 
+def run_checks(amplifiers, plan, folder, workers):
+    """The bench and the enable run of each amplifier at each corner of plan, the enable run's
+    figures under the bench's key "enable"."""
+    tasks = [(amplifier, corner, fault, Path(folder, label, corner.name))
+             for label, amplifier, fault in amplifiers for corner in plan]
+    outcomes = run_all(tasks, workers)
+    enabled = run_all_jobs(enable_check, [(amplifier_variant(amplifier, fault), corner, path / "enable")
+                                          for amplifier, corner, fault, path in tasks], workers)
+    found = []
+    for index in range(len(amplifiers)):
+        runs = {}
+        for offset, corner in enumerate(plan):
+            run = outcomes[index * len(plan) + offset]
+            run["enable"] = enabled[index * len(plan) + offset]
+            runs[corner.name] = run
+        found.append(runs)
+    return found
+
+
 def misses(figures, limits):
-    """Binding rows that one corner run misses, with the figure."""
+    """Binding rows that one corner's bench and enable run miss, with the figure."""
     if "error" in figures:
         return [f"run failed: {figures['error']}"]
     found = []
@@ -171,6 +223,16 @@ def misses(figures, limits):
     elif figures["gate_low"] > figures["threshold"] - search.GATE_MARGIN:
         found.append(f"gate low {figures['gate_low']:.3f} V over the threshold {figures['threshold']:.3f} V"
                      f" less {1e3 * search.GATE_MARGIN:.0f} mV")
+    enable = figures.get("enable")
+    if enable is None:
+        found.append("enable run: not run")
+    elif "error" in enable:
+        found.append(f"enable run failed: {enable['error']}")
+    else:
+        if enable["t90"] * 1e9 > limits.enable_ns:
+            found.append(f"enable_time {enable['t90'] * 1e9:.1f} ns")
+        if enable["peak"] > limits.transient_v:
+            found.append(f"vswitch_peak_transient {enable['peak']:.3f} V")
     return found
 
 
@@ -208,36 +270,30 @@ def worst_turn_on(item):
 
 
 def checks(folders, workers, limits_path=spec.LIMITS):
-    """Corner checks of the best candidates of each network and drive, and the faults of the chosen points."""
-    corners = spec.corners(limits_path)
+    """Corner checks of the best candidates of each network and drive, and the faults of the chosen points,
+    each at the three corners and the five crossings."""
     limits = bench.limits(limits_path)
-    plan = check_corners(corners)
+    plan = check_corners(limits_path)
     groups = load_archives(folders)
 
-    result = {"limits": dataclasses.asdict(limits), "groups": {}}
+    result = {"limits": dataclasses.asdict(limits), "corners": [corner.name for corner in plan], "groups": {}}
     for name, entries in sorted(groups.items()):
         picked = candidates(entries, limits)
-        tasks = [(entry, corner, None, Path("build", "search", "checks", name, f"{index:02d}", corner.name.replace("/", "-")))
-                 for index, entry in enumerate(picked) for corner in plan]
-        outcomes = run_all(tasks, workers)
-        checked = []
-        for index, entry in enumerate(picked):
-            runs = outcomes[index * len(plan):(index + 1) * len(plan)]
-            checked.append({"entry": entry, "checks": {corner.name: run for corner, run in zip(plan, runs)}})
+        amplifiers = [(f"{index:02d}", at_corners(entry, plan, limits), None) for index, entry in enumerate(picked)]
+        runs = run_checks(amplifiers, plan, Path("build", "search", "checks", name), workers)
+        checked = [{"entry": entry, "checks": found} for entry, found in zip(picked, runs)]
         chosen, best = choose(checked, limits)
         group = {"checked": checked, "chosen": None if chosen is None else checked.index(chosen),
                  "best": None if best is None else checked.index(best), "faults": {},
                  "area": [(low, high, entry) for low, high, entry in area_table(entries, limits)],
                  "runs": len(entries), "searches": sorted({entry["search"] for entry in entries})}
         group["subject"] = group["chosen"] if chosen is not None else stand_in(checked, limits)
-        subject = None if group["subject"] is None else checked[group["subject"]]
-        if subject is not None:
-            tasks = [(subject["entry"], corners[corner], fault, Path("build", "search", "faults", name, fault, corner))
-                     for fault in FAULTS for corner in ("typical", "slow_hot", "fast_cold")]
-            outcomes = run_all(tasks, workers)
-            for index, fault in enumerate(FAULTS):
-                group["faults"][fault] = dict(zip(("typical", "slow_hot", "fast_cold"), outcomes[index * 3:index * 3 + 3]))
-            group["clean"] = {corner: subject["checks"][corner] for corner in ("typical", "slow_hot", "fast_cold")}
+        if group["subject"] is not None:
+            subject = amplifiers[group["subject"]][1]
+            faulty = [(fault, subject, fault) for fault in FAULTS]
+            found = run_checks(faulty, plan, Path("build", "search", "faults", name), workers)
+            group["faults"] = dict(zip(FAULTS, found))
+            group["clean"] = checked[group["subject"]]["checks"]
         result["groups"][name] = group
     return result
 
@@ -261,16 +317,25 @@ def mw(watt):
     return f"{watt * 1e3:.3f}"
 
 
+RF_ROWS = ("pout", "pae", "vswitch_peak")
+
+
 def margin_lines(figures, limits):
-    """Margin of each binding row that one run judges, positive when it holds."""
-    return {"pout": figures["pout_dbm"] - limits.pout_dbm, "pae": figures["pae"] - limits.pae_pct,
-            "vswitch_peak": limits.peak_v - figures["peak"]}
+    """Margin of each binding row that one corner's bench and enable run judge, positive when it holds."""
+    margins = {"pout": figures["pout_dbm"] - limits.pout_dbm, "pae": figures["pae"] - limits.pae_pct,
+               "vswitch_peak": limits.peak_v - figures["peak"]}
+    enable = figures.get("enable") or {}
+    if "t90" in enable:
+        margins["enable_time"] = limits.enable_ns - 1e9 * enable["t90"]
+        margins["vswitch_peak_transient"] = limits.transient_v - enable["peak"]
+    return margins
 
 
 def fault_rows(group, limits):
     """Each fault at each corner: the rows that pass clean and fail with it, and both margins of every row.
 
-    A row that the clean design already fails catches nothing, and a void run of either catches nothing.
+    A row that the clean design already fails catches nothing, a void bench catches nothing of the
+    bench's rows, and an enable run that failed on either side catches nothing of the enable rows.
     """
     rows = []
     for fault, runs in group["faults"].items():
@@ -280,13 +345,19 @@ def fault_rows(group, limits):
                 rows.append((fault, corner, "run failed", "", ""))
                 continue
             faulty, healthy = margin_lines(figures, limits), margin_lines(clean, limits)
-            if not (figures["settled"] and clean["settled"]):
-                caught = "none (void run)"
-            else:
-                caught = ", ".join(row for row in faulty if faulty[row] < 0 <= healthy[row]) or "none"
-            detail = ", ".join(f"{row} {faulty[row]:+.2f} (clean {healthy[row]:+.2f})" for row in faulty)
-            rows.append((fault, corner, caught, detail,
-                         f"{figures['pout_dbm']:.2f} dBm, {figures['pae']:.1f}%, {figures['peak']:.3f} V"))
+            void = not (figures["settled"] and clean["settled"])
+            caught = [row for row in faulty if row in healthy and faulty[row] < 0 <= healthy[row]
+                      and not (void and row in RF_ROWS)]
+            named = ", ".join(caught) or ("none (void run)" if void else "none")
+            detail = ", ".join(f"{row} {faulty[row]:+.2f} (clean {healthy[row]:+.2f})"
+                               for row in faulty if row in healthy)
+            for side, run in (("fault", figures), ("clean", clean)):
+                if "t90" not in (run.get("enable") or {}):
+                    detail += f"; enable run of the {side}: {(run.get('enable') or {}).get('error', 'not run')}"
+            shown = f"{figures['pout_dbm']:.2f} dBm, {figures['pae']:.1f}%, {figures['peak']:.3f} V"
+            if "t90" in (figures.get("enable") or {}):
+                shown += f", t90 {1e9 * figures['enable']['t90']:.1f} ns"
+            rows.append((fault, corner, named, detail, shown))
     return rows
 
 
@@ -343,19 +414,33 @@ def point_table(entry):
     return lines
 
 
+def dbc(figures, order):
+    """A harmonic against the fundamental, dBc."""
+    return rf.dbm(figures["harmonics"][order - 2]) - rf.dbm(figures["pout"])
+
+
 def corner_table(item, limits):
-    lines = ["| Check | Pout (dBm) | Pin (mW) | Pdc (mW) | PAE (%) | DE (%) | Peak (V) | Turn-on (vdd) | Misses |"
-             " Power into rfin (mW) | PAE with the power into rfin (%) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    """Two tables of each check: the powers and the rows missed, then the drain, the harmonics, the gate and the
+    enable run."""
+    powers = ["| Check | Pout (dBm) | Pin (mW) | Power into rfin (mW) | Pdc (mW) | PAE (%) |"
+              " PAE with the power into rfin (%) | DE (%) | Misses |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    waves = ["| Check | Peak (V) | Turn-on (vdd) | H2 (dBc) | H3 (dBc) | Gate low (V) | Threshold (V) |"
+             " t90 (ns) | Enable peak (V) | Gate time constant (ns) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, figures in item["checks"].items():
         if "error" in figures:
-            lines.append(f"| {corner} | | | | | | | | run failed: {figures['error']} | | |")
+            powers.append(f"| {corner} | | | | | | | | run failed: {figures['error']} |")
             continue
-        lines.append(f"| {corner} | {figures['pout_dbm']:.2f} | {mw(figures['pin'])} | {mw(figures['pdc'])} |"
-                     f" {figures['pae']:.1f} | {figures['de']:.1f} | {figures['peak']:.3f} |"
-                     f" {figures['turn_on']:.3f} | {', '.join(misses(figures, limits)) or 'none'} |"
-                     f" {mw(figures['pin_rfin'])} | {rfin_pae(figures):.1f} |")
-    return lines
+        powers.append(f"| {corner} | {figures['pout_dbm']:.2f} | {mw(figures['pin'])} | {mw(figures['pin_rfin'])} |"
+                      f" {mw(figures['pdc'])} | {figures['pae']:.1f} | {rfin_pae(figures):.1f} | {figures['de']:.1f} |"
+                      f" {', '.join(misses(figures, limits)) or 'none'} |")
+        enable = figures.get("enable") or {"error": "not run"}
+        shown = ("failed | | " if "error" in enable else
+                 f"{1e9 * enable['t90']:.1f} | {enable['peak']:.3f} | {1e9 * enable['time_constant']:.1f}")
+        waves.append(f"| {corner} | {figures['peak']:.3f} | {figures['turn_on']:.3f} | {dbc(figures, 2):.1f} |"
+                     f" {dbc(figures, 3):.1f} | {figures['gate_low']:.3f} | {figures['threshold']:.3f} | {shown} |")
+    return powers + [""] + waves
 
 
 def rfin_pae(figures):
@@ -397,14 +482,17 @@ def selection(result):
 
 def summary(result, limits):
     lines = ["| Network | Drive | Holds every check | PAE at slow_hot (%) | Least PAE (%) | Least Pout (dBm) |"
-             " Largest peak (V) | Largest turn-on (vdd) | Block area (um2) |", "|---|---|---|---|---|---|---|---|---|"]
+             " Largest peak (V) | Largest turn-on (vdd) | Largest t90 (ns) | Block area (um2) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for network, (name, index, holds) in selection(result).items():
         item = result["groups"][name]["checked"][index]
         runs = [figures for figures in item["checks"].values() if "error" not in figures]
+        enabled = [f["enable"]["t90"] for f in runs if "t90" in (f.get("enable") or {})]
+        t90 = f"{1e9 * max(enabled):.1f}" if len(enabled) == len(item["checks"]) else "not every run"
         lines.append(f"| {NETWORKS[network]} | {name.split('-')[1].upper()} | {'yes' if holds else 'no'} |"
                      f" {item['entry']['figures']['pae']:.2f} | {min(f['pae'] for f in runs):.2f} |"
                      f" {min(f['pout_dbm'] for f in runs):.2f} | {max(f['peak'] for f in runs):.3f} |"
-                     f" {max(f['turn_on'] for f in runs):.3f} | {item['entry']['area']['block']:.0f} |")
+                     f" {max(f['turn_on'] for f in runs):.3f} | {t90} | {item['entry']['area']['block']:.0f} |")
     return lines
 
 
@@ -531,11 +619,14 @@ def chosen_amplifier(name, point, corners):
 
 
 def enable_job(task):
+    """The fitted time constant of one enable run, and the estimate with the bias cell's output resistance."""
     amplifier, corner, folder = task
     try:
-        return bench.enable_time_constant(amplifier, corner, folder)
-    except BenchError as error:
-        return str(error)
+        cells = gate_cells(amplifier, corner, folder)
+        estimate = cells.time_constant if cells else amplifier.bias_time
+        return bench.enable_time_constant(amplifier, corner, folder, cells), estimate
+    except (BenchError, SearchError) as error:
+        return str(error), None
 
 
 def enable_table(points, workers, corners):
@@ -545,14 +636,16 @@ def enable_table(points, workers, corners):
     tasks = [(amplifier, corners[corner], Path("build", "search", "enable", name, corner))
              for name, amplifier in amplifiers.items() for corner in names]
     outcomes = run_all_jobs(enable_job, tasks, workers)
-    lines = ["| Point | Estimate (ns) | MIM alone (ns) | " + " | ".join(f"Enable run at {name} (ns)" for name in names) + " |",
+    lines = ["| Point | Estimate (ns) | MIM alone (ns) | " +
+             " | ".join(f"Enable run at {name}, with the estimate there (ns)" for name in names) + " |",
              "|---|---|---|---|---|---|"]
     for index, (name, amplifier) in enumerate(amplifiers.items()):
         fitted = outcomes[index * len(names):(index + 1) * len(names)]
-        cells = [f"{value * 1e9:.1f}" if isinstance(value, float) else f"failed: {value}" for value in fitted]
+        cells = [f"{value * 1e9:.1f} ({estimate * 1e9:.1f})" if isinstance(value, float) else f"failed: {value}"
+                 for value, estimate in fitted]
         lines.append(f"| {name} | {amplifier.bias_time * 1e9:.1f} |"
                      f" {amplifier.bias_resistor * amplifier.coupling * 1e9:.1f} | {' | '.join(cells)} |")
-    return lines, outcomes
+    return lines, [value for value, _ in outcomes]
 
 
 # COMMAND

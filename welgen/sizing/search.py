@@ -46,6 +46,7 @@ PER_BOUND = 100.0             # for each unit of distance outside [0, 1]
 PER_GATE = 100.0              # for each volt of the gate's low level over the threshold less GATE_MARGIN
 # The gate's low level is held this far under the switch's threshold, the replica's mismatch at 3 sigma
 GATE_MARGIN = 0.022           # V
+GATE_RUNS = 2                 # corners beside the search corner where the gate's low level is simulated
 
 # DESIGN STARTS (q, designed Pout in dBm, alpha, beta) of the design equations
 STARTS = ((1.4, 3.0, 0.5, 0.475), (1.3, 0.0, 0.3, 0.3), (1.6, 0.0, 0.3, 0.5), (1.2, 3.0, 0.4, 0.4))
@@ -445,11 +446,12 @@ def area(amplifier, l0, l1):
 
 # SCORE
 
-def score(point, figures, limits, turn_on=None, threshold=None):
+def score(point, figures, limits, turn_on=None, threshold=None, gates=None):
     """PAE at the search corner, less a penalty for each binding row that the point misses.
 
     With turn_on, the drain voltage at turn-on over vdd is held under it as well, and with the
-    switch's threshold, the gate's low level under it by GATE_MARGIN.
+    switch's threshold, the gate's low level under it by GATE_MARGIN. With the gate's levels at
+    every corner (gate_levels), each of them is held so, the search corner's among them.
     """
     if not figures.settled:
         return VOID - min(10 * max(figures.drift), VOID - FAIL)
@@ -459,7 +461,9 @@ def score(point, figures, limits, turn_on=None, threshold=None):
     value -= PER_DB * max(0.0, limits.pout_dbm - figures.pout_dbm)
     value -= PER_AREA * max(0.0, point.area["block"] / limits.area_um2 - 1)
     value -= PER_VOLT * max(0.0, figures.peak - limits.peak_v)
-    if threshold is not None:
+    if gates is not None:
+        value -= PER_GATE * gate_over(gates)
+    elif threshold is not None:
         value -= PER_GATE * max(0.0, figures.gate_low - (threshold - GATE_MARGIN))
     return max(value, FLOOR)
 
@@ -498,16 +502,54 @@ def record(point, figures, gate=None, low=None):
     return entry
 
 
+def gate_levels(point, gate, figures, corners, folder):
+    """The gate's low level and the switch's threshold at the three corners and the five crossings.
+
+    The search corner's level is the bench's. Elsewhere the level is estimated from the bias
+    cell's output there and the bench's swing under it, scaled with vlo, and at the GATE_RUNS
+    corners of the worst estimate it is simulated in a short run (bench.gate_low).
+    """
+    from ..benches import drive as gate_drive_bench
+
+    amplifier = point.amplifier
+    search_corner = corners[SEARCH_CORNER]
+    conditions = gate_drive_bench.crossed(corners)
+    cells = gate_drive_bench.point_drive(amplifier)
+    outputs = bias_points(cells, conditions.values(), folder)
+    swing = gate.presets[SEARCH_CORNER] - figures.gate_low
+    found = {}
+    for name, corner in conditions.items():
+        low = figures.gate_low if name == SEARCH_CORNER else outputs[name].voltage - swing * corner.vlo / search_corner.vlo
+        found[name] = {"low": low, "threshold": threshold(amplifier.switch_width, corner, folder),
+                       "way": "bench" if name == SEARCH_CORNER else "estimate"}
+    worst = sorted((name for name in found if name != SEARCH_CORNER),
+                   key=lambda name: (found[name]["threshold"] - found[name]["low"], name))[:GATE_RUNS]
+    for name in worst:
+        corner = conditions[name]
+        cells_there = gate_drive_bench.gate_cells(cells, [corner], folder, points=outputs)
+        found[name] |= {"low": bench.gate_low(amplifier, corner, Path(folder) / "gate" / name, cells_there),
+                        "way": "run"}
+    return found
+
+
+def gate_over(levels_found):
+    """Sum over the corners of the gate's low level over the threshold less GATE_MARGIN, V."""
+    return sum(max(0.0, found["low"] - (found["threshold"] - GATE_MARGIN)) for found in levels_found.values())
+
+
 def evaluate(network, drive, unit, corners, limits, folder, turn_on=None):
     """Score and record of one vector.
 
     A point that cannot be built or run scores FAIL or less, under every run that was simulated, so
     the strategy never prefers a point that it cannot measure.
     """
+    from ..benches import drive as gate_drive_bench
+
     clipped = np.clip(unit, 0.0, 1.0)
     outside = float(np.sum(np.abs(np.asarray(unit) - clipped)))
     try:
-        point = decode(network, drive, clipped, corners, limits)
+        # the spirals' resistance at the crossings too, where the gate's low level is run
+        point = decode(network, drive, clipped, gate_drive_bench.crossed(corners), limits)
     except Undrawable as error:
         return FAIL - PER_BOUND * outside, {"error": f"undrawable: {error}"}
     corner = corners[SEARCH_CORNER]
@@ -516,12 +558,16 @@ def evaluate(network, drive, unit, corners, limits, folder, turn_on=None):
         point, gate = gate_drive(point, corners, limits, folder)
         figures = bench.simulate(point.amplifier, corner, folder, straight=True, cells=gate)
         low = threshold(point.amplifier.switch_width, corner, folder)
+        found = gate_levels(point, gate, figures, corners, folder) if gate is not None else None
     except Undrawable as error:
         return FAIL - PER_BOUND * outside, record(point, None) | {"error": f"undrawable: {error}"}
     except BenchError as error:
         return FAIL, record(point, None, gate) | {"error": f"bench: {error}"}
-    value = score(point, figures, limits, turn_on, low)
-    return (value if value <= VOID else max(value - PER_BOUND * outside, FLOOR)), record(point, figures, gate, low)
+    value = score(point, figures, limits, turn_on, low, found)
+    entry = record(point, figures, gate, low)
+    if found is not None:
+        entry["gate"] = found
+    return (value if value <= VOID else max(value - PER_BOUND * outside, FLOOR)), entry
 
 
 # OWN STRATEGY
