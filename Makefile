@@ -79,7 +79,8 @@ study: $(INSTALLED)
 # SIZING SEARCH
 # Three seeds of each network with cma. Each search runs its populations in two processes with one
 # ngspice each. A run with the drawn gate drive and the gate's low level at every corner took about
-# 7.5 s of one core in run P4, so make -j6 sizing takes about 110 minutes on 8 cores.
+# 7 s of one core in run P4 of the design study (89 minutes for the six searches on 8 cores), and the
+# corner checks of run P6 took 17 minutes on 8 workers, so make -j6 sizing takes about 110 minutes.
 # The comparison with our own strategy at the same count was run P3 of the design study
 # (SEARCH_base-ac-own-seed1 = base ac --strategy own --seed 1 --runs 1000, with its score then).
 SEARCH_base-ac-cma-seed1 = base ac --strategy cma --seed 1 --runs 1000 --workers 2
@@ -101,6 +102,18 @@ build/search/checks.json: $(foreach search,$(SEARCH_FOLDERS),$(search)/done)
 
 sizing: build/search/checks.json
 	$(PYTHON) -m welgen.sizing.report report $(SEARCH_FOLDERS)
+
+# STRATEGY COMPARISON: our own strategy at the count and score of the cma searches, in folders of
+# its own so that the report does not take its points (run P8 of the design study)
+COMPARE_SEEDS = 1 2
+build/compare/base-ac-own-seed%/done: | $(INSTALLED)
+	mkdir -p build/compare/logs
+	$(PYTHON) -m welgen.sizing.search base ac --strategy own --seed $* --runs 1000 --workers 3 --folder build/compare/base-ac-own-seed$* > build/compare/logs/base-ac-own-seed$*.log
+	touch $@
+
+.PHONY: compare
+compare: $(foreach seed,$(COMPARE_SEEDS),build/compare/base-ac-own-seed$(seed)/done)
+	tail -qn1 build/compare/logs/*.log
 
 # enable runs of the chosen points against their bias time constant (about a minute on 3 cores)
 enable: $(INSTALLED)

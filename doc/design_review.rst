@@ -749,21 +749,22 @@ that showed it is kept as a test.
        ``slow_hot`` against its reported 15.337%. ``pytest.approx``'s
        default absolute tolerance of 1e-12 had let the old test of L1 pass
        within about 1%.
-     - None yet. The next sizing run sizes with the changed model. The
-       spiral tests compare inductances with no absolute tolerance.
-     - Strict expected failure
-       ``test_chosen_point_simulates_as_reported[classe_base]``, row
-       ``welgen:study:sizing_single_turn``.
+     - The sizing search of issue 23 (run P4) sizes with the changed model,
+       and the chosen points simulate as reported. The spiral tests compare
+       inductances with no absolute tolerance.
+     - ``test_chosen_point_simulates_as_reported``, which was a strict
+       expected failure for ``classe_base`` until run P6.
 
-Sizing again (issue 23, in progress)
-====================================
+Sizing again (issue 23)
+=======================
 
-The sizing search now runs the drawn gate drive of each point with the LO
+The sizing search runs the drawn gate drive of each point with the LO
 straight to the coupling MIM, searches the network's element values between
-bounds from the circuit, and takes its strategy from the ``cma`` package.
-Its seven searches ran once (run P3 of ``doc/study/classe.md``). Their corner
-checks and report were not run, so the committed points and cells are still
-those of the first search.
+bounds from the circuit, takes its strategy from the ``cma`` package, and
+holds the gate's low level under the switch's threshold at the three corners
+and the five crossings. Its six searches (run P4 of ``doc/study/classe.md``)
+and their corner checks (runs P5 and P6) gave the points that every cell of
+both designs is now drawn from.
 
 .. list-table::
    :header-rows: 1
@@ -778,16 +779,18 @@ those of the first search.
        class-E family. With free element values and the drawn drive its
        three seeds reach 23.72 to 24.45% PAE at ``slow_hot``, against
        15.34% before.
-     - None yet. The corner checks, faults and report of the new search
-       come next.
-     - Run P3, rows ``welgen:study:sizing_bias`` and
-       ``classe_*:spec:pae``.
+     - The corner checks, faults and report were run on the searches of
+       P4 (runs P5 and P6). The chosen points hold every check at 23.04%
+       (base) and 23.71% (bypass) PAE at ``slow_hot``.
+     - Runs P4 to P6, row ``classe_*:spec:pae``.
    * - Z2
      - The three seeds of the bypass network lie 1.29 points of PAE apart
        after 1000 runs each, more than the 1 point that shows a budget long
        enough.
-     - None yet. The bypass search must run again with more runs.
-     - Run P3, row ``welgen:study:sizing_bounds``.
+     - Resuming P3's bypass searches toward 2000 runs (run P3x) was
+       stopped for Z4. In run P4 the seeds lie within 0.63 points (bypass)
+       and 0.93 points (base) after 1000 runs each.
+     - Runs P3x and P4.
    * - Z3
      - Starting ``make sizing`` while a search of ``make -j7`` was writing
        its last runs made it start that search again, and the new start
@@ -796,3 +799,59 @@ those of the first search.
        so a second start fails and leaves the first one's archive whole.
      - ``test_second_start_does_not_empty_an_archive``; run P3 (bypass
        seed 1 gives only its best PAE, 24.49%).
+   * - Z4
+     - The search held the gate's low level at ``slow_hot`` alone. Base
+       seed 3's best point of P3 put it 122 mV over the switch's threshold at
+       ``fast_hot_high`` (0.608 V against 0.486 V), because the bias cell's
+       output rises further over the threshold at the hot fast crossings.
+     - The search finds the bias cell's output at all eight conditions,
+       estimates the level from it, simulates a short run at the two worst,
+       and charges each condition's level over its threshold less 22 mV.
+     - ``test_gate_penalty_sums_every_corner_past_the_margin``,
+       ``test_gate_deck_cuts_the_run_to_its_periods``; runs P4-pilot and P4.
+   * - Z5
+     - The corner checks ran three corners and four MIM crossings of our own,
+       not the plan's five crossings, had no enable run for a point with a
+       drawn bias cell, and printed no harmonics in dBc, t90 or transient
+       peak. The spirals' resistance was known only at the three corners.
+     - The checks run the three corners and the five crossings of
+       ``welgen.benches.drive`` with an enable run each (t90 from ``en`` at
+       half ``vlo``, the run's greatest drain, the gate's time constant),
+       print H2 and H3 in dBc and the power into ``rfin``, judge
+       ``enable_time`` and ``vswitch_peak_transient``, and run both faults at
+       every one. The enable deck takes the drawn cells.
+     - ``test_envelope_time_of_an_rc_envelope`` (hand calculation),
+       ``test_harmonics_of_a_square_wave``,
+       ``test_output_power_of_a_rectangular_wave``,
+       ``test_enable_figures_of_known_envelopes``,
+       ``test_every_check_corner_has_a_deck``,
+       ``test_bias_time_bounds_an_enable_run`` (no longer an expected
+       failure); run P6.
+   * - Z6
+     - No point of P4's best four per search held every check (run P5): the
+       full bench read the gate's level up to 4.9 mV over the search's short
+       run, Pout at ``slow_bcs`` was 0.17 to 0.33 dB under ``slow_hot``, and
+       the bias time estimate was short of the fitted time constant for bias
+       cells of high output resistance (t90 up to 206.2 ns).
+     - The report takes its candidates with 0.35 dB of Pout and 6 mV of gate
+       level to spare at the search corner, six per search. Run P6 found 14
+       of 18 (base) and 12 of 18 (bypass) that hold; those that miss are all
+       of seed 2, on ``enable_time``. The short estimate stays listed
+       (``welgen:study:sizing_bias_time``).
+     - ``test_drawable_keeps_its_pout_margin``,
+       ``test_drawable_holds_the_gate_at_every_corner_in_both_orders``,
+       ``test_drawable_refuses_a_bias_cell_without_gate_levels``; runs P5
+       and P6.
+   * - Z7
+     - The first report of the checks wrote ``np.float64(...)`` into the
+       generated ``welgen/blocks/sizing.py``, which would not import.
+     - The checks' figures are plain floats.
+     - ``test_plain_figures_are_python_floats``.
+   * - Z8
+     - Every candidate turns on above ``vdd`` (1.02 to 1.28 ``vdd``), so the
+       report's preference for the lower turn-on within 1 point of PAE
+       picks a point that is no nearer zero-voltage switching, at a cost of
+       0.80 points in ``classe_base`` (with 2.0 dB more Pout margin).
+     - None. The rule is kept as written; the cost is in the study note.
+     - Run P6, section Corner checks and the chosen points of
+       ``doc/study/classe.md``.

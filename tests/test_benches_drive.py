@@ -20,8 +20,11 @@ COUPLING_PF = POINTS["classe_base"]["coupling"] * 1e12
 # CELL SIZES
 
 def test_clamp_scales_with_the_coupling_mim():
-    assert clamp(COUPLING_PF).width == 60.0
-    assert clamp(COUPLING_PF / 2).width == 30.0
+    # 60 um for the 4.38 pF of the first point; the point of run P6 has 2.83 pF, so
+    # 2.83 x 60 / 4.38 = 38.8 um, the nearest even count of 5 um fingers being 8 (40 um)
+    assert clamp(4.38).width == 60.0
+    assert clamp(2.19).width == 30.0
+    assert clamp(COUPLING_PF).width == 40.0
     assert clamp(0.1).width == 10.0                  # never under one pair of fingers
 
 
@@ -177,9 +180,9 @@ def test_sizing_deck_straight_and_drawn():
     found = drive.conditions()
     amplifier = report.chosen_amplifier("classe_base", POINTS["classe_base"], found)
     corner = found["slow_hot"]
-    straight = bench.deck(amplifier, corner, straight=True)
-    assert "Xlon" not in straight and "Vcc rfin cc_s 0" in straight
     cells = bench.GateCells(("* cells",), ("Xrb g bias 0 classe_rb",), {"slow_hot": 0.9}, 200e-9)
+    straight = bench.deck(drive.ideal_of(amplifier, corner, cells), corner, straight=True)
+    assert "Xlon" not in straight and "Vcc rfin cc_s 0" in straight
     text = bench.deck(amplifier, corner, straight=True, cells=cells)
     assert "Vbias bias" not in text and "Xrb g bias 0 classe_rb" in text and "v(bias)=0.9" in text
     assert bench.timing(amplifier, cells).gap == math.ceil(200e-9 * 400e6)
@@ -219,10 +222,22 @@ def test_drawn_drive_costs_under_a_point_at_slow_hot(tmp_path):
     amplifier = report.chosen_amplifier("classe_base", POINTS["classe_base"], found)
     corner = found["slow_hot"]
     cells = drive.gate_cells(drive.drawn(), [corner], tmp_path / "bias")
-    ideal = bench.simulate(amplifier, corner, tmp_path / "ideal", straight=True)
+    ideal = bench.simulate(drive.ideal_of(amplifier, corner, cells), corner, tmp_path / "ideal", straight=True)
     drawn = bench.simulate(amplifier, corner, tmp_path / "drawn", straight=True, cells=cells)
     assert ideal.settled and drawn.settled
     assert 0 <= ideal.pae - drawn.pae < 1.0
+
+
+def test_ideal_of_a_point_with_a_bias_cell_takes_its_output():
+    found = drive.conditions()
+    amplifier = report.chosen_amplifier("classe_base", POINTS["classe_base"], found)
+    cells = bench.GateCells(("* cells",), ("Xrb g bias 0 classe_rb",), {"slow_hot": 0.918}, 80e-9)
+    ideal = drive.ideal_of(amplifier, found["slow_hot"], cells)
+    assert amplifier.drawn_bias and not ideal.drawn_bias
+    assert ideal.bias_ratio == pytest.approx(0.918 / 1.08, rel=1e-12)
+    assert [way for way, _, _ in drive.cost_ways(amplifier)] == ["straight LO, ideal bias", "straight LO, drawn cells"]
+    assert drive.ideal_of(ideal, found["slow_hot"], cells) is ideal
+    assert len(drive.cost_ways(ideal)) == 3
 
 
 # OPERATING POINT FILES
@@ -360,9 +375,11 @@ def test_point_drive_scales_with_the_point():
 
 
 def test_point_drive_needs_a_bias_cell():
-    amplifier = report.chosen_amplifier("classe_base", POINTS["classe_base"], drive.conditions())
+    found = drive.conditions()
+    amplifier = report.chosen_amplifier("classe_base", POINTS["classe_base"], found)
+    cells = bench.GateCells(("* cells",), ("Xrb g bias 0 classe_rb",), {"slow_hot": 0.9}, 200e-9)
     with pytest.raises(BenchError, match="no bias cell"):
-        drive.point_drive(amplifier)
+        drive.point_drive(drive.ideal_of(amplifier, found["slow_hot"], cells))
 
 
 def test_gate_cells_of_a_point_from_known_bias_points(tmp_path):

@@ -303,16 +303,7 @@ def chosen(name):
     return amplifier
 
 
-# The search simulated L1 of the base point as Wheeler's 0.12868 nH at d = 58.03 um. The block draws
-# that inductance with the loop at d = 66.17 um, whose longer turn adds series resistance
-STALE_REPORT = {"classe_base": ("PAE 15.297% against the reported 15.337% at slow_hot: L1 drawn at d = 66.17 um "
-                                "for the single-turn loop, where the search drew 58.03 um, so its resistance at "
-                                "slow_hot is 0.603 ohm, not 0.550 ohm; the report needs a new sizing search")}
-
-
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=STALE_REPORT[name])) if name in STALE_REPORT
-    else name for name in sorted(sizing.POINTS)])
+@pytest.mark.parametrize("name", sorted(sizing.POINTS))
 def test_chosen_point_simulates_as_reported(name, tmp_path):
     from welgen.benches import spec
     from welgen.sizing import report, search

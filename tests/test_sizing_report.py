@@ -267,7 +267,30 @@ def test_drawable_fails_just_past_a_row(changes):
 
 
 def test_drawable_ignores_pae_only():
-    assert report.drawable(entry(1, 0.0, pae=5.0, pout_dbm=-4.0, peak=2.0, block=600000.0), LIMITS)
+    assert report.drawable(entry(1, 0.0, pae=5.0, pout_dbm=-4.0 + report.POUT_MARGIN, peak=2.0, block=600000.0),
+                           LIMITS)
+
+
+def test_drawable_keeps_its_pout_margin():
+    assert not report.drawable(entry(1, 0.0, pout_dbm=-4.0 + report.POUT_MARGIN - 0.001), LIMITS)
+
+
+def drawn(lows):
+    item = entry(1, 0.0) | {"bias": {"time_constant": 80e-9}}
+    item["gate"] = {name: {"low": low, "threshold": 0.5, "way": "run"} for name, low in lows.items()}
+    return item
+
+
+def test_drawable_holds_the_gate_at_every_corner_in_both_orders():
+    edge = 0.5 - search.GATE_MARGIN - report.GATE_RUN_ERROR
+    assert report.drawable(drawn({"slow_hot": edge, "fast_hot_high": edge - 0.01}), LIMITS)
+    assert not report.drawable(drawn({"slow_hot": edge, "fast_hot_high": edge + 0.001}), LIMITS)
+    assert not report.drawable(drawn({"slow_hot": edge + 0.001, "fast_hot_high": edge}), LIMITS)
+
+
+def test_drawable_refuses_a_bias_cell_without_gate_levels():
+    with pytest.raises(SearchError, match="no gate levels"):
+        report.drawable(entry(1, 0.0) | {"bias": {"time_constant": 80e-9}}, LIMITS)
 
 
 def test_bounds_name_each_end():
@@ -346,6 +369,19 @@ def test_void_run_catches_nothing(clean_settled, faulty_settled):
 def test_fault_margins_keep_the_clean_margin():
     detail = report.fault_rows(fault_group(result(pae=14.96), result(pae=11.42)), LIMITS)[0][3]
     assert "pae -8.58 (clean -5.04)" in detail
+
+
+def test_fault_that_leaves_the_point_as_it_is_catches_nothing():
+    group = fault_group(result(pout_dbm=-3.99), result(pout_dbm=-4.01)) | {"unchanged": ["c0_missing"]}
+    assert report.fault_rows(group, LIMITS)[0][2] == "none: the fault leaves this point as it is"
+
+
+def test_plain_figures_are_python_floats():
+    import numpy as np
+
+    found = report.plain({"a": np.float64(1.5), "b": [np.float32(2.0), 3], "c": True, "d": "x"})
+    assert found == {"a": 1.5, "b": [2.0, 3.0], "c": True, "d": "x"}
+    assert type(found["a"]) is float and repr(found["a"]) == "1.5"
 
 
 def test_failed_fault_run_is_reported():

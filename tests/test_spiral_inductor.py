@@ -185,9 +185,17 @@ def model_squares(spiral):
     return 8 * TAN * (n * (d + w) + n * (n - 1) * pitch) / w - 2.5 * (n - 1), 5.0 * (n - 1)
 
 
+# The single turn of classe_l1 at the point of run P6: the model counts 29.27 squares of
+# TopMetal2 where the drawing holds 28.30, 3.4% over (signoff/pending, welgen:study:sizing_spirals)
+NARROW_TURN = pytest.param((5.07, 5.0, 39.71, 1), marks=pytest.mark.xfail(strict=True, reason=(
+    "known miss: the model charges the small single turn 3.4% more TopMetal2 squares than drawn")))
+
+
 @pytest.mark.parametrize("sizes", [(13.98, 5.0, 311.28, 4), (8.84, 5.0, 66.17, 1), (8.84, 5.0, 58.03, 1),
                                    (9.0, 5.0, 180.63, 9), (8.33, 5.0, 157.46, 9), (2.0, 2.1, 100.0, 5),
-                                   (10.0, 5.0, 180.0, 3), (5.0, 2.1, 120.0, 6), (20.0, 5.0, 320.0, 2)])
+                                   (10.0, 5.0, 180.0, 3), (5.0, 2.1, 120.0, 6), (20.0, 5.0, 320.0, 2),
+                                   (11.01, 5.0, 195.67, 8), (9.36, 5.0, 193.88, 9), (2.35, 2.1, 125.58, 12),
+                                   NARROW_TURN])
 def test_model_squares_follow_the_drawing(sizes):
     spiral = Spiral(*sizes)
     drawn = drawn_squares(spiral)

@@ -175,8 +175,8 @@ def test_placed_turned_and_mirrored(drawn):
 
 
 BASE_FIGURES = {
-    "l0": "partial sum 9.699 nH against Wheeler 10.423 nH, ratio 0.931",
-    "l1": "partial sum 0.1263 nH against the loop 0.1287 nH, ratio 0.981",
+    "l0": "partial sum 23.942 nH against Wheeler 24.330 nH, ratio 0.984 (run ST3)",
+    "l1": "partial sum 0.0710 nH against the loop 0.0731 nH, ratio 0.972 (run ST3)",
 }
 
 
@@ -234,20 +234,20 @@ def test_classe_bypass_for_information(drawn, inductor, record_property):
 # WHEELER, WORKED IN THE COMMENTS
 
 def test_wheeler_of_classe_base_l0(drawn):
-    # w = 13.98, s = 5, d = 311.28, n = 4, diameters across flats
-    # d_in = 311.28 um
-    # d_out = 311.28 + 2 (4 - 1)(5 + 13.98 + 0.01) + 2 (13.98) = 311.28 + 113.94 + 27.96 = 453.18 um
-    # d_avg = (311.28 + 453.18) / 2 = 382.23 um, rho = 141.90 / 764.46 = 0.1856212
-    # L = 2.25 (4e-7 pi)(16)(382.23e-6) / (1 + 3.55 (0.1856212)) = 1.7291678e-8 / 1.6589553 = 1.0423233e-8 H
+    # w = 11.01, s = 5, d = 195.67, n = 8, diameters across flats
+    # d_in = 195.67 um
+    # d_out = 195.67 + 2 (8 - 1)(5 + 11.01 + 0.01) + 2 (11.01) = 195.67 + 224.28 + 22.02 = 441.97 um
+    # d_avg = (195.67 + 441.97) / 2 = 318.82 um, rho = 246.30 / 637.64 = 0.3862681
+    # L = 2.25 (4e-7 pi)(64)(318.82e-6) / (1 + 3.55 (0.3862681)) = 5.7692308e-8 / 2.3712518 = 2.4329895e-8 H
     spiral = point_sizes("classe_base", "l0")
-    assert spiral.outer_diameter == pytest.approx(453.18)
-    assert spiral.inductance() == pytest.approx(1.0423233e-8, rel=1e-6, abs=0)
+    assert spiral.outer_diameter == pytest.approx(441.97)
+    assert spiral.inductance() == pytest.approx(2.4329895e-8, rel=1e-6, abs=0)
 
     # The same diameters from the drawn centre lines of the inner and outer sides
     sides = [abs(segment.start[0]) for segment in pt.spiral_segments(drawn(spiral))
              if segment.layer == "TopMetal2" and segment.start[0] == segment.end[0]]
-    assert 2 * min(sides) - spiral.width == pytest.approx(311.28, abs=0.01)
-    assert 2 * max(sides) + spiral.width == pytest.approx(453.18, abs=0.01)
+    assert 2 * min(sides) - spiral.width == pytest.approx(195.67, abs=0.01)
+    assert 2 * max(sides) + spiral.width == pytest.approx(441.97, abs=0.01)
 
 
 # INPUTS

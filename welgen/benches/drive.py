@@ -754,9 +754,24 @@ def point_drive(amplifier):
 # COST AGAINST THE IDEAL DRIVE
 
 COST_CORNERS = ("slow_hot", "fast_cold")
+# the ideal bias of a point with a bias cell is a source at the cell's output at the corner
 COST_WAYS = (("series LO, ideal bias", False, False),
              ("straight LO, ideal bias", True, False),
              ("straight LO, drawn cells", True, True))
+
+
+def cost_ways(amplifier):
+    """The drives that the cost compares. A point with a bias cell has no LO series switch, so its series way
+    is left out."""
+    return COST_WAYS[1:] if amplifier.drawn_bias else COST_WAYS
+
+
+def ideal_of(amplifier, corner, cells):
+    """The point with an ideal bias in place of its bias cell, at the cell's output at the corner."""
+    if not amplifier.drawn_bias:
+        return amplifier
+    return dataclasses.replace(amplifier, bias_ratio=cells.presets[corner.name] / corner.vlo, feed_length=0.0,
+                               feed_segments=0, replica_fingers=0)
 
 
 def cost_job(task):
@@ -810,9 +825,9 @@ def main(arguments=None):
         amplifier = report.chosen_amplifier("classe_base", POINTS["classe_base"], found)
         costs = [found[name] for name in COST_CORNERS]
         cells = gate_cells(cells_drawn, costs, options.folder / "bias")
-        cost_tasks = [(amplifier, corner, way, straight, drawn_cells, cells,
-                       options.folder / "cost" / f"{corner.name}-{index}")
-                      for corner in costs for index, (way, straight, drawn_cells) in enumerate(COST_WAYS)]
+        cost_tasks = [(amplifier if drawn_cells else ideal_of(amplifier, corner, cells), corner, way, straight,
+                       drawn_cells, cells, options.folder / "cost" / f"{corner.name}-{index}")
+                      for corner in costs for index, (way, straight, drawn_cells) in enumerate(cost_ways(amplifier))]
         with ProcessPoolExecutor(options.workers) as pool:
             priced = list(pool.map(cost_job, cost_tasks))
         failures += [item for item in priced if isinstance(item, str)]

@@ -13,7 +13,12 @@ from ..benches import spec
 from ..measure import rf
 from ..measure.rf import BenchError
 
-CANDIDATES = 4                # best distinct points of each search taken to the corner checks
+CANDIDATES = 6                # best distinct points of each search taken to the corner checks
+# Margins of the candidates at the search corner for what it does not judge. In the checks of run
+# P4 the slow_bcs crossing read Pout up to 0.33 dB under slow_hot, and the bench's gate low level
+# at fast_hot_high read up to 4.9 mV over the search's short run.
+POUT_MARGIN = 0.35            # dB over the pout row
+GATE_RUN_ERROR = 0.006        # V under the threshold less the search's margin, at every corner
 NEAR = 1.0                    # points of PAE within which a point nearer zero-voltage switching is preferred
 AREA_BINS = (200e3, 300e3, 400e3, 500e3, 600e3, 700e3, 800e3, 1000e3)
 # the specification's three corners and the plan's five crossings (welgen.benches.drive.CROSSINGS)
@@ -37,10 +42,18 @@ def feasible(entry, limits):
 
 
 def drawable(entry, limits):
-    """Settled, and within every row that the search corner can judge but PAE."""
+    """Settled, and within every row that the search corner can judge but PAE, Pout by POUT_MARGIN, and with a
+    bias cell the gate's low level at every corner by GATE_RUN_ERROR."""
     figures = entry.get("figures")
-    return bool(figures and figures["settled"] and figures["pout_dbm"] >= limits.pout_dbm
-                and figures["peak"] <= limits.peak_v and entry["area"]["block"] <= limits.area_um2)
+    if not (figures and figures["settled"] and figures["pout_dbm"] >= limits.pout_dbm + POUT_MARGIN
+            and figures["peak"] <= limits.peak_v and entry["area"]["block"] <= limits.area_um2):
+        return False
+    if "bias" not in entry:
+        return True
+    levels = entry.get("gate")
+    if not levels:
+        raise SearchError(f"run {entry.get('run', '?')}: a bias cell and no gate levels at the corners")
+    return all(level["low"] <= level["threshold"] - search.GATE_MARGIN - GATE_RUN_ERROR for level in levels.values())
 
 
 def key(entry):
@@ -125,6 +138,17 @@ def simulate(amplifier, corner, folder):
     return figures, search.threshold(amplifier.switch_width, corner, folder)
 
 
+def plain(value):
+    """A figure as JSON and Python both write it: numpy numbers as float, lists and dicts throughout."""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, (bool, str)) or value is None:
+        return value
+    return float(value)
+
+
 def job(task):
     """One bench in a folder of its own, for a worker process."""
     amplifier, corner, fault, folder = task
@@ -133,12 +157,12 @@ def job(task):
         figures, threshold = simulate(amplifier, corner, folder)
     except BenchError as error:
         return {"error": str(error)}
-    return {"pout_dbm": figures.pout_dbm, "pout": figures.pout, "pin": figures.pin, "pin_rfin": figures.pin_rfin,
-            "pdc": figures.pdc,
-            "pae": figures.pae, "de": figures.de, "peak": figures.peak, "turn_on": figures.turn_on,
-            "harmonics": list(figures.harmonics), "losses": figures.losses, "switch_rms": figures.switch_rms,
-            "settled": figures.settled, "drift": list(figures.drift), "vdd": figures.vdd,
-            "gate_low": figures.gate_low, "threshold": threshold}
+    return plain({"pout_dbm": figures.pout_dbm, "pout": figures.pout, "pin": figures.pin,
+                  "pin_rfin": figures.pin_rfin, "pdc": figures.pdc,
+                  "pae": figures.pae, "de": figures.de, "peak": figures.peak, "turn_on": figures.turn_on,
+                  "harmonics": list(figures.harmonics), "losses": figures.losses, "switch_rms": figures.switch_rms,
+                  "settled": bool(figures.settled), "drift": list(figures.drift), "vdd": figures.vdd,
+                  "gate_low": figures.gate_low, "threshold": threshold})
 
 
 def enable_check(task):
@@ -148,7 +172,7 @@ def enable_check(task):
         found = bench.enable_run(amplifier, corner, folder, gate_cells(amplifier, corner, folder))
     except BenchError as error:
         return {"error": str(error)}
-    return {"t90": found.t90, "peak": found.peak, "time_constant": found.time_constant}
+    return plain({"t90": found.t90, "peak": found.peak, "time_constant": found.time_constant})
 
 
 def check_corners(limits_path=spec.LIMITS):
@@ -293,6 +317,7 @@ def checks(folders, workers, limits_path=spec.LIMITS):
             faulty = [(fault, subject, fault) for fault in FAULTS]
             found = run_checks(faulty, plan, Path("build", "search", "faults", name), workers)
             group["faults"] = dict(zip(FAULTS, found))
+            group["unchanged"] = [fault for fault in FAULTS if amplifier_variant(subject, fault) == subject]
             group["clean"] = checked[group["subject"]]["checks"]
         result["groups"][name] = group
     return result
@@ -345,6 +370,9 @@ def fault_rows(group, limits):
                 rows.append((fault, corner, "run failed", "", ""))
                 continue
             faulty, healthy = margin_lines(figures, limits), margin_lines(clean, limits)
+            if fault in group.get("unchanged", ()):
+                rows.append((fault, corner, "none: the fault leaves this point as it is", "", ""))
+                continue
             void = not (figures["settled"] and clean["settled"])
             caught = [row for row in faulty if row in healthy and faulty[row] < 0 <= healthy[row]
                       and not (void and row in RF_ROWS)]
@@ -453,7 +481,7 @@ def loss_table(figures):
     for name, value in sorted(figures["losses"].items(), key=lambda item: -item[1]):
         lines.append(f"| {name} | {value * 1e6:.1f} | {100 * value / figures['pdc']:.1f}% |")
     rest = figures["pdc"] + figures["pin"] - figures["pout"] - sum(figures["losses"].values())
-    lines.append(f"| LO path (generator's 50 ohm, series switch, gate) and rest of Pin | {rest * 1e6:.1f} |"
+    lines.append(f"| LO path (generator's 50 ohm, any series switch, gate), gate drive cells and rest | {rest * 1e6:.1f} |"
                  f" {100 * rest / figures['pdc']:.1f}% |")
     return lines
 
@@ -515,7 +543,7 @@ def parameters(result):
             shape = {field: entry[coil][field] for field in ("width", "space", "diameter", "turns", "henry")}
             lines.append(f"        {coil!r}: {shape!r},")
         slow = result["groups"][name]["checked"][index]["checks"][search.SEARCH_CORNER]
-        figures = {field: slow[field] for field in ("pout_dbm", "pae", "peak", "turn_on")}
+        figures = {field: float(slow[field]) for field in ("pout_dbm", "pae", "peak", "turn_on")}
         lines.append(f"        {search.SEARCH_CORNER!r}: {figures!r},")
         lines.append("    },")
     lines.append("}")

@@ -89,33 +89,33 @@ The kit rules that the generators draw to are in `tech.RULES` under the kit's DR
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `classe_switch` | `sg13_hv_nmos`, L = 0.45 um, 52 fingers of 10 um (520 um), drains strapped on Metal1 to Metal3 with 10 um buses, in a closed substrate ring (`doc/cells/classe_switch.md`) | `d`, `g`, `vss` |
-| `classe_c0` | C0 on the drain, 2 x 1 `cap_cmim` units of 25.7 um, 1.99 pF | `top`, `vss` |
-| `classe_c1` | C1 from the drain to the tap, 9 x 8 units of 25.49 um, 70.5 pF | `top`, `bottom` |
-| `classe_c2` | C2 from the tap to ground, 3 x 3 units of 23.61 um, 7.56 pF | `top`, `vss` |
-| `classe_c3` | C3 on the output, one unit of 25.505 um, 0.980 pF | `top`, `vss` |
-| `classe_cc` | coupling MIM from the LO to the gate, 3 x 2 units of 22.01 um, 4.38 pF | `top`, `bottom` |
-| `classe_l0` | L0, `inductor2` of 4 turns, w = 13.98 um, s = 5 um, d = 311.28 um, 10.42 nH, with a substrate tie | `la`, `lb`, `vss` |
-| `classe_l1` | L1, `inductor2` of 1 turn, w = 8.84 um, s = 5 um, d = 66.17 um, 0.1287 nH, with a substrate tie | `la`, `lb`, `vss` |
-| `classe_bias` | gate bias: `rppd` feed of 9.8 kOhm from `en`, diode-connected `sg13_hv_nmos` replica of 2 um with L = 0.45 um, `sg13_lv_nmos` keeper on `pd`, 0.94 pF hold MIM; the MOS devices in a closed substrate ring (`doc/cells/gate_drive.md`) | `en`, `pd`, `bias`, `vss` |
-| `classe_rb` | bias resistor from the gate to `bias`, 3 `rppd` segments, 14.34 kOhm | `a`, `b`, `vss` |
-| `classe_clamp` | gate clamp, `sg13_lv_nmos` of 60 um, L = 0.13 um, gate on `pd`, in a closed substrate ring | `g`, `pd`, `vss` |
+| `classe_switch` | `sg13_hv_nmos`, L = 0.45 um, 48 fingers of 9.375 um (450 um), drains strapped on Metal1 to Metal3 with 10 um buses, in a closed substrate ring (`doc/cells/classe_switch.md`) | `d`, `g`, `vss` |
+| `classe_c0` | C0 on the drain, 2 x 1 `cap_cmim` units of 19.805 um, 1.18 pF | `top`, `vss` |
+| `classe_c1` | C1 from the drain to the tap, 9 x 8 units of 25.565 um, 70.9 pF | `top`, `bottom` |
+| `classe_c2` | C2 from the tap to ground, one unit of 25.215 um, 0.958 pF | `top`, `vss` |
+| `classe_c3` | C3 on the output, 2 x 2 units of 21.04 um, 2.67 pF | `top`, `vss` |
+| `classe_cc` | coupling MIM from the LO to the gate, 2 x 2 units of 21.665 um, 2.83 pF | `top`, `bottom` |
+| `classe_l0` | L0, `inductor2` of 8 turns, w = 11.01 um, s = 5 um, d = 195.67 um, 24.33 nH, with a substrate tie | `la`, `lb`, `vss` |
+| `classe_l1` | L1, `inductor2` of 1 turn, w = 5.07 um, s = 5 um, d = 39.71 um, 0.0731 nH, with a substrate tie | `la`, `lb`, `vss` |
+| `classe_bias` | gate bias: `rppd` feed of 11.8 kOhm (4 segments of 11.215 um) from `en`, diode-connected `sg13_hv_nmos` replica of 6 fingers of 0.5 um with L = 0.45 um, `sg13_lv_nmos` keeper on `pd`, 0.94 pF hold MIM; the MOS devices in a closed substrate ring (`doc/cells/gate_drive.md`) | `en`, `pd`, `bias`, `vss` |
+| `classe_rb` | bias resistor from the gate to `bias`, 3 `rppd` segments, 14.71 kOhm | `a`, `b`, `vss` |
+| `classe_clamp` | gate clamp, `sg13_lv_nmos` of 40 um (8 fingers of 5 um), L = 0.13 um, gate on `pd`, in a closed substrate ring | `g`, `pd`, `vss` |
 | `classe_inv` | enable inverter on `vlo` that makes `pd` from `en`: `sg13_lv_nmos` of 2 x 0.5 um in a closed substrate ring on `vss` and `sg13_lv_pmos` of 2 x 1 um in an n-well with its own n-tie ring on `vlo`, both L = 0.13 um | `en`, `pd`, `vlo`, `vss` |
-| `bypass_switch` | the switch of `classe_bypass`, `sg13_hv_nmos`, L = 0.45 um, 30 fingers of 11 um (330 um), as `classe_switch` | `d`, `g`, `vss` |
-| `bypass_c0` | C0 on the drain, one `cap_cmim` unit of 8.11 um, 0.100 pF | `top`, `vss` |
-| `bypass_c1` | C1 from the drain to the tap, 7 x 6 units of 24.915 um, 39.3 pF | `top`, `bottom` |
-| `bypass_c2` | C2 from the tap to ground, one unit of 24.295 um, 0.889 pF | `top`, `vss` |
-| `bypass_c3` | C3 in series from the tap to the output, 6 x 5 units of 24.56 um, 27.3 pF | `top`, `bottom` |
-| `bypass_c4` | C4 from the trap to ground, 2 x 1 units of 21.09 um, 1.34 pF | `top`, `vss` |
-| `bypass_cc` | coupling MIM from the LO to the gate, 2 x 1 units of 23.435 um, 1.66 pF | `top`, `bottom` |
-| `bypass_l0` | L0, `inductor2` of 9 turns, w = 9 um, s = 5 um, d = 180.63 um, 28.50 nH, with a substrate tie | `la`, `lb`, `vss` |
-| `bypass_l1` | L1 of the trap, `inductor2` of 9 turns, w = 8.33 um, s = 5 um, d = 157.46 um, 24.98 nH, with a substrate tie | `la`, `lb`, `vss` |
-| `bypass_bias` | gate bias, drawn as `classe_bias` (the point gives no feed or replica of its own) | `en`, `pd`, `bias`, `vss` |
-| `bypass_rb` | bias resistor from the gate to `bias`, 3 `rppd` segments, 33.33 kOhm | `a`, `b`, `vss` |
+| `bypass_switch` | the switch of `classe_bypass`, `sg13_hv_nmos`, L = 0.45 um, 30 fingers of 10 um (300 um), as `classe_switch` | `d`, `g`, `vss` |
+| `bypass_c0` | C0 on the drain, one `cap_cmim` unit of 13.175 um, 0.262 pF | `top`, `vss` |
+| `bypass_c1` | C1 from the drain to the tap, 4 x 4 units of 23.67 um, 13.5 pF | `top`, `bottom` |
+| `bypass_c2` | C2 from the tap to ground, 2 x 1 units of 18.84 um, 1.07 pF | `top`, `vss` |
+| `bypass_c3` | C3 in series from the tap to the output, 6 x 6 units of 24.655 um, 33.0 pF | `top`, `bottom` |
+| `bypass_c4` | C4 from the trap to ground, one unit of 21.105 um, 0.672 pF | `top`, `vss` |
+| `bypass_cc` | coupling MIM from the LO to the gate, 2 x 1 units of 24.49 um, 1.81 pF | `top`, `bottom` |
+| `bypass_l0` | L0, `inductor2` of 9 turns, w = 9.36 um, s = 5 um, d = 193.88 um, 30.53 nH, with a substrate tie | `la`, `lb`, `vss` |
+| `bypass_l1` | L1 of the trap, `inductor2` of 12 turns, w = 2.35 um, s = 2.1 um, d = 125.58 um, 35.48 nH, with a substrate tie | `la`, `lb`, `vss` |
+| `bypass_bias` | gate bias as `classe_bias`, with the point's feed of 18.1 kOhm (4 segments of 17.315 um) and replica of 4 fingers of 0.5 um | `en`, `pd`, `bias`, `vss` |
+| `bypass_rb` | bias resistor from the gate to `bias`, 3 `rppd` segments, 22.87 kOhm | `a`, `b`, `vss` |
 | `bypass_clamp` | gate clamp, `sg13_lv_nmos` of 20 um (4 fingers of 5 um), L = 0.13 um, gate on `pd` | `g`, `pd`, `vss` |
 | `bypass_inv` | enable inverter on `vlo`, drawn as `classe_inv` | `en`, `pd`, `vlo`, `vss` |
 
-The cells are drawn from the `classe_base` and `classe_bypass` points of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (section Sizing at the slow corner of `doc/study/classe.md`). That point misses the `pae` row at the slow corner, so every cell is provisional. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again. The committed points are from the first search, with an ideal bias and the LO through a series switch, which took 114 minutes on 8 cores with `make -j10 sizing` (run S5 of the study note). The searches that the Makefile now names run the drawn gate drive of each point with the LO straight to the coupling MIM, with the network's element values free between bounds from the circuit: three seeds of each network with the `cma` package and one of the base network with our own strategy, 1000 runs each (section Search with the drawn gate drive of the study note). Run P3 of the study note ran them in 72 minutes on 7 cores. Its corner checks and report were not run, so the committed points are still those of the first search. `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).
+The cells are drawn from the `classe_base` and `classe_bypass` points of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (sections Search with the drawn gate drive, The gate's low level at every corner and Corner checks and the chosen points of `doc/study/classe.md`). Each point holds every check that the sizing can judge at the three corners and the five crossings on the schematic of the sizing bench (run P6 of the study note): `classe_base` at 23.04% PAE at `slow_hot` and 22.89% at least, `classe_bypass` at 23.71% and 23.46%. Mismatch, the block's own benches and extraction are not in these figures, so the cells stay provisional until the blocks are signed off. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again: three seeds of each network with the `cma` package, 1000 runs each, with the drawn gate drive of each point, the LO straight to the coupling MIM, and the network's element values free between bounds from the circuit. Run P4 of the study note ran the searches in 89 minutes on 8 cores, and run P6 the corner checks in 17 minutes. `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).
 
 `make drive` runs the gate drive testbench (`welgen.benches.drive`) at the three corners and the five crossings, in every state of the interface and in the LO stops outside it, and the sizing bench with the ideal and the drawn drive, and writes `doc/cells/gate_drive_runs.md` (about 5 minutes on 6 workers). It fails when a device goes past the limits of its model card within the interface, or when the power-down current passes 100 nA. `make drive-extracted` runs it on the extracted gate drive cells.
 

@@ -18,15 +18,15 @@ rfin --||-- g ---- classe_rb ---- bias ---- classe_bias ---- en
 | `en` | 0 or `vlo` | enable, and the supply of the bias cell |
 | `vlo` | 1.08 to 1.32 V | always on; it feeds only `classe_inv` |
 
-Within this interface every MOS device stays within the limits of its model card at every corner and crossing (run D5 below). A stop of the LO with `en` high, or a held high level, drives the clamp and the switch past their cards, and the datasheet gives those figures as cases outside the ratings.
+Within this interface every MOS device stays within the limits of its model card at every corner and crossing (runs D5 and D8 below). A stop of the LO with `en` high, or a held high level, drives the clamp and the switch past their cards, and the datasheet gives those figures as cases outside the ratings.
 
 ## Cells
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `classe_bias` | feed of 4 `rppd` segments of 1 x 9.25 um (9.8 kOhm) from `en` to `bias`; replica `sg13_hv_nmos` of 4 fingers of 0.5 um, L = 0.45 um, diode connected on `bias`; keeper `sg13_lv_nmos` of 2 fingers of 1 um, L = 0.13 um, from `bias` to `vss`, gate `pd`; hold MIM of 25 x 25 um (0.94 pF) on `bias`. The two MOS devices are in a closed substrate ring | `en`, `pd`, `bias`, `vss` |
-| `classe_rb` | bias resistor, 3 `rppd` segments of 1 x 18.33 um, 14.34 kOhm, with a substrate tie | `a` (gate), `b` (bias), `vss` |
-| `classe_clamp` | `sg13_lv_nmos` of 12 fingers of 5 um (60 um), L = 0.13 um, drain on the gate, gate on `pd`, in a closed substrate ring | `g`, `pd`, `vss` |
+| `classe_bias` | feed of 4 `rppd` segments of 1 x 11.215 um (11.8 kOhm) from `en` to `bias`; replica `sg13_hv_nmos` of 6 fingers of 0.5 um, L = 0.45 um, diode connected on `bias`; keeper `sg13_lv_nmos` of 2 fingers of 1 um, L = 0.13 um, from `bias` to `vss`, gate `pd`; hold MIM of 25 x 25 um (0.94 pF) on `bias`. The two MOS devices are in a closed substrate ring | `en`, `pd`, `bias`, `vss` |
+| `classe_rb` | bias resistor, 3 `rppd` segments, 14.71 kOhm, with a substrate tie | `a` (gate), `b` (bias), `vss` |
+| `classe_clamp` | `sg13_lv_nmos` of 8 fingers of 5 um (40 um), L = 0.13 um, drain on the gate, gate on `pd`, in a closed substrate ring | `g`, `pd`, `vss` |
 | `classe_inv` | `sg13_lv_nmos` of 2 fingers of 0.5 um in a closed substrate ring on `vss`, and `sg13_lv_pmos` of 2 fingers of 1 um in an n-well with its own n-tie ring on `vlo`, both L = 0.13 um, gates on `en` and drains on `pd`. 15.64 x 10.6 um | `en`, `pd`, `vlo`, `vss` |
 
 The sizes are drawn for the present `classe_switch` (520 um) and `classe_cc` (4.38 pF). `classe_rb` takes the bias resistor of the sizing point, and the clamp's width scales with the coupling MIM at 13.7 um per pF (`welgen/blocks/gate_drive.py`), so the next sizing run can move both.
@@ -91,6 +91,17 @@ The method is checked in `tests/test_benches_drive.py`, `tests/test_measure_gate
 
 ## Results
 
+Run D8 is `make drive` on the schematic with the cells drawn at the chosen point of the sizing search (run P6 of `doc/study/classe.md`: switch of 450 um, coupling MIM of 2.83 pF, bias resistor of 14.71 kOhm, feed of 11.8 kOhm, replica of 6 fingers, clamp of 40 um), on 6 workers in 4 minutes 38 s on 2026-12-25 at about 07:26 UTC (`doc/cells/gate_drive_runs.md`). It passed, with no device past its card within the interface and no power-down current over 100 nA. Its figures:
+
+- gate bias 0.756 to 0.869 V, and the gate's low level under the threshold at every condition and duty: by 11 mV at `fast_hot_high` with duty 0.38, by 32 mV there at duty 0.40, and by 40 mV or more elsewhere (0.38 at `fast_hot_low`),
+- bias settling 115.0 to 195.0 ns (`slow_hot` the longest), with fitted time constants of 55.5 to 81.5 ns,
+- power-down current with the LO running 10.49 to 70.74 nA, the largest at `fast_hot_low` and `fast_hot_high`, where the switch's drain leaks 53.1 and 47.1 nA from `vdd`,
+- least margins within the interface: the clamp's VGD 1.511 V (89 mV under the card) and the inverter's VGD and VDS 1.504 V (96 mV) at `fast_hot_high`, and the switch's drain to bulk at most 1.054 V,
+- outside the interface, the switch's drain to bulk 1.771 V with the LO held high for 7.5 ns at `fast_wcs`, and the clamp's drain 0.158 V over its card with the LO stopped for 400 ns at `fast_wcs`,
+- the drawn drive costs 0.54 points of PAE against an ideal bias at the bias cell's output at `slow_hot` (23.58% against 23.04%) and 1.09 points at `fast_cold` (48.44% against 47.35%). The point has no LO series switch, so that way is not run.
+
+The rest of this section gives run D5, at the earlier point of the first sizing search (switch of 520 um, clamp of 60 um, default bias cell).
+
 Run D5 is `make drive` on the schematic at commit e5fef6c, with `classe_l1` drawn for the single-turn ring, on 6 workers in 5 minutes 53 s (`doc/cells/gate_drive_runs.md`). It passed, with no device past its card within the interface and no power-down current over 100 nA. Run D3, the same command at commit b259b98 with `classe_l1` at d = 58.03 um, gave every figure within 1 mV, 0.15 nA and 0.05 points of PAE of run D5, and took 4 minutes 21 s. Run D7, the same command at commit bf180fc after the testbench moved to `welgen.benches.drive`, wrote the same tables but for the generator's name in their header, in 6 minutes 5 s on 4 cores.
 
 - The gate bias is 0.81 to 0.92 V, the same at the three duties. At `slow_hot` it is 0.901 V against 0.901 V at the bias cell's operating point, since the bias resistor carries no DC.
@@ -124,7 +135,7 @@ The stop reproduces the review's gate peaks (1.900 V at `fast_hot_high`, 1.833 V
 
 ### Cost against the ideal drive
 
-`make drive` also runs the sizing bench (`welgen.sizing.bench`, the stand-in point of the sizing search) three ways at `slow_hot` and `fast_cold`. The straight LO with the ideal bias of the sizing bench (0.838 `vlo` through an ideal 14.3 kOhm) is the second simulation.
+`make drive` also runs the sizing bench (`welgen.sizing.bench`, the stand-in point of the sizing search) three ways at `slow_hot` and `fast_cold`. The straight LO with the ideal bias of the sizing bench (0.838 `vlo` through an ideal 14.3 kOhm) is the second simulation. A point with a bias cell of its own, as in run D8, has no LO series switch, so it runs two ways: the straight LO with an ideal bias source at the bias cell's output at the corner, and the drawn cells. The table below is run D5's.
 
 | Corner | Series LO, ideal bias | Straight LO, ideal bias | Straight LO, drawn cells |
 |---|---|---|---|
@@ -136,6 +147,16 @@ The drawn drive with the inverter costs 0.54 points of PAE at `slow_hot` in run 
 ## Extracted netlists
 
 `make drive-extracted` runs the same testbench with `classe_bias`, `classe_rb`, `classe_clamp`, `classe_inv` and `classe_cc` as `signoff extract` writes them (wiring resistance and capacitance), and the switch, network and spirals from their schematics. It writes `doc/cells/gate_drive_extracted.md`. It runs no cost comparison.
+
+Run D9 is `make drive-extracted` with the cells drawn at the chosen point of run P6, with 6 workers, in 17 minutes 58 s with the extraction of the five cells, on 2026-12-25 from 07:32 UTC. It passed, with no device past its card within the interface and no power-down current over 100 nA. Its figures against run D8:
+
+- the gate's low level at `fast_hot_high` 10 mV under the threshold at duty 0.38 and 30 mV at 0.40 (D8: 11 and 32 mV),
+- bias settling 117.5 to 197.5 ns (D8: 115.0 to 195.0 ns),
+- power-down current with the LO running 10.75 to 85.00 nA, the largest at `fast_hot_high`, where the switch's drain leaks 61.4 nA from `vdd` with its gate held at 0.292 V (D8: 70.74 nA at most, 0.281 V),
+- least margins within the interface: the clamp's VGD 1.524 V (76 mV under the card) and the inverter's VGD 1.513 V (87 mV) at `fast_hot_high` (D8: 1.511 and 1.504 V), and the switch's drain to bulk 1.053 V at most,
+- outside the interface, the switch's drain to bulk 1.769 V with the LO held high for 7.5 ns at `fast_wcs`, and the clamp's drain 0.154 V over its card with the LO stopped at `fast_wcs` (D8: 1.771 V and 0.158 V).
+
+The rest of this section gives run D6, at the earlier point.
 
 Run D6 is `make drive-extracted` at commit e5fef6c with 6 workers, in 19 minutes 30 s with the extraction of the five cells. It passed, with no device past its card within the interface and no power-down current over 100 nA. Its figures against run D5:
 

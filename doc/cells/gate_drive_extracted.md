@@ -2,154 +2,154 @@
 
 | Condition | Threshold | Duty | Gate bias | Low, to threshold | High |
 |---|---|---|---|---|---|
-| typical | 0.606 V | 0.38 | 0.910 V (0.00 %) | 0.540 V (-0.067) | 1.501 V |
-| typical | 0.606 V | 0.40 | 0.910 V (0.00 %) | 0.519 V (-0.087) | 1.484 V |
-| typical | 0.606 V | 0.42 | 0.910 V (0.00 %) | 0.499 V (-0.107) | 1.466 V |
-| slow_hot | 0.630 V | 0.38 | 0.901 V (0.01 %) | 0.559 V (-0.072) | 1.452 V |
-| slow_hot | 0.630 V | 0.40 | 0.901 V (0.01 %) | 0.540 V (-0.090) | 1.435 V |
-| slow_hot | 0.630 V | 0.42 | 0.901 V (0.01 %) | 0.522 V (-0.109) | 1.419 V |
-| fast_cold | 0.580 V | 0.38 | 0.890 V (0.00 %) | 0.492 V (-0.088) | 1.513 V |
-| fast_cold | 0.580 V | 0.40 | 0.890 V (0.00 %) | 0.470 V (-0.109) | 1.495 V |
-| fast_cold | 0.580 V | 0.42 | 0.890 V (0.00 %) | 0.449 V (-0.131) | 1.477 V |
-| slow_cold | 0.723 V | 0.38 | 0.904 V (0.00 %) | 0.560 V (-0.163) | 1.453 V |
-| slow_cold | 0.723 V | 0.40 | 0.904 V (0.00 %) | 0.541 V (-0.182) | 1.437 V |
-| slow_cold | 0.723 V | 0.42 | 0.904 V (0.00 %) | 0.523 V (-0.201) | 1.421 V |
-| fast_hot_low | 0.488 V | 0.38 | 0.812 V (0.00 %) | 0.482 V (-0.006) | 1.342 V |
-| fast_hot_low | 0.488 V | 0.40 | 0.812 V (0.00 %) | 0.464 V (-0.024) | 1.326 V |
-| fast_hot_low | 0.488 V | 0.42 | 0.812 V (0.00 %) | 0.446 V (-0.042) | 1.310 V |
-| fast_hot_high | 0.486 V | 0.38 | 0.914 V (0.00 %) | 0.520 V (+0.034) | 1.541 V |
-| fast_hot_high | 0.486 V | 0.40 | 0.914 V (0.00 %) | 0.499 V (+0.013) | 1.523 V |
-| fast_hot_high | 0.486 V | 0.42 | 0.914 V (0.00 %) | 0.477 V (-0.009) | 1.504 V |
-| slow_bcs | 0.630 V | 0.38 | 0.916 V (0.00 %) | 0.587 V (-0.043) | 1.445 V |
-| slow_bcs | 0.630 V | 0.40 | 0.916 V (0.00 %) | 0.569 V (-0.061) | 1.429 V |
-| slow_bcs | 0.630 V | 0.42 | 0.916 V (0.00 %) | 0.551 V (-0.079) | 1.414 V |
-| fast_wcs | 0.580 V | 0.38 | 0.867 V (0.00 %) | 0.453 V (-0.127) | 1.521 V |
-| fast_wcs | 0.580 V | 0.40 | 0.867 V (0.00 %) | 0.430 V (-0.150) | 1.501 V |
-| fast_wcs | 0.580 V | 0.42 | 0.867 V (0.00 %) | 0.408 V (-0.172) | 1.482 V |
+| typical | 0.606 V | 0.38 | 0.852 V (0.00 %) | 0.508 V (-0.098) | 1.404 V |
+| typical | 0.606 V | 0.40 | 0.852 V (0.00 %) | 0.489 V (-0.117) | 1.388 V |
+| typical | 0.606 V | 0.42 | 0.852 V (0.00 %) | 0.470 V (-0.136) | 1.372 V |
+| slow_hot | 0.630 V | 0.38 | 0.854 V (0.01 %) | 0.532 V (-0.098) | 1.374 V |
+| slow_hot | 0.630 V | 0.40 | 0.854 V (0.01 %) | 0.515 V (-0.115) | 1.358 V |
+| slow_hot | 0.630 V | 0.42 | 0.854 V (0.01 %) | 0.497 V (-0.133) | 1.343 V |
+| fast_cold | 0.579 V | 0.38 | 0.823 V (0.00 %) | 0.461 V (-0.118) | 1.401 V |
+| fast_cold | 0.579 V | 0.40 | 0.823 V (0.00 %) | 0.441 V (-0.139) | 1.384 V |
+| fast_cold | 0.579 V | 0.42 | 0.823 V (0.00 %) | 0.420 V (-0.159) | 1.367 V |
+| slow_cold | 0.723 V | 0.38 | 0.867 V (0.00 %) | 0.546 V (-0.177) | 1.384 V |
+| slow_cold | 0.723 V | 0.40 | 0.867 V (0.00 %) | 0.528 V (-0.195) | 1.369 V |
+| slow_cold | 0.723 V | 0.42 | 0.867 V (0.00 %) | 0.510 V (-0.213) | 1.354 V |
+| fast_hot_low | 0.488 V | 0.38 | 0.756 V (0.00 %) | 0.449 V (-0.039) | 1.251 V |
+| fast_hot_low | 0.488 V | 0.40 | 0.756 V (0.00 %) | 0.432 V (-0.056) | 1.236 V |
+| fast_hot_low | 0.488 V | 0.42 | 0.756 V (0.00 %) | 0.414 V (-0.074) | 1.222 V |
+| fast_hot_high | 0.486 V | 0.38 | 0.837 V (0.00 %) | 0.476 V (-0.010) | 1.417 V |
+| fast_hot_high | 0.486 V | 0.40 | 0.837 V (0.00 %) | 0.456 V (-0.030) | 1.400 V |
+| fast_hot_high | 0.486 V | 0.42 | 0.837 V (0.00 %) | 0.435 V (-0.051) | 1.383 V |
+| slow_bcs | 0.630 V | 0.38 | 0.869 V (0.00 %) | 0.564 V (-0.066) | 1.362 V |
+| slow_bcs | 0.630 V | 0.40 | 0.869 V (0.00 %) | 0.547 V (-0.083) | 1.348 V |
+| slow_bcs | 0.630 V | 0.42 | 0.869 V (0.00 %) | 0.530 V (-0.100) | 1.334 V |
+| fast_wcs | 0.579 V | 0.38 | 0.803 V (0.00 %) | 0.420 V (-0.160) | 1.417 V |
+| fast_wcs | 0.579 V | 0.40 | 0.803 V (0.00 %) | 0.398 V (-0.181) | 1.399 V |
+| fast_wcs | 0.579 V | 0.42 | 0.803 V (0.00 %) | 0.377 V (-0.203) | 1.381 V |
 
 | Condition | Bias settling | Time constant | Enable edge | LO start, en low, drain / gate | en rising, drain / gate | steady, drain / gate | en falling, drain / gate | LO stop, en low, drain / gate |
 |---|---|---|---|---|---|---|---|---|
-| typical | 217.5 ns | 94.6 ns | 1.017 V | 0.503 / 0.206 V | 1.023 / 1.501 V | 1.023 / 1.501 V | 0.687 / 1.320 V | 0.500 / 0.000 V |
-| slow_hot | 282.5 ns | 119.7 ns | 0.774 V | 0.453 / 0.258 V | 0.775 / 1.452 V | 0.775 / 1.452 V | 0.609 / 1.343 V | 0.450 / 0.000 V |
-| fast_cold | 167.5 ns | 78.3 ns | 1.315 V | 0.553 / 0.183 V | 1.324 / 1.513 V | 1.324 / 1.513 V | 0.758 / 1.265 V | 0.550 / 0.000 V |
-| slow_cold | 275.0 ns | 112.6 ns | 0.893 V | 0.453 / 0.227 V | 0.897 / 1.453 V | 0.897 / 1.453 V | 0.658 / 1.360 V | 0.450 / 0.000 V |
-| fast_hot_low | 217.5 ns | 98.5 ns | 0.807 V | 0.453 / 0.216 V | 0.810 / 1.342 V | 0.810 / 1.342 V | 0.575 / 1.163 V | 0.450 / 0.000 V |
-| fast_hot_high | 170.0 ns | 79.6 ns | 1.169 V | 0.553 / 0.219 V | 1.177 / 1.541 V | 1.177 / 1.541 V | 0.728 / 1.269 V | 0.550 / 0.000 V |
-| slow_bcs | 200.0 ns | 84.5 ns | 0.805 V | 0.454 / 0.249 V | 0.806 / 1.445 V | 0.806 / 1.445 V | 0.626 / 1.350 V | 0.450 / 0.000 V |
-| fast_wcs | 232.5 ns | 105.4 ns | 1.226 V | 0.552 / 0.187 V | 1.235 / 1.521 V | 1.235 / 1.521 V | 0.739 / 1.246 V | 0.550 / 0.000 V |
+| typical | 152.5 ns | 64.8 ns | 0.833 V | 0.506 / 0.282 V | 0.841 / 1.404 V | 0.841 / 1.404 V | 0.584 / 1.282 V | 0.500 / 0.000 V |
+| slow_hot | 197.5 ns | 82.2 ns | 0.653 V | 0.457 / 0.350 V | 0.656 / 1.374 V | 0.656 / 1.374 V | 0.524 / 1.301 V | 0.450 / 0.000 V |
+| fast_cold | 117.5 ns | 55.5 ns | 1.038 V | 0.556 / 0.247 V | 1.053 / 1.401 V | 1.053 / 1.401 V | 0.626 / 1.232 V | 0.550 / 0.000 V |
+| slow_cold | 190.0 ns | 77.2 ns | 0.742 V | 0.457 / 0.316 V | 0.749 / 1.384 V | 0.749 / 1.384 V | 0.556 / 1.325 V | 0.450 / 0.000 V |
+| fast_hot_low | 152.5 ns | 67.5 ns | 0.669 V | 0.456 / 0.287 V | 0.672 / 1.251 V | 0.672 / 1.251 V | 0.502 / 1.126 V | 0.450 / 0.000 V |
+| fast_hot_high | 120.0 ns | 55.5 ns | 0.946 V | 0.557 / 0.292 V | 0.957 / 1.417 V | 0.957 / 1.417 V | 0.619 / 1.228 V | 0.550 / 0.000 V |
+| slow_bcs | 142.5 ns | 58.5 ns | 0.665 V | 0.458 / 0.335 V | 0.668 / 1.362 V | 0.668 / 1.362 V | 0.531 / 1.304 V | 0.450 / 0.000 V |
+| fast_wcs | 162.5 ns | 71.8 ns | 1.015 V | 0.555 / 0.256 V | 1.030 / 1.417 V | 1.030 / 1.417 V | 0.618 / 1.215 V | 0.550 / 0.000 V |
 
 | Condition | Bias cell output | Output resistance | Current from en |
 |---|---|---|---|
-| typical | 0.911 V | 3.49 kOhm | 29.53 uA |
-| slow_hot | 0.901 V | 4.83 kOhm | 16.46 uA |
-| fast_cold | 0.890 V | 2.49 kOhm | 48.95 uA |
-| slow_cold | 0.904 V | 3.90 kOhm | 16.48 uA |
-| fast_hot_low | 0.818 V | 3.92 kOhm | 26.45 uA |
-| fast_hot_high | 0.920 V | 3.18 kOhm | 44.75 uA |
-| slow_bcs | 0.917 V | 4.28 kOhm | 18.29 uA |
-| fast_wcs | 0.867 V | 2.75 kOhm | 42.47 uA |
+| typical | 0.852 V | 3.23 kOhm | 29.46 uA |
+| slow_hot | 0.854 V | 4.60 kOhm | 17.24 uA |
+| fast_cold | 0.823 V | 2.23 kOhm | 46.95 uA |
+| slow_cold | 0.868 V | 3.63 kOhm | 16.52 uA |
+| fast_hot_low | 0.758 V | 3.68 kOhm | 26.97 uA |
+| fast_hot_high | 0.839 V | 2.95 kOhm | 44.66 uA |
+| slow_bcs | 0.870 V | 4.09 kOhm | 19.53 uA |
+| fast_wcs | 0.803 V | 2.47 kOhm | 40.16 uA |
 
 | Condition | Power-down gate, to threshold | Current | Run | vdd | vlo | rfin | en | rfin floor, rfin low |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.205 V (-0.401) | 9.89 nA | lo_running | -0.15 | -2.20 | -0.00 | +7.53 | -0.00 |
-| slow_hot | 0.254 V (-0.376) | 23.33 nA | lo_running | -2.04 | -0.37 | -0.14 | +20.79 | +0.00 |
-| fast_cold | 0.182 V (-0.397) | 14.11 nA | lo_running | -0.01 | -10.10 | -0.20 | +3.81 | +0.00 |
-| slow_cold | 0.224 V (-0.499) | 17.57 nA | lo_running | +0.00 | -0.17 | -0.35 | +17.05 | +0.00 |
-| fast_hot_low | 0.215 V (-0.274) | 38.40 nA | lo_running | -19.97 | -7.73 | -0.00 | +10.70 | -0.00 |
-| fast_hot_high | 0.219 V (-0.267) | 49.31 nA | lo_running | -19.39 | -23.89 | +0.07 | +5.95 | +0.00 |
-| slow_bcs | 0.248 V (-0.383) | 25.74 nA | lo_running | -1.56 | -0.37 | +0.11 | +23.70 | +0.00 |
-| fast_wcs | 0.186 V (-0.394) | 13.41 nA | lo_running | -0.02 | -10.11 | +0.02 | +3.26 | +0.00 |
+| typical | 0.281 V (-0.324) | 11.20 nA | lo_running | -0.67 | -1.51 | +0.02 | +9.01 | +0.00 |
+| slow_hot | 0.349 V (-0.281) | 39.12 nA | lo_running | -12.81 | -0.24 | -0.11 | +25.96 | +0.00 |
+| fast_cold | 0.247 V (-0.333) | 11.26 nA | lo_running | -0.05 | -6.86 | +0.00 | +4.35 | -0.00 |
+| slow_cold | 0.316 V (-0.407) | 21.78 nA | lo_running | -0.03 | -0.10 | +0.04 | +21.60 | -0.00 |
+| fast_hot_low | 0.287 V (-0.201) | 82.41 nA | lo_running | -64.34 | -5.76 | +0.01 | +12.30 | +0.00 |
+| fast_hot_high | 0.292 V (-0.194) | 85.00 nA | lo_running | -61.37 | -16.81 | -0.05 | +6.77 | +0.00 |
+| slow_bcs | 0.335 V (-0.295) | 36.98 nA | lo_running | -7.80 | -0.25 | +0.11 | +28.82 | -0.00 |
+| fast_wcs | 0.255 V (-0.324) | 10.75 nA | lo_running | -0.08 | -6.88 | +0.00 | +3.79 | -0.00 |
 
 Outside the interface:
 
 | Condition | Case | Drain peak | Gate peak | Current from vdd | Least margin |
 |---|---|---|---|---|---|
-| typical | LO held high 1.25 ns | 1.102 V | 1.560 V | 13.45 mA | +0.040 V (classe_clamp XM1 VDS) |
-| typical | LO held high 2.5 ns | 1.262 V | 1.556 V | 24.48 mA | +0.044 V (classe_clamp XM1 VDS) |
-| typical | LO held high 3.75 ns | 1.281 V | 1.556 V | 29.63 mA | +0.044 V (classe_clamp XM1 VDS) |
-| typical | LO held high 5 ns | 1.278 V | 1.556 V | 32.31 mA | +0.044 V (classe_clamp XM1 VDS) |
-| typical | LO held high 7.5 ns | 1.265 V | 1.556 V | 34.87 mA | +0.044 V (classe_clamp XM1 VDS) |
-| typical | LO stopped 400 ns | 1.030 V | 1.829 V | 5.54 mA | -0.229 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 1.25 ns | 0.822 V | 1.529 V | 10.22 mA | +0.071 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 2.5 ns | 0.867 V | 1.527 V | 16.95 mA | +0.073 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 3.75 ns | 0.865 V | 1.527 V | 19.59 mA | +0.073 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 5 ns | 0.861 V | 1.527 V | 20.91 mA | +0.073 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 7.5 ns | 0.854 V | 1.527 V | 22.21 mA | +0.073 V (classe_clamp XM1 VDS) |
-| slow_hot | LO stopped 400 ns | 0.790 V | 1.753 V | 3.07 mA | -0.153 V (classe_clamp XM1 VDS) |
-| fast_cold | LO held high 1.25 ns | 1.456 V | 1.552 V | 17.26 mA | +0.048 V (classe_clamp XM1 VDS) |
-| fast_cold | LO held high 2.5 ns | 1.851 V | 1.547 V | 34.14 mA | -0.251 V (classe_switch XM1 VDB) |
-| fast_cold | LO held high 3.75 ns | 1.951 V | 1.547 V | 43.62 mA | -0.351 V (classe_switch XM1 VDB) |
-| fast_cold | LO held high 5 ns | 1.956 V | 1.547 V | 48.86 mA | -0.356 V (classe_switch XM1 VDB) |
-| fast_cold | LO held high 7.5 ns | 1.926 V | 1.547 V | 53.82 mA | -0.326 V (classe_switch XM1 VDB) |
-| fast_cold | LO stopped 400 ns | 1.322 V | 1.861 V | 8.41 mA | -0.261 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 1.25 ns | 0.980 V | 1.522 V | 11.42 mA | +0.078 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 2.5 ns | 1.130 V | 1.519 V | 21.97 mA | +0.081 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 3.75 ns | 1.144 V | 1.519 V | 26.87 mA | +0.081 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 5 ns | 1.138 V | 1.519 V | 29.39 mA | +0.081 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 7.5 ns | 1.125 V | 1.519 V | 31.80 mA | +0.081 V (classe_clamp XM1 VDS) |
-| slow_cold | LO stopped 400 ns | 0.931 V | 1.752 V | 2.34 mA | -0.152 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 1.25 ns | 0.850 V | 1.400 V | 11.21 mA | +0.200 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 2.5 ns | 0.909 V | 1.396 V | 18.16 mA | +0.204 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 3.75 ns | 0.911 V | 1.396 V | 21.03 mA | +0.204 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 5 ns | 0.907 V | 1.396 V | 22.49 mA | +0.204 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 7.5 ns | 0.900 V | 1.396 V | 23.92 mA | +0.204 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO stopped 400 ns | 0.811 V | 1.638 V | 5.04 mA | -0.038 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 1.25 ns | 1.255 V | 1.588 V | 15.89 mA | +0.012 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 2.5 ns | 1.444 V | 1.583 V | 27.87 mA | +0.017 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 3.75 ns | 1.470 V | 1.583 V | 33.49 mA | +0.017 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 5 ns | 1.467 V | 1.583 V | 36.39 mA | +0.017 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 7.5 ns | 1.454 V | 1.583 V | 39.11 mA | +0.017 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO stopped 400 ns | 1.166 V | 1.896 V | 9.38 mA | -0.296 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 1.25 ns | 0.846 V | 1.486 V | 11.12 mA | +0.114 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 2.5 ns | 0.883 V | 1.481 V | 16.99 mA | +0.119 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 3.75 ns | 0.879 V | 1.481 V | 19.21 mA | +0.119 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 5 ns | 0.873 V | 1.481 V | 20.30 mA | +0.119 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 7.5 ns | 0.864 V | 1.481 V | 21.32 mA | +0.119 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO stopped 400 ns | 0.819 V | 1.735 V | 3.67 mA | -0.135 V (classe_clamp XM1 VDS) |
-| fast_wcs | LO held high 1.25 ns | 1.371 V | 1.599 V | 13.96 mA | +0.001 V (classe_clamp XM1 VDS) |
-| fast_wcs | LO held high 2.5 ns | 1.786 V | 1.597 V | 32.28 mA | -0.186 V (classe_switch XM1 VDB) |
-| fast_wcs | LO held high 3.75 ns | 1.915 V | 1.597 V | 43.07 mA | -0.315 V (classe_switch XM1 VDB) |
-| fast_wcs | LO held high 5 ns | 1.935 V | 1.597 V | 49.33 mA | -0.335 V (classe_switch XM1 VDB) |
-| fast_wcs | LO held high 7.5 ns | 1.919 V | 1.597 V | 55.57 mA | -0.319 V (classe_switch XM1 VDB) |
-| fast_wcs | LO stopped 400 ns | 1.257 V | 1.883 V | 6.69 mA | -0.283 V (classe_clamp XM1 VDS) |
+| typical | LO held high 1.25 ns | 0.893 V | 1.427 V | 6.90 mA | +0.173 V (classe_clamp XM1 VDS) |
+| typical | LO held high 2.5 ns | 1.052 V | 1.419 V | 12.38 mA | +0.181 V (classe_clamp XM1 VDS) |
+| typical | LO held high 3.75 ns | 1.104 V | 1.419 V | 15.59 mA | +0.181 V (classe_clamp XM1 VDS) |
+| typical | LO held high 5 ns | 1.115 V | 1.419 V | 17.54 mA | +0.181 V (classe_clamp XM1 VDS) |
+| typical | LO held high 7.5 ns | 1.107 V | 1.419 V | 19.60 mA | +0.181 V (classe_clamp XM1 VDS) |
+| typical | LO stopped 400 ns | 0.847 V | 1.708 V | 3.24 mA | -0.108 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 1.25 ns | 0.686 V | 1.410 V | 5.44 mA | +0.190 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 2.5 ns | 0.743 V | 1.405 V | 8.83 mA | +0.195 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 3.75 ns | 0.748 V | 1.405 V | 10.50 mA | +0.195 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 5 ns | 0.743 V | 1.405 V | 11.43 mA | +0.195 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 7.5 ns | 0.732 V | 1.405 V | 12.39 mA | +0.195 V (classe_clamp XM1 VDS) |
+| slow_hot | LO stopped 400 ns | 0.663 V | 1.658 V | 1.96 mA | -0.058 V (classe_clamp XM1 VDS) |
+| fast_cold | LO held high 1.25 ns | 1.136 V | 1.413 V | 8.40 mA | +0.163 V (classe_inv XM1 VGD) |
+| fast_cold | LO held high 2.5 ns | 1.483 V | 1.402 V | 16.67 mA | +0.117 V (classe_switch XM1 VDB) |
+| fast_cold | LO held high 3.75 ns | 1.664 V | 1.402 V | 22.44 mA | -0.064 V (classe_switch XM1 VDB) |
+| fast_cold | LO held high 5 ns | 1.742 V | 1.402 V | 26.37 mA | -0.142 V (classe_switch XM1 VDB) |
+| fast_cold | LO held high 7.5 ns | 1.760 V | 1.402 V | 30.81 mA | -0.160 V (classe_switch XM1 VDB) |
+| fast_cold | LO stopped 400 ns | 1.056 V | 1.718 V | 4.53 mA | -0.118 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 1.25 ns | 0.799 V | 1.415 V | 6.18 mA | +0.185 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 2.5 ns | 0.944 V | 1.409 V | 11.26 mA | +0.191 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 3.75 ns | 0.990 V | 1.409 V | 14.25 mA | +0.191 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 5 ns | 0.999 V | 1.409 V | 16.05 mA | +0.191 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 7.5 ns | 0.990 V | 1.409 V | 17.96 mA | +0.191 V (classe_clamp XM1 VDS) |
+| slow_cold | LO stopped 400 ns | 0.765 V | 1.665 V | 1.47 mA | -0.065 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 1.25 ns | 0.700 V | 1.274 V | 5.73 mA | +0.326 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 2.5 ns | 0.763 V | 1.268 V | 9.23 mA | +0.332 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 3.75 ns | 0.771 V | 1.268 V | 11.00 mA | +0.332 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 5 ns | 0.767 V | 1.268 V | 12.01 mA | +0.332 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 7.5 ns | 0.756 V | 1.268 V | 13.04 mA | +0.332 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO stopped 400 ns | 0.673 V | 1.524 V | 3.01 mA | +0.076 V (classe_clamp XM1 VDS) |
+| fast_hot_high | LO held high 1.25 ns | 1.014 V | 1.433 V | 7.68 mA | +0.147 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO held high 2.5 ns | 1.216 V | 1.422 V | 13.93 mA | +0.147 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO held high 3.75 ns | 1.289 V | 1.422 V | 17.68 mA | +0.147 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO held high 5 ns | 1.309 V | 1.422 V | 19.98 mA | +0.146 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO held high 7.5 ns | 1.304 V | 1.422 V | 22.38 mA | +0.146 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO stopped 400 ns | 0.952 V | 1.740 V | 5.38 mA | -0.140 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 1.25 ns | 0.695 V | 1.378 V | 5.49 mA | +0.222 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 2.5 ns | 0.750 V | 1.369 V | 8.72 mA | +0.231 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 3.75 ns | 0.753 V | 1.369 V | 10.29 mA | +0.231 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 5 ns | 0.748 V | 1.369 V | 11.15 mA | +0.231 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 7.5 ns | 0.736 V | 1.369 V | 12.01 mA | +0.231 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO stopped 400 ns | 0.673 V | 1.630 V | 2.29 mA | -0.030 V (classe_clamp XM1 VDS) |
+| fast_wcs | LO held high 1.25 ns | 1.115 V | 1.450 V | 8.13 mA | +0.150 V (classe_clamp XM1 VDS) |
+| fast_wcs | LO held high 2.5 ns | 1.459 V | 1.442 V | 16.59 mA | +0.141 V (classe_switch XM1 VDB) |
+| fast_wcs | LO held high 3.75 ns | 1.645 V | 1.442 V | 22.59 mA | -0.045 V (classe_switch XM1 VDB) |
+| fast_wcs | LO held high 5 ns | 1.731 V | 1.442 V | 26.77 mA | -0.131 V (classe_switch XM1 VDB) |
+| fast_wcs | LO held high 7.5 ns | 1.769 V | 1.442 V | 31.73 mA | -0.169 V (classe_switch XM1 VDB) |
+| fast_wcs | LO stopped 400 ns | 1.039 V | 1.754 V | 3.72 mA | -0.154 V (classe_clamp XM1 VDS) |
 
 Every device against its card:
 
 | Device | Model | Quantity | Limit | Worst within | Margin | Where | Worst outside | Margin | Where |
 |---|---|---|---|---|---|---|---|---|---|
-| classe_switch XM1 | sg13_hv_nmos | VGS | 3 V | +1.541 V | +1.459 V | fast_hot_high, steady | +1.896 V | +1.104 V | fast_hot_high, LO stopped 400 ns |
-| classe_switch XM1 | sg13_hv_nmos | VGD | 3 V | +1.457 V | +1.543 V | fast_wcs, steady | +1.812 V | +1.188 V | fast_wcs, LO stopped 400 ns |
-| classe_switch XM1 | sg13_hv_nmos | VGB | 3 V | +1.541 V | +1.459 V | fast_hot_high, steady | +1.896 V | +1.104 V | fast_hot_high, LO stopped 400 ns |
-| classe_switch XM1 | sg13_hv_nmos | VDS | 3 V | +1.324 V | +1.676 V | fast_cold, en rising | +1.956 V | +1.044 V | fast_cold, LO held high 5 ns |
-| classe_switch XM1 | sg13_hv_nmos | VDB | 1.6 V | +1.324 V | +0.276 V (open question, printed against the card) | fast_cold, en rising | +1.956 V | -0.356 V (over its card) | fast_cold, LO held high 5 ns |
+| classe_switch XM1 | sg13_hv_nmos | VGS | 3 V | +1.417 V | +1.583 V | fast_hot_high, steady | +1.754 V | +1.246 V | fast_wcs, LO stopped 400 ns |
+| classe_switch XM1 | sg13_hv_nmos | VGD | 3 V | +1.349 V | +1.651 V | fast_wcs, steady | +1.688 V | +1.312 V | fast_wcs, LO stopped 400 ns |
+| classe_switch XM1 | sg13_hv_nmos | VGB | 3 V | +1.417 V | +1.583 V | fast_hot_high, steady | +1.754 V | +1.246 V | fast_wcs, LO stopped 400 ns |
+| classe_switch XM1 | sg13_hv_nmos | VDS | 3 V | +1.053 V | +1.947 V | fast_cold, en rising | +1.769 V | +1.231 V | fast_wcs, LO held high 7.5 ns |
+| classe_switch XM1 | sg13_hv_nmos | VDB | 1.6 V | +1.053 V | +0.547 V (open question, printed against the card) | fast_cold, en rising | +1.769 V | -0.169 V (over its card) | fast_wcs, LO held high 7.5 ns |
 | classe_switch XM1 | sg13_hv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_bias XM1 | sg13_hv_nmos | VGS | 3 V | +0.944 V | +2.056 V | fast_hot_high, steady | +1.034 V | +1.966 V | fast_hot_high, LO held high 7.5 ns |
+| classe_bias XM1 | sg13_hv_nmos | VGS | 3 V | +0.889 V | +2.111 V | slow_bcs, steady | +0.964 V | +2.036 V | slow_bcs, LO held high 7.5 ns |
 | classe_bias XM1 | sg13_hv_nmos | VGD | 3 V | +0.000 V | +3.000 V | typical, LO start, en low | +0.000 V | +3.000 V | typical, LO held high 1.25 ns |
-| classe_bias XM1 | sg13_hv_nmos | VGB | 3 V | +0.944 V | +2.056 V | fast_hot_high, steady | +1.034 V | +1.966 V | fast_hot_high, LO held high 7.5 ns |
-| classe_bias XM1 | sg13_hv_nmos | VDS | 3 V | +0.944 V | +2.056 V | fast_hot_high, steady | +1.034 V | +1.966 V | fast_hot_high, LO held high 7.5 ns |
-| classe_bias XM1 | sg13_hv_nmos | VDB | 1.6 V | +0.944 V | +0.656 V | fast_hot_high, steady | +1.034 V | +0.566 V | fast_hot_high, LO held high 7.5 ns |
+| classe_bias XM1 | sg13_hv_nmos | VGB | 3 V | +0.889 V | +2.111 V | slow_bcs, steady | +0.964 V | +2.036 V | slow_bcs, LO held high 7.5 ns |
+| classe_bias XM1 | sg13_hv_nmos | VDS | 3 V | +0.889 V | +2.111 V | slow_bcs, steady | +0.964 V | +2.036 V | slow_bcs, LO held high 7.5 ns |
+| classe_bias XM1 | sg13_hv_nmos | VDB | 1.6 V | +0.889 V | +0.711 V | slow_bcs, steady | +0.964 V | +0.636 V | slow_bcs, LO held high 7.5 ns |
 | classe_bias XM1 | sg13_hv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_bias XM2 | sg13_lv_nmos | VGS | 1.6 V | +1.388 V | +0.212 V | fast_hot_high, en falling | +0.188 V | +1.412 V | slow_hot, LO held high 7.5 ns |
-| classe_bias XM2 | sg13_lv_nmos | VGD | 1.6 V | +1.388 V | +0.212 V | fast_hot_high, en falling | -1.193 V | +0.407 V | fast_hot_high, LO held high 7.5 ns |
-| classe_bias XM2 | sg13_lv_nmos | VGB | 1.6 V | +1.388 V | +0.212 V | fast_hot_high, en falling | +0.188 V | +1.412 V | slow_hot, LO held high 7.5 ns |
-| classe_bias XM2 | sg13_lv_nmos | VDS | 1.6 V | +0.944 V | +0.656 V | fast_hot_high, steady | +1.034 V | +0.566 V | fast_hot_high, LO held high 7.5 ns |
-| classe_bias XM2 | sg13_lv_nmos | VDB | 1.6 V | +0.944 V | +0.656 V | fast_hot_high, steady | +1.034 V | +0.566 V | fast_hot_high, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VGS | 1.6 V | +1.396 V | +0.204 V | fast_hot_high, en falling | +0.164 V | +1.436 V | slow_hot, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VGD | 1.6 V | +1.396 V | +0.204 V | fast_hot_high, en falling | -1.092 V | +0.508 V | slow_bcs, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VGB | 1.6 V | +1.396 V | +0.204 V | fast_hot_high, en falling | +0.164 V | +1.436 V | slow_hot, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VDS | 1.6 V | +0.889 V | +0.711 V | slow_bcs, steady | +0.964 V | +0.636 V | slow_bcs, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VDB | 1.6 V | +0.889 V | +0.711 V | slow_bcs, steady | +0.964 V | +0.636 V | slow_bcs, LO held high 7.5 ns |
 | classe_bias XM2 | sg13_lv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VGS | 1.6 V | +1.388 V | +0.212 V | fast_hot_high, en falling | +0.188 V | +1.412 V | slow_hot, LO held high 7.5 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VGD | 1.6 V | -1.541 V | +0.059 V | fast_hot_high, steady | -1.896 V | -0.296 V (over its card) | fast_hot_high, LO stopped 400 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VGB | 1.6 V | +1.388 V | +0.212 V | fast_hot_high, en falling | +0.188 V | +1.412 V | slow_hot, LO held high 7.5 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VDS | 1.6 V | +1.541 V | +0.059 V | fast_hot_high, steady | +1.896 V | -0.296 V (over its card) | fast_hot_high, LO stopped 400 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VDB | 1.6 V | +1.541 V | +0.059 V | fast_hot_high, steady | +1.896 V | -0.296 V (over its card) | fast_hot_high, LO stopped 400 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VGS | 1.6 V | +1.396 V | +0.204 V | fast_hot_high, en falling | +0.164 V | +1.436 V | slow_hot, LO held high 7.5 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VGD | 1.6 V | +1.524 V | +0.076 V | fast_hot_high, en falling | -1.754 V | -0.154 V (over its card) | fast_wcs, LO stopped 400 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VGB | 1.6 V | +1.396 V | +0.204 V | fast_hot_high, en falling | +0.164 V | +1.436 V | slow_hot, LO held high 7.5 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VDS | 1.6 V | +1.417 V | +0.183 V | fast_hot_high, steady | +1.754 V | -0.154 V (over its card) | fast_wcs, LO stopped 400 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VDB | 1.6 V | +1.417 V | +0.183 V | fast_hot_high, steady | +1.754 V | -0.154 V (over its card) | fast_wcs, LO stopped 400 ns |
 | classe_clamp XM1 | sg13_lv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_inv XM1 | sg13_lv_nmos | VGS | 1.6 V | +1.320 V | +0.280 V | fast_wcs, en rising | +1.320 V | +0.280 V | fast_hot_high, LO held high 3.75 ns |
-| classe_inv XM1 | sg13_lv_nmos | VGD | 1.6 V | +1.551 V | +0.049 V | fast_hot_high, en rising | +1.480 V | +0.120 V | fast_hot_high, LO held high 7.5 ns |
-| classe_inv XM1 | sg13_lv_nmos | VGB | 1.6 V | +1.320 V | +0.280 V | fast_wcs, en rising | +1.320 V | +0.280 V | fast_hot_high, LO held high 3.75 ns |
-| classe_inv XM1 | sg13_lv_nmos | VDS | 1.6 V | +1.388 V | +0.212 V | fast_hot_high, en falling | +0.188 V | +1.412 V | slow_hot, LO held high 7.5 ns |
-| classe_inv XM1 | sg13_lv_nmos | VDB | 1.6 V | +1.388 V | +0.212 V | fast_hot_high, en falling | +0.188 V | +1.412 V | slow_hot, LO held high 7.5 ns |
+| classe_inv XM1 | sg13_lv_nmos | VGS | 1.6 V | +1.320 V | +0.280 V | fast_wcs, en rising | +1.320 V | +0.280 V | fast_hot_high, LO stopped 400 ns |
+| classe_inv XM1 | sg13_lv_nmos | VGD | 1.6 V | +1.513 V | +0.087 V | fast_hot_high, en rising | +1.454 V | +0.146 V | fast_hot_high, LO held high 7.5 ns |
+| classe_inv XM1 | sg13_lv_nmos | VGB | 1.6 V | +1.320 V | +0.280 V | fast_wcs, en rising | +1.320 V | +0.280 V | fast_hot_high, LO stopped 400 ns |
+| classe_inv XM1 | sg13_lv_nmos | VDS | 1.6 V | +1.396 V | +0.204 V | fast_hot_high, en falling | +0.164 V | +1.436 V | slow_hot, LO held high 7.5 ns |
+| classe_inv XM1 | sg13_lv_nmos | VDB | 1.6 V | +1.396 V | +0.204 V | fast_hot_high, en falling | +0.164 V | +1.436 V | slow_hot, LO held high 7.5 ns |
 | classe_inv XM1 | sg13_lv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_inv XM2 | sg13_lv_pmos | VGS | 1.6 V | -1.320 V | +0.280 V | fast_hot_high, en falling | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_inv XM2 | sg13_lv_pmos | VGD | 1.6 V | +1.551 V | +0.049 V | fast_hot_high, en rising | +1.480 V | +0.120 V | fast_hot_high, LO held high 7.5 ns |
-| classe_inv XM2 | sg13_lv_pmos | VGB | 1.6 V | -1.320 V | +0.280 V | fast_hot_high, en falling | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_inv XM2 | sg13_lv_pmos | VDS | 1.6 V | -1.551 V | +0.049 V | fast_hot_high, en rising | -1.480 V | +0.120 V | fast_hot_high, LO held high 7.5 ns |
-| classe_inv XM2 | sg13_lv_pmos | VDB | 1.6 V | -1.551 V | +0.049 V | fast_hot_high, en rising | -1.480 V | +0.120 V | fast_hot_high, LO held high 7.5 ns |
+| classe_inv XM2 | sg13_lv_pmos | VGS | 1.6 V | -1.320 V | +0.280 V | fast_cold, en falling | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
+| classe_inv XM2 | sg13_lv_pmos | VGD | 1.6 V | +1.513 V | +0.087 V | fast_hot_high, en rising | +1.454 V | +0.146 V | fast_hot_high, LO held high 7.5 ns |
+| classe_inv XM2 | sg13_lv_pmos | VGB | 1.6 V | -1.320 V | +0.280 V | fast_cold, en falling | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
+| classe_inv XM2 | sg13_lv_pmos | VDS | 1.6 V | -1.513 V | +0.087 V | fast_hot_high, en rising | -1.454 V | +0.146 V | fast_hot_high, LO held high 7.5 ns |
+| classe_inv XM2 | sg13_lv_pmos | VDB | 1.6 V | -1.513 V | +0.087 V | fast_hot_high, en rising | -1.454 V | +0.146 V | fast_hot_high, LO held high 7.5 ns |
 | classe_inv XM2 | sg13_lv_pmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |

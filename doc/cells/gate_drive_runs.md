@@ -2,163 +2,161 @@
 
 | Condition | Threshold | Duty | Gate bias | Low, to threshold | High |
 |---|---|---|---|---|---|
-| typical | 0.606 V | 0.38 | 0.910 V (0.00 %) | 0.538 V (-0.068) | 1.504 V |
-| typical | 0.606 V | 0.40 | 0.910 V (0.00 %) | 0.518 V (-0.089) | 1.486 V |
-| typical | 0.606 V | 0.42 | 0.910 V (0.00 %) | 0.497 V (-0.109) | 1.469 V |
-| slow_hot | 0.630 V | 0.38 | 0.901 V (0.01 %) | 0.558 V (-0.073) | 1.454 V |
-| slow_hot | 0.630 V | 0.40 | 0.901 V (0.01 %) | 0.539 V (-0.092) | 1.438 V |
-| slow_hot | 0.630 V | 0.42 | 0.901 V (0.01 %) | 0.520 V (-0.110) | 1.421 V |
-| fast_cold | 0.580 V | 0.38 | 0.890 V (0.00 %) | 0.490 V (-0.090) | 1.516 V |
-| fast_cold | 0.580 V | 0.40 | 0.890 V (0.00 %) | 0.468 V (-0.112) | 1.498 V |
-| fast_cold | 0.580 V | 0.42 | 0.890 V (0.00 %) | 0.446 V (-0.133) | 1.479 V |
-| slow_cold | 0.723 V | 0.38 | 0.904 V (0.00 %) | 0.558 V (-0.165) | 1.455 V |
-| slow_cold | 0.723 V | 0.40 | 0.904 V (0.00 %) | 0.540 V (-0.184) | 1.439 V |
-| slow_cold | 0.723 V | 0.42 | 0.904 V (0.00 %) | 0.521 V (-0.202) | 1.423 V |
-| fast_hot_low | 0.488 V | 0.38 | 0.814 V (0.00 %) | 0.482 V (-0.006) | 1.346 V |
-| fast_hot_low | 0.488 V | 0.40 | 0.814 V (0.00 %) | 0.464 V (-0.024) | 1.330 V |
-| fast_hot_low | 0.488 V | 0.42 | 0.814 V (0.00 %) | 0.446 V (-0.042) | 1.314 V |
-| fast_hot_high | 0.486 V | 0.38 | 0.916 V (0.00 %) | 0.520 V (+0.034) | 1.546 V |
-| fast_hot_high | 0.486 V | 0.40 | 0.916 V (0.00 %) | 0.499 V (+0.012) | 1.527 V |
-| fast_hot_high | 0.486 V | 0.42 | 0.916 V (0.00 %) | 0.477 V (-0.009) | 1.508 V |
-| slow_bcs | 0.630 V | 0.38 | 0.916 V (0.00 %) | 0.586 V (-0.045) | 1.447 V |
-| slow_bcs | 0.630 V | 0.40 | 0.916 V (0.00 %) | 0.568 V (-0.063) | 1.432 V |
-| slow_bcs | 0.630 V | 0.42 | 0.916 V (0.00 %) | 0.549 V (-0.081) | 1.416 V |
-| fast_wcs | 0.580 V | 0.38 | 0.867 V (0.00 %) | 0.451 V (-0.129) | 1.523 V |
-| fast_wcs | 0.580 V | 0.40 | 0.867 V (0.00 %) | 0.428 V (-0.152) | 1.504 V |
-| fast_wcs | 0.580 V | 0.42 | 0.867 V (0.00 %) | 0.406 V (-0.174) | 1.484 V |
+| typical | 0.606 V | 0.38 | 0.852 V (0.00 %) | 0.507 V (-0.099) | 1.407 V |
+| typical | 0.606 V | 0.40 | 0.852 V (0.00 %) | 0.487 V (-0.118) | 1.390 V |
+| typical | 0.606 V | 0.42 | 0.852 V (0.00 %) | 0.468 V (-0.138) | 1.374 V |
+| slow_hot | 0.630 V | 0.38 | 0.854 V (0.00 %) | 0.531 V (-0.099) | 1.376 V |
+| slow_hot | 0.630 V | 0.40 | 0.854 V (0.00 %) | 0.513 V (-0.117) | 1.360 V |
+| slow_hot | 0.630 V | 0.42 | 0.854 V (0.00 %) | 0.495 V (-0.135) | 1.345 V |
+| fast_cold | 0.579 V | 0.38 | 0.823 V (0.00 %) | 0.459 V (-0.120) | 1.403 V |
+| fast_cold | 0.579 V | 0.40 | 0.823 V (0.00 %) | 0.439 V (-0.141) | 1.386 V |
+| fast_cold | 0.579 V | 0.42 | 0.823 V (0.00 %) | 0.418 V (-0.161) | 1.369 V |
+| slow_cold | 0.723 V | 0.38 | 0.867 V (0.00 %) | 0.544 V (-0.178) | 1.387 V |
+| slow_cold | 0.723 V | 0.40 | 0.867 V (0.00 %) | 0.527 V (-0.196) | 1.371 V |
+| slow_cold | 0.723 V | 0.42 | 0.867 V (0.00 %) | 0.509 V (-0.214) | 1.356 V |
+| fast_hot_low | 0.488 V | 0.38 | 0.756 V (0.00 %) | 0.448 V (-0.040) | 1.253 V |
+| fast_hot_low | 0.488 V | 0.40 | 0.756 V (0.00 %) | 0.431 V (-0.057) | 1.239 V |
+| fast_hot_low | 0.488 V | 0.42 | 0.756 V (0.00 %) | 0.413 V (-0.075) | 1.224 V |
+| fast_hot_high | 0.486 V | 0.38 | 0.837 V (0.00 %) | 0.475 V (-0.011) | 1.420 V |
+| fast_hot_high | 0.486 V | 0.40 | 0.837 V (0.00 %) | 0.454 V (-0.032) | 1.403 V |
+| fast_hot_high | 0.486 V | 0.42 | 0.837 V (0.00 %) | 0.434 V (-0.052) | 1.386 V |
+| slow_bcs | 0.630 V | 0.38 | 0.869 V (0.00 %) | 0.563 V (-0.067) | 1.365 V |
+| slow_bcs | 0.630 V | 0.40 | 0.869 V (0.00 %) | 0.546 V (-0.085) | 1.350 V |
+| slow_bcs | 0.630 V | 0.42 | 0.869 V (0.00 %) | 0.528 V (-0.102) | 1.336 V |
+| fast_wcs | 0.579 V | 0.38 | 0.803 V (0.00 %) | 0.418 V (-0.162) | 1.419 V |
+| fast_wcs | 0.579 V | 0.40 | 0.803 V (0.00 %) | 0.396 V (-0.183) | 1.401 V |
+| fast_wcs | 0.579 V | 0.42 | 0.803 V (0.00 %) | 0.375 V (-0.205) | 1.383 V |
 
 | Condition | Bias settling | Time constant | Enable edge | LO start, en low, drain / gate | en rising, drain / gate | steady, drain / gate | en falling, drain / gate | LO stop, en low, drain / gate |
 |---|---|---|---|---|---|---|---|---|
-| typical | 215.0 ns | 93.8 ns | 1.018 V | 0.503 / 0.197 V | 1.024 / 1.504 V | 1.024 / 1.504 V | 0.676 / 1.311 V | 0.500 / 0.000 V |
-| slow_hot | 280.0 ns | 118.7 ns | 0.774 V | 0.453 / 0.252 V | 0.776 / 1.454 V | 0.776 / 1.454 V | 0.597 / 1.333 V | 0.450 / 0.000 V |
-| fast_cold | 165.0 ns | 78.3 ns | 1.316 V | 0.553 / 0.171 V | 1.325 / 1.516 V | 1.325 / 1.516 V | 0.750 / 1.261 V | 0.550 / 0.000 V |
-| slow_cold | 272.5 ns | 111.7 ns | 0.894 V | 0.453 / 0.220 V | 0.898 / 1.455 V | 0.898 / 1.455 V | 0.645 / 1.350 V | 0.450 / 0.000 V |
-| fast_hot_low | 215.0 ns | 97.5 ns | 0.808 V | 0.453 / 0.209 V | 0.811 / 1.346 V | 0.811 / 1.346 V | 0.567 / 1.158 V | 0.450 / 0.000 V |
-| fast_hot_high | 170.0 ns | 78.7 ns | 1.170 V | 0.553 / 0.209 V | 1.179 / 1.546 V | 1.179 / 1.546 V | 0.720 / 1.266 V | 0.550 / 0.000 V |
-| slow_bcs | 197.5 ns | 83.7 ns | 0.806 V | 0.454 / 0.244 V | 0.807 / 1.447 V | 0.807 / 1.447 V | 0.613 / 1.340 V | 0.450 / 0.000 V |
-| fast_wcs | 230.0 ns | 104.6 ns | 1.226 V | 0.552 / 0.175 V | 1.236 / 1.523 V | 1.236 / 1.523 V | 0.731 / 1.241 V | 0.550 / 0.000 V |
+| typical | 150.0 ns | 64.2 ns | 0.834 V | 0.506 / 0.272 V | 0.842 / 1.407 V | 0.842 / 1.407 V | 0.576 / 1.272 V | 0.500 / 0.000 V |
+| slow_hot | 195.0 ns | 81.5 ns | 0.654 V | 0.457 / 0.346 V | 0.656 / 1.376 V | 0.656 / 1.376 V | 0.516 / 1.291 V | 0.450 / 0.000 V |
+| fast_cold | 115.0 ns | 55.5 ns | 1.038 V | 0.555 / 0.234 V | 1.054 / 1.403 V | 1.054 / 1.403 V | 0.617 / 1.226 V | 0.550 / 0.000 V |
+| slow_cold | 187.5 ns | 76.6 ns | 0.743 V | 0.457 / 0.310 V | 0.749 / 1.387 V | 0.749 / 1.387 V | 0.546 / 1.316 V | 0.450 / 0.000 V |
+| fast_hot_low | 150.0 ns | 66.9 ns | 0.669 V | 0.456 / 0.279 V | 0.673 / 1.253 V | 0.673 / 1.253 V | 0.497 / 1.119 V | 0.450 / 0.000 V |
+| fast_hot_high | 117.5 ns | 55.5 ns | 0.947 V | 0.556 / 0.281 V | 0.957 / 1.420 V | 0.957 / 1.420 V | 0.612 / 1.222 V | 0.550 / 0.000 V |
+| slow_bcs | 140.0 ns | 57.9 ns | 0.666 V | 0.458 / 0.330 V | 0.669 / 1.365 V | 0.669 / 1.365 V | 0.524 / 1.296 V | 0.450 / 0.000 V |
+| fast_wcs | 160.0 ns | 71.3 ns | 1.015 V | 0.555 / 0.242 V | 1.030 / 1.419 V | 1.030 / 1.419 V | 0.618 / 1.208 V | 0.550 / 0.000 V |
 
 | Condition | Bias cell output | Output resistance | Current from en |
 |---|---|---|---|
-| typical | 0.911 V | 3.48 kOhm | 29.57 uA |
-| slow_hot | 0.901 V | 4.82 kOhm | 16.48 uA |
-| fast_cold | 0.890 V | 2.48 kOhm | 49.02 uA |
-| slow_cold | 0.904 V | 3.89 kOhm | 16.50 uA |
-| fast_hot_low | 0.818 V | 3.91 kOhm | 26.49 uA |
-| fast_hot_high | 0.920 V | 3.18 kOhm | 44.82 uA |
-| slow_bcs | 0.917 V | 4.27 kOhm | 18.32 uA |
-| fast_wcs | 0.867 V | 2.74 kOhm | 42.52 uA |
+| typical | 0.852 V | 3.23 kOhm | 29.49 uA |
+| slow_hot | 0.854 V | 4.60 kOhm | 17.26 uA |
+| fast_cold | 0.823 V | 2.23 kOhm | 47.01 uA |
+| slow_cold | 0.868 V | 3.62 kOhm | 16.53 uA |
+| fast_hot_low | 0.758 V | 3.68 kOhm | 27.00 uA |
+| fast_hot_high | 0.839 V | 2.94 kOhm | 44.72 uA |
+| slow_bcs | 0.870 V | 4.09 kOhm | 19.55 uA |
+| fast_wcs | 0.803 V | 2.46 kOhm | 40.20 uA |
 
 | Condition | Power-down gate, to threshold | Current | Run | vdd | vlo | rfin | en | rfin floor, rfin low |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.196 V (-0.410) | 9.36 nA | lo_running | -0.10 | -2.26 | +0.06 | +6.94 | -0.00 |
-| slow_hot | 0.249 V (-0.382) | 22.02 nA | lo_running | -1.79 | -0.38 | -0.04 | +19.81 | +0.00 |
-| fast_cold | 0.171 V (-0.409) | 13.71 nA | lo_running | -0.02 | -10.26 | -0.00 | +3.43 | +0.00 |
-| slow_cold | 0.217 V (-0.506) | 16.47 nA | lo_running | +0.00 | -0.18 | -0.30 | +15.99 | -0.00 |
-| fast_hot_low | 0.207 V (-0.281) | 35.30 nA | lo_running | -17.05 | -7.92 | -0.28 | +10.05 | -0.00 |
-| fast_hot_high | 0.209 V (-0.277) | 45.72 nA | lo_running | -15.78 | -24.39 | -0.02 | +5.53 | -0.00 |
-| slow_bcs | 0.243 V (-0.388) | 24.27 nA | lo_running | -1.37 | -0.38 | -0.03 | +22.49 | -0.00 |
-| fast_wcs | 0.174 V (-0.405) | 13.35 nA | lo_running | -0.01 | -10.28 | -0.11 | +2.95 | +0.00 |
+| typical | 0.272 V (-0.334) | 10.49 nA | lo_running | -0.49 | -1.55 | -0.09 | +8.37 | +0.00 |
+| slow_hot | 0.345 V (-0.285) | 36.35 nA | lo_running | -11.21 | -0.26 | -0.01 | +24.87 | -0.00 |
+| fast_cold | 0.234 V (-0.346) | 10.98 nA | lo_running | -0.02 | -6.98 | +0.02 | +3.96 | -0.00 |
+| slow_cold | 0.310 V (-0.413) | 20.58 nA | lo_running | -0.01 | -0.11 | -0.04 | +20.42 | -0.00 |
+| fast_hot_low | 0.279 V (-0.209) | 70.74 nA | lo_running | -53.12 | -5.89 | -0.12 | +11.62 | -0.00 |
+| fast_hot_high | 0.281 V (-0.205) | 70.61 nA | lo_running | -47.10 | -17.17 | +0.03 | +6.32 | -0.00 |
+| slow_bcs | 0.330 V (-0.300) | 34.63 nA | lo_running | -6.83 | -0.26 | -0.00 | +27.53 | +0.00 |
+| fast_wcs | 0.242 V (-0.337) | 10.52 nA | lo_running | -0.04 | -7.00 | +0.03 | +3.45 | -0.00 |
 
 Outside the interface:
 
 | Condition | Case | Drain peak | Gate peak | Current from vdd | Least margin |
 |---|---|---|---|---|---|
-| typical | LO held high 1.25 ns | 1.103 V | 1.561 V | 13.52 mA | +0.039 V (classe_clamp XM1 VDS) |
-| typical | LO held high 2.5 ns | 1.264 V | 1.558 V | 24.54 mA | +0.042 V (classe_clamp XM1 VDS) |
-| typical | LO held high 3.75 ns | 1.283 V | 1.558 V | 29.69 mA | +0.042 V (classe_clamp XM1 VDS) |
-| typical | LO held high 5 ns | 1.280 V | 1.558 V | 32.37 mA | +0.042 V (classe_clamp XM1 VDS) |
-| typical | LO held high 7.5 ns | 1.267 V | 1.558 V | 34.94 mA | +0.042 V (classe_clamp XM1 VDS) |
-| typical | LO stopped 400 ns | 1.031 V | 1.833 V | 5.54 mA | -0.233 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 1.25 ns | 0.823 V | 1.531 V | 10.28 mA | +0.069 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 2.5 ns | 0.868 V | 1.529 V | 17.00 mA | +0.071 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 3.75 ns | 0.866 V | 1.529 V | 19.64 mA | +0.071 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 5 ns | 0.862 V | 1.529 V | 20.96 mA | +0.071 V (classe_clamp XM1 VDS) |
-| slow_hot | LO held high 7.5 ns | 0.855 V | 1.529 V | 22.25 mA | +0.071 V (classe_clamp XM1 VDS) |
-| slow_hot | LO stopped 400 ns | 0.791 V | 1.757 V | 3.07 mA | -0.157 V (classe_clamp XM1 VDS) |
-| fast_cold | LO held high 1.25 ns | 1.458 V | 1.554 V | 17.34 mA | +0.046 V (classe_clamp XM1 VDS) |
-| fast_cold | LO held high 2.5 ns | 1.853 V | 1.549 V | 34.23 mA | -0.253 V (classe_switch XM1 VDB) |
-| fast_cold | LO held high 3.75 ns | 1.954 V | 1.549 V | 43.71 mA | -0.354 V (classe_switch XM1 VDB) |
-| fast_cold | LO held high 5 ns | 1.960 V | 1.549 V | 48.97 mA | -0.360 V (classe_switch XM1 VDB) |
-| fast_cold | LO held high 7.5 ns | 1.929 V | 1.549 V | 53.94 mA | -0.329 V (classe_switch XM1 VDB) |
-| fast_cold | LO stopped 400 ns | 1.324 V | 1.865 V | 8.41 mA | -0.265 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 1.25 ns | 0.981 V | 1.524 V | 11.48 mA | +0.076 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 2.5 ns | 1.131 V | 1.521 V | 22.03 mA | +0.079 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 3.75 ns | 1.146 V | 1.521 V | 26.94 mA | +0.079 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 5 ns | 1.140 V | 1.521 V | 29.46 mA | +0.079 V (classe_clamp XM1 VDS) |
-| slow_cold | LO held high 7.5 ns | 1.127 V | 1.521 V | 31.87 mA | +0.079 V (classe_clamp XM1 VDS) |
-| slow_cold | LO stopped 400 ns | 0.932 V | 1.755 V | 2.35 mA | -0.155 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 1.25 ns | 0.851 V | 1.402 V | 11.26 mA | +0.198 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 2.5 ns | 0.911 V | 1.399 V | 18.21 mA | +0.201 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 3.75 ns | 0.912 V | 1.399 V | 21.09 mA | +0.201 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 5 ns | 0.909 V | 1.399 V | 22.56 mA | +0.201 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO held high 7.5 ns | 0.902 V | 1.399 V | 23.98 mA | +0.201 V (classe_clamp XM1 VDS) |
-| fast_hot_low | LO stopped 400 ns | 0.811 V | 1.642 V | 5.04 mA | -0.042 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 1.25 ns | 1.257 V | 1.591 V | 15.96 mA | +0.009 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 2.5 ns | 1.447 V | 1.586 V | 27.95 mA | +0.014 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 3.75 ns | 1.473 V | 1.586 V | 33.59 mA | +0.014 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 5 ns | 1.471 V | 1.586 V | 36.50 mA | +0.014 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO held high 7.5 ns | 1.457 V | 1.586 V | 39.23 mA | +0.014 V (classe_clamp XM1 VDS) |
-| fast_hot_high | LO stopped 400 ns | 1.167 V | 1.900 V | 9.38 mA | -0.300 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 1.25 ns | 0.847 V | 1.488 V | 11.18 mA | +0.112 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 2.5 ns | 0.884 V | 1.483 V | 17.04 mA | +0.117 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 3.75 ns | 0.880 V | 1.483 V | 19.26 mA | +0.117 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 5 ns | 0.875 V | 1.483 V | 20.35 mA | +0.117 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO held high 7.5 ns | 0.865 V | 1.483 V | 21.37 mA | +0.117 V (classe_clamp XM1 VDS) |
-| slow_bcs | LO stopped 400 ns | 0.820 V | 1.739 V | 3.67 mA | -0.139 V (classe_clamp XM1 VDS) |
-| fast_wcs | LO held high 1.25 ns | 1.372 V | 1.601 V | 14.04 mA | -0.001 V (classe_clamp XM1 VDS) |
-| fast_wcs | LO held high 2.5 ns | 1.788 V | 1.599 V | 32.36 mA | -0.188 V (classe_switch XM1 VDB) |
-| fast_wcs | LO held high 3.75 ns | 1.918 V | 1.599 V | 43.16 mA | -0.318 V (classe_switch XM1 VDB) |
-| fast_wcs | LO held high 5 ns | 1.939 V | 1.599 V | 49.42 mA | -0.339 V (classe_switch XM1 VDB) |
-| fast_wcs | LO held high 7.5 ns | 1.922 V | 1.599 V | 55.67 mA | -0.322 V (classe_switch XM1 VDB) |
-| fast_wcs | LO stopped 400 ns | 1.258 V | 1.887 V | 6.70 mA | -0.287 V (classe_clamp XM1 VDS) |
+| typical | LO held high 1.25 ns | 0.893 V | 1.429 V | 6.92 mA | +0.171 V (classe_clamp XM1 VDS) |
+| typical | LO held high 2.5 ns | 1.053 V | 1.421 V | 12.41 mA | +0.179 V (classe_clamp XM1 VDS) |
+| typical | LO held high 3.75 ns | 1.104 V | 1.421 V | 15.62 mA | +0.179 V (classe_clamp XM1 VDS) |
+| typical | LO held high 5 ns | 1.116 V | 1.421 V | 17.57 mA | +0.179 V (classe_clamp XM1 VDS) |
+| typical | LO held high 7.5 ns | 1.108 V | 1.421 V | 19.63 mA | +0.179 V (classe_clamp XM1 VDS) |
+| typical | LO stopped 400 ns | 0.847 V | 1.711 V | 3.24 mA | -0.111 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 1.25 ns | 0.686 V | 1.412 V | 5.46 mA | +0.188 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 2.5 ns | 0.744 V | 1.406 V | 8.84 mA | +0.194 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 3.75 ns | 0.749 V | 1.406 V | 10.52 mA | +0.194 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 5 ns | 0.744 V | 1.406 V | 11.45 mA | +0.194 V (classe_clamp XM1 VDS) |
+| slow_hot | LO held high 7.5 ns | 0.733 V | 1.406 V | 12.41 mA | +0.194 V (classe_clamp XM1 VDS) |
+| slow_hot | LO stopped 400 ns | 0.664 V | 1.661 V | 1.96 mA | -0.061 V (classe_clamp XM1 VDS) |
+| fast_cold | LO held high 1.25 ns | 1.136 V | 1.415 V | 8.43 mA | +0.180 V (classe_inv XM1 VGD) |
+| fast_cold | LO held high 2.5 ns | 1.485 V | 1.403 V | 16.70 mA | +0.115 V (classe_switch XM1 VDB) |
+| fast_cold | LO held high 3.75 ns | 1.666 V | 1.403 V | 22.48 mA | -0.066 V (classe_switch XM1 VDB) |
+| fast_cold | LO held high 5 ns | 1.744 V | 1.403 V | 26.41 mA | -0.144 V (classe_switch XM1 VDB) |
+| fast_cold | LO held high 7.5 ns | 1.762 V | 1.403 V | 30.86 mA | -0.162 V (classe_switch XM1 VDB) |
+| fast_cold | LO stopped 400 ns | 1.057 V | 1.721 V | 4.52 mA | -0.121 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 1.25 ns | 0.799 V | 1.417 V | 6.20 mA | +0.183 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 2.5 ns | 0.945 V | 1.410 V | 11.29 mA | +0.190 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 3.75 ns | 0.991 V | 1.410 V | 14.27 mA | +0.190 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 5 ns | 1.000 V | 1.410 V | 16.08 mA | +0.190 V (classe_clamp XM1 VDS) |
+| slow_cold | LO held high 7.5 ns | 0.991 V | 1.410 V | 18.00 mA | +0.190 V (classe_clamp XM1 VDS) |
+| slow_cold | LO stopped 400 ns | 0.765 V | 1.668 V | 1.47 mA | -0.068 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 1.25 ns | 0.701 V | 1.276 V | 5.75 mA | +0.324 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 2.5 ns | 0.764 V | 1.269 V | 9.25 mA | +0.331 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 3.75 ns | 0.772 V | 1.269 V | 11.02 mA | +0.331 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 5 ns | 0.768 V | 1.269 V | 12.02 mA | +0.331 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO held high 7.5 ns | 0.757 V | 1.269 V | 13.06 mA | +0.331 V (classe_clamp XM1 VDS) |
+| fast_hot_low | LO stopped 400 ns | 0.673 V | 1.527 V | 3.01 mA | +0.073 V (classe_clamp XM1 VDS) |
+| fast_hot_high | LO held high 1.25 ns | 1.015 V | 1.435 V | 7.70 mA | +0.163 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO held high 2.5 ns | 1.218 V | 1.425 V | 13.96 mA | +0.163 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO held high 3.75 ns | 1.291 V | 1.425 V | 17.71 mA | +0.162 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO held high 5 ns | 1.311 V | 1.425 V | 20.01 mA | +0.162 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO held high 7.5 ns | 1.305 V | 1.425 V | 22.42 mA | +0.161 V (classe_inv XM1 VGD) |
+| fast_hot_high | LO stopped 400 ns | 0.953 V | 1.744 V | 5.38 mA | -0.144 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 1.25 ns | 0.696 V | 1.380 V | 5.51 mA | +0.220 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 2.5 ns | 0.750 V | 1.371 V | 8.74 mA | +0.229 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 3.75 ns | 0.754 V | 1.371 V | 10.31 mA | +0.229 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 5 ns | 0.748 V | 1.371 V | 11.17 mA | +0.229 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO held high 7.5 ns | 0.737 V | 1.371 V | 12.04 mA | +0.229 V (classe_clamp XM1 VDS) |
+| slow_bcs | LO stopped 400 ns | 0.674 V | 1.634 V | 2.29 mA | -0.034 V (classe_clamp XM1 VDS) |
+| fast_wcs | LO held high 1.25 ns | 1.115 V | 1.451 V | 8.16 mA | +0.149 V (classe_clamp XM1 VDS) |
+| fast_wcs | LO held high 2.5 ns | 1.460 V | 1.444 V | 16.62 mA | +0.140 V (classe_switch XM1 VDB) |
+| fast_wcs | LO held high 3.75 ns | 1.646 V | 1.444 V | 22.62 mA | -0.046 V (classe_switch XM1 VDB) |
+| fast_wcs | LO held high 5 ns | 1.733 V | 1.444 V | 26.81 mA | -0.133 V (classe_switch XM1 VDB) |
+| fast_wcs | LO held high 7.5 ns | 1.771 V | 1.444 V | 31.78 mA | -0.171 V (classe_switch XM1 VDB) |
+| fast_wcs | LO stopped 400 ns | 1.039 V | 1.758 V | 3.71 mA | -0.158 V (classe_clamp XM1 VDS) |
 
 Every device against its card:
 
 | Device | Model | Quantity | Limit | Worst within | Margin | Where | Worst outside | Margin | Where |
 |---|---|---|---|---|---|---|---|---|---|
-| classe_switch XM1 | sg13_hv_nmos | VGS | 3 V | +1.546 V | +1.454 V | fast_hot_high, steady | +1.900 V | +1.100 V | fast_hot_high, LO stopped 400 ns |
-| classe_switch XM1 | sg13_hv_nmos | VGD | 3 V | +1.460 V | +1.540 V | fast_wcs, steady | +1.817 V | +1.183 V | fast_wcs, LO stopped 400 ns |
-| classe_switch XM1 | sg13_hv_nmos | VGB | 3 V | +1.546 V | +1.454 V | fast_hot_high, steady | +1.900 V | +1.100 V | fast_hot_high, LO stopped 400 ns |
-| classe_switch XM1 | sg13_hv_nmos | VDS | 3 V | +1.325 V | +1.675 V | fast_cold, en rising | +1.960 V | +1.040 V | fast_cold, LO held high 5 ns |
-| classe_switch XM1 | sg13_hv_nmos | VDB | 1.6 V | +1.325 V | +0.275 V (open question, printed against the card) | fast_cold, en rising | +1.960 V | -0.360 V (over its card) | fast_cold, LO held high 5 ns |
+| classe_switch XM1 | sg13_hv_nmos | VGS | 3 V | +1.420 V | +1.580 V | fast_hot_high, steady | +1.758 V | +1.242 V | fast_wcs, LO stopped 400 ns |
+| classe_switch XM1 | sg13_hv_nmos | VGD | 3 V | +1.351 V | +1.649 V | fast_wcs, steady | +1.692 V | +1.308 V | fast_wcs, LO stopped 400 ns |
+| classe_switch XM1 | sg13_hv_nmos | VGB | 3 V | +1.420 V | +1.580 V | fast_hot_high, steady | +1.758 V | +1.242 V | fast_wcs, LO stopped 400 ns |
+| classe_switch XM1 | sg13_hv_nmos | VDS | 3 V | +1.054 V | +1.946 V | fast_cold, en rising | +1.771 V | +1.229 V | fast_wcs, LO held high 7.5 ns |
+| classe_switch XM1 | sg13_hv_nmos | VDB | 1.6 V | +1.054 V | +0.546 V (open question, printed against the card) | fast_cold, en rising | +1.771 V | -0.171 V (over its card) | fast_wcs, LO held high 7.5 ns |
 | classe_switch XM1 | sg13_hv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_bias XM1 | sg13_hv_nmos | VGS | 3 V | +0.945 V | +2.055 V | fast_hot_high, steady | +1.034 V | +1.966 V | fast_hot_high, LO held high 7.5 ns |
+| classe_bias XM1 | sg13_hv_nmos | VGS | 3 V | +0.890 V | +2.110 V | slow_bcs, steady | +0.964 V | +2.036 V | slow_bcs, LO held high 7.5 ns |
 | classe_bias XM1 | sg13_hv_nmos | VGD | 3 V | +0.000 V | +3.000 V | typical, LO start, en low | +0.000 V | +3.000 V | typical, LO held high 1.25 ns |
-| classe_bias XM1 | sg13_hv_nmos | VGB | 3 V | +0.945 V | +2.055 V | fast_hot_high, steady | +1.034 V | +1.966 V | fast_hot_high, LO held high 7.5 ns |
-| classe_bias XM1 | sg13_hv_nmos | VDS | 3 V | +0.945 V | +2.055 V | fast_hot_high, steady | +1.034 V | +1.966 V | fast_hot_high, LO held high 7.5 ns |
-| classe_bias XM1 | sg13_hv_nmos | VDB | 1.6 V | +0.945 V | +0.655 V | fast_hot_high, steady | +1.034 V | +0.566 V | fast_hot_high, LO held high 7.5 ns |
+| classe_bias XM1 | sg13_hv_nmos | VGB | 3 V | +0.890 V | +2.110 V | slow_bcs, steady | +0.964 V | +2.036 V | slow_bcs, LO held high 7.5 ns |
+| classe_bias XM1 | sg13_hv_nmos | VDS | 3 V | +0.890 V | +2.110 V | slow_bcs, steady | +0.964 V | +2.036 V | slow_bcs, LO held high 7.5 ns |
+| classe_bias XM1 | sg13_hv_nmos | VDB | 1.6 V | +0.890 V | +0.710 V | slow_bcs, steady | +0.964 V | +0.636 V | slow_bcs, LO held high 7.5 ns |
 | classe_bias XM1 | sg13_hv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_bias XM2 | sg13_lv_nmos | VGS | 1.6 V | +1.389 V | +0.211 V | fast_hot_high, en falling | +0.176 V | +1.424 V | slow_hot, LO held high 7.5 ns |
-| classe_bias XM2 | sg13_lv_nmos | VGD | 1.6 V | +1.389 V | +0.211 V | fast_hot_high, en falling | -1.176 V | +0.424 V | fast_hot_high, LO held high 7.5 ns |
-| classe_bias XM2 | sg13_lv_nmos | VGB | 1.6 V | +1.389 V | +0.211 V | fast_hot_high, en falling | +0.176 V | +1.424 V | slow_hot, LO held high 7.5 ns |
-| classe_bias XM2 | sg13_lv_nmos | VDS | 1.6 V | +0.945 V | +0.655 V | fast_hot_high, steady | +1.034 V | +0.566 V | fast_hot_high, LO held high 7.5 ns |
-| classe_bias XM2 | sg13_lv_nmos | VDB | 1.6 V | +0.945 V | +0.655 V | fast_hot_high, steady | +1.034 V | +0.566 V | fast_hot_high, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VGS | 1.6 V | +1.398 V | +0.202 V | fast_hot_high, en falling | +0.154 V | +1.446 V | slow_hot, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VGD | 1.6 V | +1.398 V | +0.202 V | fast_hot_high, en falling | -1.082 V | +0.518 V | slow_bcs, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VGB | 1.6 V | +1.398 V | +0.202 V | fast_hot_high, en falling | +0.154 V | +1.446 V | slow_hot, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VDS | 1.6 V | +0.890 V | +0.710 V | slow_bcs, steady | +0.964 V | +0.636 V | slow_bcs, LO held high 7.5 ns |
+| classe_bias XM2 | sg13_lv_nmos | VDB | 1.6 V | +0.890 V | +0.710 V | slow_bcs, steady | +0.964 V | +0.636 V | slow_bcs, LO held high 7.5 ns |
 | classe_bias XM2 | sg13_lv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VGS | 1.6 V | +1.389 V | +0.211 V | fast_hot_high, en falling | +0.176 V | +1.424 V | slow_hot, LO held high 7.5 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VGD | 1.6 V | -1.546 V | +0.054 V | fast_hot_high, steady | -1.900 V | -0.300 V (over its card) | fast_hot_high, LO stopped 400 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VGB | 1.6 V | +1.389 V | +0.211 V | fast_hot_high, en falling | +0.176 V | +1.424 V | slow_hot, LO held high 7.5 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VDS | 1.6 V | +1.546 V | +0.054 V | fast_hot_high, steady | +1.900 V | -0.300 V (over its card) | fast_hot_high, LO stopped 400 ns |
-| classe_clamp XM1 | sg13_lv_nmos | VDB | 1.6 V | +1.546 V | +0.054 V | fast_hot_high, steady | +1.900 V | -0.300 V (over its card) | fast_hot_high, LO stopped 400 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VGS | 1.6 V | +1.398 V | +0.202 V | fast_hot_high, en falling | +0.154 V | +1.446 V | slow_hot, LO held high 7.5 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VGD | 1.6 V | +1.511 V | +0.089 V | fast_hot_high, en falling | -1.758 V | -0.158 V (over its card) | fast_wcs, LO stopped 400 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VGB | 1.6 V | +1.398 V | +0.202 V | fast_hot_high, en falling | +0.154 V | +1.446 V | slow_hot, LO held high 7.5 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VDS | 1.6 V | +1.420 V | +0.180 V | fast_hot_high, steady | +1.758 V | -0.158 V (over its card) | fast_wcs, LO stopped 400 ns |
+| classe_clamp XM1 | sg13_lv_nmos | VDB | 1.6 V | +1.420 V | +0.180 V | fast_hot_high, steady | +1.758 V | -0.158 V (over its card) | fast_wcs, LO stopped 400 ns |
 | classe_clamp XM1 | sg13_lv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_inv XM1 | sg13_lv_nmos | VGS | 1.6 V | +1.320 V | +0.280 V | fast_wcs, en rising | +1.320 V | +0.280 V | fast_wcs, LO stopped 400 ns |
-| classe_inv XM1 | sg13_lv_nmos | VGD | 1.6 V | +1.539 V | +0.061 V | fast_hot_high, en rising | +1.463 V | +0.137 V | fast_hot_high, LO held high 7.5 ns |
-| classe_inv XM1 | sg13_lv_nmos | VGB | 1.6 V | +1.320 V | +0.280 V | fast_wcs, en rising | +1.320 V | +0.280 V | fast_wcs, LO stopped 400 ns |
-| classe_inv XM1 | sg13_lv_nmos | VDS | 1.6 V | +1.389 V | +0.211 V | fast_hot_high, en falling | +0.176 V | +1.424 V | slow_hot, LO held high 7.5 ns |
-| classe_inv XM1 | sg13_lv_nmos | VDB | 1.6 V | +1.389 V | +0.211 V | fast_hot_high, en falling | +0.176 V | +1.424 V | slow_hot, LO held high 7.5 ns |
+| classe_inv XM1 | sg13_lv_nmos | VGS | 1.6 V | +1.320 V | +0.280 V | fast_wcs, en rising | +1.320 V | +0.280 V | fast_hot_high, LO stopped 400 ns |
+| classe_inv XM1 | sg13_lv_nmos | VGD | 1.6 V | +1.504 V | +0.096 V | fast_hot_high, en rising | +1.439 V | +0.161 V | fast_hot_high, LO held high 7.5 ns |
+| classe_inv XM1 | sg13_lv_nmos | VGB | 1.6 V | +1.320 V | +0.280 V | fast_wcs, en rising | +1.320 V | +0.280 V | fast_hot_high, LO stopped 400 ns |
+| classe_inv XM1 | sg13_lv_nmos | VDS | 1.6 V | +1.398 V | +0.202 V | fast_hot_high, en falling | +0.154 V | +1.446 V | slow_hot, LO held high 7.5 ns |
+| classe_inv XM1 | sg13_lv_nmos | VDB | 1.6 V | +1.398 V | +0.202 V | fast_hot_high, en falling | +0.154 V | +1.446 V | slow_hot, LO held high 7.5 ns |
 | classe_inv XM1 | sg13_lv_nmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_inv XM2 | sg13_lv_pmos | VGS | 1.6 V | -1.320 V | +0.280 V | fast_cold, en falling | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_inv XM2 | sg13_lv_pmos | VGD | 1.6 V | +1.539 V | +0.061 V | fast_hot_high, en rising | +1.463 V | +0.137 V | fast_hot_high, LO held high 7.5 ns |
-| classe_inv XM2 | sg13_lv_pmos | VGB | 1.6 V | -1.320 V | +0.280 V | fast_cold, en falling | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
-| classe_inv XM2 | sg13_lv_pmos | VDS | 1.6 V | -1.539 V | +0.061 V | fast_hot_high, en rising | -1.463 V | +0.137 V | fast_hot_high, LO held high 7.5 ns |
-| classe_inv XM2 | sg13_lv_pmos | VDB | 1.6 V | -1.539 V | +0.061 V | fast_hot_high, en rising | -1.463 V | +0.137 V | fast_hot_high, LO held high 7.5 ns |
+| classe_inv XM2 | sg13_lv_pmos | VGS | 1.6 V | -1.320 V | +0.280 V | fast_wcs, en falling | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
+| classe_inv XM2 | sg13_lv_pmos | VGD | 1.6 V | +1.504 V | +0.096 V | fast_hot_high, en rising | +1.439 V | +0.161 V | fast_hot_high, LO held high 7.5 ns |
+| classe_inv XM2 | sg13_lv_pmos | VGB | 1.6 V | -1.320 V | +0.280 V | fast_wcs, en falling | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
+| classe_inv XM2 | sg13_lv_pmos | VDS | 1.6 V | -1.504 V | +0.096 V | fast_hot_high, en rising | -1.439 V | +0.161 V | fast_hot_high, LO held high 7.5 ns |
+| classe_inv XM2 | sg13_lv_pmos | VDB | 1.6 V | -1.504 V | +0.096 V | fast_hot_high, en rising | -1.439 V | +0.161 V | fast_hot_high, LO held high 7.5 ns |
 | classe_inv XM2 | sg13_lv_pmos | VSB | 1.6 V | +0.000 V | +1.600 V | typical, LO start, en low | +0.000 V | +1.600 V | typical, LO held high 1.25 ns |
 
 | Corner | Drive | PAE | Pout | Pin | Pdc | Settled |
 |---|---|---|---|---|---|---|
-| slow_hot | series LO, ideal bias | 15.30 % | -1.15 dBm | 0.380 mW | 2.538 mW | yes |
-| slow_hot | straight LO, ideal bias | 19.67 % | -0.88 dBm | 0.302 mW | 2.622 mW | yes |
-| slow_hot | straight LO, drawn cells | 19.13 % | -0.92 dBm | 0.307 mW | 2.624 mW | yes |
-| fast_cold | series LO, ideal bias | 33.94 % | 4.56 dBm | 0.653 mW | 6.496 mW | yes |
-| fast_cold | straight LO, ideal bias | 36.51 % | 4.57 dBm | 0.544 mW | 6.359 mW | yes |
-| fast_cold | straight LO, drawn cells | 43.82 % | 4.45 dBm | 0.499 mW | 5.214 mW | yes |
+| slow_hot | straight LO, ideal bias | 23.58 % | -1.66 dBm | 0.239 mW | 1.881 mW | yes |
+| slow_hot | straight LO, drawn cells | 23.04 % | -1.68 dBm | 0.242 mW | 1.893 mW | yes |
+| fast_cold | straight LO, ideal bias | 48.44 % | 3.37 dBm | 0.388 mW | 3.683 mW | yes |
+| fast_cold | straight LO, drawn cells | 47.35 % | 3.35 dBm | 0.395 mW | 3.737 mW | yes |

@@ -286,7 +286,54 @@ Run P3 is the seven searches that the Makefile names, 1000 runs each with the dr
 - At seed 1 and 1000 runs our own strategy reached 24.12% against cma's 23.89%, 0.23 points better, inside the spread of cma's three seeds. One seed does not decide between them.
 - Several best points sit on the area row (585,000 and 596,000 um2 against 600,000 um2) and two within 0.1 dB of the Pout row (-4.0 dBm), so the area bound binds.
 - Bypass seed 1 gives only its PAE. Its archive and log were overwritten when `make sizing` started while that search was writing its last runs, so `make sizing` ran it again, and that second start was stopped after 222 runs. Its best was read from the first run's last log line.
-- No corner check, fault run or report was made of P3, and `welgen/blocks/sizing.py` still holds the points of the first search (S7).
+- No corner check, fault run or report was made of P3 (see below for why).
+
+### The gate's low level at every corner
+
+Before the corner checks of P3 the bypass searches were resumed toward 2000 runs (run P3x) for a budget long enough. They were stopped at 765, 1386 and 1400 runs, at 24.11%, 25.12% and 25.84% PAE, when one check showed that the search held the gate's low level at the wrong place. Base seed 3's best point (run 998) puts the gate's low level 122 mV over the switch's threshold at `fast_hot_high` (0.608 V against 0.486 V, with 31.9% PAE there; run P4-pilot). The search had held the level at `slow_hot` alone, and the bias cell's output sits further over the threshold at the hot fast crossings: 0.934 V against 0.630 V at `slow_hot`, 0.980 V against 0.486 V at `fast_hot_high`.
+
+The search now holds the level at the three corners and the five crossings of the plan (run P4):
+
+- An operating point finds the bias cell's output at each of the eight.
+- At the search corner the level is the bench's. Elsewhere it is first estimated as the bias cell's output there less the bench's swing under the bias, scaled with `vlo`. For run 998 that estimate came 37 mV under a full bench at `fast_hot_high` (0.571 V against 0.608 V), because the coupling MIM's share of the swing falls there. So at the two corners where the estimate is worst the level is simulated, in a short run of 20 periods from the preset, moved by what the gate's mean still lacks of the bias cell's output. On three points of P3 at `slow_hot` that short run came within 2.3 mV of the full bench (0.5985 against 0.5995 V, 0.5561 against 0.5566 V, 0.6043 against 0.6066 V; run P4-pilot).
+- The score charges 100 points for each volt by which each corner's level is over its threshold less 22 mV, summed over the corners.
+- The spirals' resistance is now computed at the crossings as well, from each crossing's temperature and the Q of the corner whose supply it shares.
+
+Run P4 is the six searches that the Makefile names (three seeds of each network with cma, 1000 runs each, two processes each), with `make -j6` on 8 cores from 05:05 to 06:34 UTC. Our own strategy was not run again. The bench of a run took 5.1 to 5.6 s on average by search, and a whole run about 7 s of one core (6000 runs in 89 minutes on 8 cores). The best of each search, at `slow_hot`:
+
+| Search | Best run | PAE | Pout | Peak | Turn-on (vdd) | Area (um2) | Switch | Simulated, settled | Gate's level under its threshold less 22 mV at `fast_hot_high` (search) |
+|---|---|---|---|---|---|---|---|---|---|
+| base, seed 1 | 980 | 23.09% | -1.85 dBm | 0.649 V | 1.02 | 514,507 | 440 um | 933, 925 | 0.0 mV |
+| base, seed 2 | 986 | 24.02% | -3.90 dBm | 0.646 V | 1.12 | 447,066 | 270 um | 919, 912 | 2.8 mV |
+| base, seed 3 | 909 | 23.99% | -3.79 dBm | 0.657 V | 1.11 | 466,123 | 300 um | 931, 892 | 1.4 mV |
+| bypass, seed 1 | 943 | 23.85% | -3.91 dBm | 0.616 V | 1.13 | 586,766 | 260 um | 998, 990 | 9.1 mV |
+| bypass, seed 2 | 990 | 24.48% | -3.51 dBm | 0.654 V | 1.11 | 596,094 | 280 um | 981, 967 | 13.1 mV |
+| bypass, seed 3 | 1000 | 24.14% | -3.98 dBm | 0.641 V | 1.17 | 593,431 | 290 um | 996, 994 | 5.2 mV |
+
+- The three seeds lie within 0.93 points of PAE in the base network and 0.63 points in the bypass network, inside the 1 point that shows a budget long enough.
+- Holding the level at every corner costs about half a point against P3 (24.45% for base seed 3 there). In every best point the binding corner is `fast_hot_high`, and several sit on their margin there.
+- The strategy comparison is that of P3: at 1000 runs our own strategy reached 24.12% against 23.72 to 24.45% for cma's three seeds, with the score of P3. Ours was not shown better, so the Makefile keeps cma.
+
+### Corner checks and the chosen points
+
+The corner checks (`python -m welgen.sizing.report check`) take the best distinct points of each search to the three corners and the five crossings. At each, the sizing bench gives the figures, the harmonics and the gate's low level against the switch's threshold, and an enable run gives t90 from `en` at half `vlo` to the first reach of 90% of the settled output peak, the greatest drain voltage and the gate's time constant. The enable run starts with the coupling MIM uncharged, the LO running from t = 0 and `en` rising after 10 ns, and it runs 800 ns.
+
+Run P5 checked the best four points of each search of P4 (8 workers, 13 minutes). None held at every check. The misses were the gate's low level at `fast_hot_high` (the full bench read 1 to 4.9 mV over the search's short run, and the points sat on their margin), Pout at the crossing `slow_bcs` (0.17 to 0.33 dB under `slow_hot`, which the search does not run) and t90 at `slow_hot` (203.6 to 206.2 ns in bypass seed 2).
+
+Run P6 checked the best six points of each search among those with 0.35 dB of Pout over the row at `slow_hot` and 6 mV more than the search's margin on the gate's level at every corner (17 minutes). Those margins come from the misses of P5, and the checks judge every row at its own limit.
+
+| Network | Candidates that hold every check | Best that holds | Chosen | Least PAE | Least Pout | Largest peak | Largest t90 | Area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| `classe_base` | 14 of 18 | 23.84% (seed 3, run 853) | 23.04% (seed 1, run 904) | 22.89% (`slow_bcs`) | -1.78 dBm | 1.038 V | 169.0 ns | 505,674 |
+| `classe_bypass` | 12 of 18 | 23.88% (seed 3, run 861) | 23.71% (seed 1, run 966) | 23.46% (`slow_bcs`) | -3.85 dBm | 1.018 V | 161.2 ns | 593,056 |
+
+- The points that miss are all of seed 2, whose bias cells (feed of 20 um segments, replica of 2 fingers) have the largest output resistance. Their t90 at `slow_hot` is 201.3 to 216.2 ns, and their fitted time constants (92 to 97 ns) pass the search's estimate of 86.8 ns. The estimate counts the cell's output resistance from an operating point, and it is short for those cells.
+- The report prefers, within 1 point of PAE of the best point that holds, the one of lowest turn-on voltage. It chose the seed 1 point in both networks. In `classe_base` that costs 0.80 points at `slow_hot` and gains 2.0 dB of Pout margin (least -1.78 dBm against -3.76 dBm). Every point turns on above `vdd` (1.02 to 1.28 `vdd`), so none is near zero-voltage switching.
+- The figure to beat for `classe_base` was 24.2% at `slow_hot` with the drawn drive, and P3's best reached 24.45% with the gate's level held at `slow_hot` alone. The chosen point has 23.04%. Holding the level at every corner cost 0.43 points (P4's best, 24.02%), the margins of P6 0.18 points (the best that holds, 23.84%), and the lower turn-on 0.80 points. At `slow_hot` its switch takes 35.7% of Pdc, L0 23.4% (16.35 ohm in series), and the LO path, the gate drive cells and the rest 17.1%. The bias resistor sits on its time cap in every candidate, and the area row does not bind the chosen point.
+- The chosen point of `classe_base` holds the gate's low level 32 mV (`fast_hot_high`) to 199 mV (`slow_cold`) under the threshold, and that of `classe_bypass` 28 mV to 195 mV, so both keep the 22 mV margin at every check.
+- The switch at half width is caught by `pout` and `pae` at `slow_hot` and `slow_bcs` in `classe_base`, and by `pout` at `slow_hot`, `fast_hot_low` and `slow_bcs` in `classe_bypass`. C0 missing is caught by no row at any corner in either network. In `classe_base` it moves PAE by 1.92 points at most (`fast_cold`) and Pout by 0.15 dB (`slow_bcs`, 2.07 dB of margin left); in `classe_bypass` PAE by 0.32 points and Pout by 0.03 dB. Both stay listed misses, with the figures of every corner in the report.
+
+The report is `doc/study/sizing.md` and the chosen points `welgen/blocks/sizing.py`, both generated by run P6. Every cell of both designs is drawn from them.
 
 ## Runs
 
@@ -305,6 +352,12 @@ Each run was made from the project's root on 2026-12-24 with `$PYTHON_EXE` (/opt
 | P1 | `build/venv/bin/python -P -m welgen.sizing.search base ac --seed 1 --runs 100 --strategy cma --workers 2 --folder /tmp/pilot/P1` at commit 6bafb28 on 2026-12-25, 02:42 UTC, on 2 cores | archive, not committed |
 | P2 | the same with `--strategy own --folder /tmp/pilot/P2`, at the same time on 2 other cores | archive, not committed |
 | P3 | `make -j7` of the seven `build/search/*/done` targets of the Makefile (`python -m welgen.sizing.search NETWORK ac --strategy cma|own --seed N --runs 1000`) at commit b208a21 on 2026-12-25, 03:00 to 04:12 UTC, on 7 cores | `build/search/*/archive.jsonl`, not committed |
+| P3x | the three bypass searches of P3 resumed, `python -m welgen.sizing.search bypass ac --strategy cma --seed N --runs 2000 --resume --workers 2` (3 for seed 1) at commit 4554071 on 2026-12-25, from 04:52 UTC until they were stopped at about 05:04 UTC | archives, not committed |
+| P4-pilot | the best point of base seed 3 of P3 (run 998) at the eight conditions with `welgen.sizing.report` and `welgen.sizing.bench.gate_low`, and three points of that archive at `slow_hot` with short runs of 20 and 30 periods, on 2026-12-25 at about 04:58 UTC, with the working tree before commit 2bc6e0d | printout, not committed |
+| P4 | `make -j6` of the six `build/search/*/done` targets of the Makefile at the working tree committed as 2bc6e0d (tests changed after), 2026-12-25, 05:05 to 06:34 UTC, on 8 cores | `build/search/*/archive.jsonl`, not committed |
+| P5 | `python -m welgen.sizing.report check` over the six archives of P4, 8 workers, with four points of each search and no margins (`make sizing`), 06:36 to 06:49 UTC | `build/search/checks.json`, kept as `checks-p4-first.json`, not committed |
+| P6 | `make sizing` again after the margins and six points of each search were added, 06:59 to 07:16 UTC | `build/search/checks.json`, not committed; `doc/study/sizing.md` and `welgen/blocks/sizing.py`, generated |
+| P7 | `make enable` on the points of P6, 3 workers, 31 s | `doc/study/enable.md`, generated |
 
 These runs were made while the study, the sizing search and its bench were one package, `welgen.classe`. The same commands are now `welgen.study.study`, `welgen.study.fit`, `welgen.study.printed`, `welgen.study.spice`, `welgen.sizing.search` and `welgen.sizing.report`. S1, S2 and S8 were run again under the new names, and only the module names in their outputs changed.
 
