@@ -81,8 +81,7 @@ study: $(INSTALLED)
 # ngspice each. A run with the drawn gate drive and the gate's low level at every corner took about
 # 7 s of one core in run P4 of the design study (89 minutes for the six searches on 8 cores), and the
 # corner checks of run P6 took 17 minutes on 8 workers, so make -j6 sizing takes about 110 minutes.
-# The comparison with our own strategy at the same count was run P3 of the design study
-# (SEARCH_base-ac-own-seed1 = base ac --strategy own --seed 1 --runs 1000, with its score then).
+# The comparison with our own strategy at the same count and score is make compare (run P8).
 SEARCH_base-ac-cma-seed1 = base ac --strategy cma --seed 1 --runs 1000 --workers 2
 SEARCH_base-ac-cma-seed2 = base ac --strategy cma --seed 2 --runs 1000 --workers 2
 SEARCH_base-ac-cma-seed3 = base ac --strategy cma --seed 3 --runs 1000 --workers 2

@@ -855,3 +855,11 @@ both designs is now drawn from.
      - None. The rule is kept as written; the cost is in the study note.
      - Run P6, section Corner checks and the chosen points of
        ``doc/study/classe.md``.
+   * - Z9
+     - The comparison of the strategies rested on one seed of ours, run with
+       the score of P3.
+     - Run P8 ran two seeds of ours with the score of P4 at 1000 runs:
+       21.61% and 22.56% against cma's 23.09% to 24.02%. Cma stays, and
+       ``make compare`` repeats the comparison in folders that the report
+       does not read.
+     - Run P8.

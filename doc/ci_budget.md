@@ -116,3 +116,7 @@ Run CI-8 is the same job at commit b259b98, after issue 21 (the enable inverter 
 Run CI-9 is the same job at commit 5211c1b, after issue 22 (the third review's repairs: the spirals' own extraction, the power-down command and bias settling, the LU.b controls against the kit's deck and the single-turn spiral), on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25 at 01:56 UTC. Its step times were install 10 s, build 13 s, test 144 s, signoff 98 s and 265 s in all. The test step now runs the kit's DRC deck on the six LU.b controls (about 3 s).
 
 Run CI-10 is the same job at commit 97ac423, after the package move (`welgen.study`, `welgen.sizing`, `welgen.benches`), on a clean clone under `taskset -c 4,5` with an empty HOME on 2026-12-25 at 02:51 UTC. Its step times were install 10 s, build 8 s, test 144 s, signoff 80 s and 242 s in all. Run CI-11 is the same job at commit 15abb7a, with the 13 cells of `classe_bypass` in its sign-off and the search with the drawn gate drive, under `taskset -c 0,1` on 2026-12-25 at 04:28 UTC. Its step times were install 7 s, build 18 s, test 126 s, signoff 89 s and 240 s in all. The sizing search (run P3, 72 minutes on 7 cores) is not part of CI.
+
+Run CI-12 is the same job at commit 4554071, with the sizing search's refusal to empty an archive, on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25. Its step times were install 7 s, build 16 s, test 160 s, signoff 136 s and 319 s in all.
+
+Run CI-13 is the same job at commit 3087a40, after the sizing again of issue 23 (every cell of both designs drawn at the points of run P6), on a clean clone under `taskset -c 6,7` with an empty HOME on 2026-12-25 from 08:04 UTC, while two sizing searches of our own strategy ran on the other six cores. Its step times were install 11 s, build 18 s, test 142 s, signoff 104 s and 276 s in all. The sizing searches (run P4, 89 minutes on 8 cores), their corner checks (run P6, 17 minutes), `make drive` (4 minutes 38 s) and `make drive-extracted` (17 minutes 58 s) are not part of CI.

@@ -312,7 +312,7 @@ Run P4 is the six searches that the Makefile names (three seeds of each network 
 
 - The three seeds lie within 0.93 points of PAE in the base network and 0.63 points in the bypass network, inside the 1 point that shows a budget long enough.
 - Holding the level at every corner costs about half a point against P3 (24.45% for base seed 3 there). In every best point the binding corner is `fast_hot_high`, and several sit on their margin there.
-- The strategy comparison is that of P3: at 1000 runs our own strategy reached 24.12% against 23.72 to 24.45% for cma's three seeds, with the score of P3. Ours was not shown better, so the Makefile keeps cma.
+- Run P8 compared our own strategy with the score of P4 at the same count: two seeds of the base network, 1000 runs each (`make compare`), reached 21.61% (seed 1) and 22.56% (seed 2) against cma's 23.09%, 24.02% and 23.99%. At P3's score our own strategy's one seed had reached 24.12% against cma's 23.72 to 24.45%. Ours is not better at either score, so the Makefile keeps cma, and the report takes no point of P8.
 
 ### Corner checks and the chosen points
 
@@ -327,7 +327,7 @@ Run P6 checked the best six points of each search among those with 0.35 dB of Po
 | `classe_base` | 14 of 18 | 23.84% (seed 3, run 853) | 23.04% (seed 1, run 904) | 22.89% (`slow_bcs`) | -1.78 dBm | 1.038 V | 169.0 ns | 505,674 |
 | `classe_bypass` | 12 of 18 | 23.88% (seed 3, run 861) | 23.71% (seed 1, run 966) | 23.46% (`slow_bcs`) | -3.85 dBm | 1.018 V | 161.2 ns | 593,056 |
 
-- The points that miss are all of seed 2, whose bias cells (feed of 20 um segments, replica of 2 fingers) have the largest output resistance. Their t90 at `slow_hot` is 201.3 to 216.2 ns, and their fitted time constants (92 to 97 ns) pass the search's estimate of 86.8 ns. The estimate counts the cell's output resistance from an operating point, and it is short for those cells.
+- The points that miss are all of seed 2, whose bias cells have a replica of 2 fingers and the longest feeds (20 um segments in the base network, 7 segments of 16.3 um in the bypass network), so the largest output resistance. Their t90 at `slow_hot` is 201.3 to 216.2 ns, and their fitted time constants (92 to 97 ns) pass the search's estimate of 86.8 ns. The estimate counts the cell's output resistance from an operating point, and it is short for those cells.
 - The report prefers, within 1 point of PAE of the best point that holds, the one of lowest turn-on voltage. It chose the seed 1 point in both networks. In `classe_base` that costs 0.80 points at `slow_hot` and gains 2.0 dB of Pout margin (least -1.78 dBm against -3.76 dBm). Every point turns on above `vdd` (1.02 to 1.28 `vdd`), so none is near zero-voltage switching.
 - The figure to beat for `classe_base` was 24.2% at `slow_hot` with the drawn drive, and P3's best reached 24.45% with the gate's level held at `slow_hot` alone. The chosen point has 23.04%. Holding the level at every corner cost 0.43 points (P4's best, 24.02%), the margins of P6 0.18 points (the best that holds, 23.84%), and the lower turn-on 0.80 points. At `slow_hot` its switch takes 35.7% of Pdc, L0 23.4% (16.35 ohm in series), and the LO path, the gate drive cells and the rest 17.1%. The bias resistor sits on its time cap in every candidate, and the area row does not bind the chosen point.
 - The chosen point of `classe_base` holds the gate's low level 32 mV (`fast_hot_high`) to 199 mV (`slow_cold`) under the threshold, and that of `classe_bypass` 28 mV to 195 mV, so both keep the 22 mV margin at every check.
@@ -358,6 +358,7 @@ Each run was made from the project's root on 2026-12-24 with `$PYTHON_EXE` (/opt
 | P5 | `python -m welgen.sizing.report check` over the six archives of P4, 8 workers, with four points of each search and no margins (`make sizing`), 06:36 to 06:49 UTC | `build/search/checks.json`, kept as `checks-p4-first.json`, not committed |
 | P6 | `make sizing` again after the margins and six points of each search were added, 06:59 to 07:16 UTC | `build/search/checks.json`, not committed; `doc/study/sizing.md` and `welgen/blocks/sizing.py`, generated |
 | P7 | `make enable` on the points of P6, 3 workers, 31 s | `doc/study/enable.md`, generated |
+| P8 | the two searches of `make compare` (`python -m welgen.sizing.search base ac --strategy own --seed N --runs 1000 --workers 3 --folder build/compare/base-ac-own-seedN`, seeds 1 and 2) at the code of commit 2bc6e0d for the search, 2026-12-25, 07:35 to 08:17 UTC, on 6 cores shared with other runs | `build/compare/*/archive.jsonl`, not committed |
 
 These runs were made while the study, the sizing search and its bench were one package, `welgen.classe`. The same commands are now `welgen.study.study`, `welgen.study.fit`, `welgen.study.printed`, `welgen.study.spice`, `welgen.sizing.search` and `welgen.sizing.report`. S1, S2 and S8 were run again under the new names, and only the module names in their outputs changed.
 
