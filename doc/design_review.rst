@@ -863,3 +863,19 @@ both designs is now drawn from.
        ``make compare`` repeats the comparison in folders that the report
        does not read.
      - Run P8.
+   * - Z10
+     - A reading of the change before the stop found that the enable run's
+       figures took a missing wave for a ``KeyError``, that the short gate
+       run's correction and the choice of the two worst corners had no test
+       of their own, that the envelope's least period count had no case at
+       its limit, and that the enable and gate decks each edited the sizing
+       deck with a loop of their own.
+     - A missing wave is a ``BenchError``; the correction is
+       ``bench.settled_low``; both decks use ``bench.edited``. The decks
+       that the searches of P4 ran are unchanged.
+     - ``test_enable_figures_refuse_a_missing_wave``,
+       ``test_settled_low_moves_with_the_mean`` (hand calculation),
+       ``test_settled_low_refuses_a_garbled_wave``,
+       ``test_gate_levels_run_the_two_worst_estimates`` (both orders),
+       ``test_envelope_time_period_count_at_its_limit``,
+       ``test_edited_deck_needs_every_key``.

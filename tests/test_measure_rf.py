@@ -268,3 +268,15 @@ def test_output_power_of_a_rectangular_wave():
     wave = np.where((times * F0) % 1 < 0.4, 1.0, 0.0)
     power = rf.output_power(Span(times, 0, 10), wave, 50.0)
     assert power == pytest.approx((2 / math.pi * math.sin(0.4 * math.pi)) ** 2 / 100, rel=2e-3)
+
+
+@pytest.mark.parametrize("periods, enough", [(20, False), (21, True)])
+def test_envelope_time_period_count_at_its_limit(periods, enough):
+    # 2 x 10 settled periods and one ahead of them are the least
+    times = clock(periods)
+    output = np.sin(2 * math.pi * F0 * times - 0.5)
+    if enough:
+        rf.envelope_time(times, output, 0.0)
+    else:
+        with pytest.raises(BenchError, match="too few"):
+            rf.envelope_time(times, output, 0.0)

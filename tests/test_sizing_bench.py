@@ -492,3 +492,35 @@ def test_gate_deck_cuts_the_run_to_its_periods():
     assert ".ic " in text and "v(bias)=0.9" in text
     with pytest.raises(BenchError, match="nothing ahead"):
         bench.gate_deck(amplifier(gate_switch_width=0.0), slow_hot(), cells, periods=MEASURED)
+
+
+def test_enable_figures_refuse_a_missing_wave():
+    times, vectors = enable_waves()
+    del vectors["v(out)"]
+    with pytest.raises(BenchError, match="lack v\\(out\\)"):
+        bench.enable_figures(times, vectors, 1.08)
+
+
+def test_edited_deck_needs_every_key():
+    assert bench.edited("a 1\nb 2\n", {"a ": "a 3", "b ": None}) == "a 3\n"
+    with pytest.raises(BenchError, match="lacks"):
+        bench.edited("a 1\n", {"c ": "c 1"})
+
+
+def test_settled_low_moves_with_the_mean():
+    # Hand calculation: a gate of 0.9 V - 0.4 V sin over the last periods has its least at 0.5 V and
+    # its mean at 0.9 V; with a preset of 0.93 V the least moves up by 0.03 V to 0.53 V
+    times = np.arange(round(20 / F0 / STEP) + 1) * STEP
+    gate = 0.9 - 0.4 * np.sin(2 * math.pi * F0 * times)
+    assert bench.settled_low(times, gate, 0.93) == pytest.approx(0.53, abs=1e-4)
+    assert bench.settled_low(times, gate, 0.87) == pytest.approx(0.47, abs=1e-4)
+
+
+def test_settled_low_refuses_a_garbled_wave():
+    times = np.arange(round(20 / F0 / STEP) + 1) * STEP
+    gate = np.full(len(times), 0.9)
+    gate[7] = np.nan
+    with pytest.raises(BenchError, match="gate levels"):
+        bench.settled_low(times, gate, 0.9)
+    with pytest.raises(BenchError, match="gate levels"):
+        bench.settled_low(times, gate[:5], 0.9)

@@ -476,6 +476,36 @@ def test_gate_penalty_sums_every_corner_past_the_margin():
                                                                                               abs=1e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_levels_run_the_two_worst_estimates(order, monkeypatch, tmp_path):
+    # the estimates put fast_hot_high and slow_bcs closest to their thresholds, then fast_hot_low;
+    # the list of outputs is given in both orders
+    from welgen.benches import drive
+
+    corners = spec.corners()
+    names = list(drive.crossed(corners))
+    outputs = {name: 0.80 for name in names}
+    # estimates (output less 0.35 V x vlo / 1.08 V): fast_hot_high 0.592, slow_bcs 0.580, fast_hot_low 0.550 V
+    outputs |= {"fast_hot_high": 1.02, "slow_bcs": 0.93, "fast_hot_low": 0.90}
+    monkeypatch.setattr(drive, "point_drive", lambda amplifier: {})
+    monkeypatch.setattr(search, "bias_points", lambda cells, found, folder: {
+        corner.name: types.SimpleNamespace(voltage=outputs[corner.name]) for corner in list(found)[::order]})
+    monkeypatch.setattr(search, "threshold", lambda width, corner, folder: 0.6)
+    monkeypatch.setattr(drive, "gate_cells", lambda cells, found, folder, points=None: found[0].name)
+    monkeypatch.setattr(bench, "gate_low", lambda amplifier, corner, folder, cells: 0.123)
+    gate = types.SimpleNamespace(presets={"slow_hot": 0.85})
+    drawn = types.SimpleNamespace(amplifier=types.SimpleNamespace(switch_width=450.0))
+    found = search.gate_levels(drawn, gate, dataclasses.replace(figures(), gate_low=0.50), corners, tmp_path)
+    assert sorted(found) == sorted(names)
+    assert {name for name, level in found.items() if level["way"] == "run"} == {"fast_hot_high", "slow_bcs"}
+    assert found["fast_hot_high"]["low"] == 0.123
+    assert found["slow_hot"] == {"low": 0.50, "threshold": 0.6, "way": "bench"}
+    # the estimate: bias output less the bench's swing of 0.35 V scaled with vlo
+    vlo = drive.crossed(corners)["fast_hot_low"].vlo / corners["slow_hot"].vlo
+    assert found["fast_hot_low"]["low"] == pytest.approx(0.90 - 0.35 * vlo, abs=1e-12)
+    assert found["fast_hot_low"]["way"] == "estimate"
+
+
 def test_gate_penalty_without_levels_fails():
     with pytest.raises(KeyError):
         search.gate_over({"slow_hot": {"threshold": 0.6}})

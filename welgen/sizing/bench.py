@@ -417,9 +417,16 @@ def enable_deck(amplifier, corner, stop=ENABLE_STOP, cells=None):
     }
     if cells is None:
         changes["Vbias "] = f"Vbias bias 0 {pulse.format(number(amplifier.bias_ratio * corner.vlo))}"
+    return edited(deck(amplifier, corner, title=f"classe_{amplifier.network} enable run",
+                       straight=amplifier.gate_switch_width == 0, cells=cells), changes)
+
+
+def edited(text, changes):
+    """A deck with each line that starts with a key of changes replaced by its value, or left out for None.
+
+    Every key must start a line of the deck.
+    """
     lines, seen = [], set()
-    text = deck(amplifier, corner, title=f"classe_{amplifier.network} enable run",
-                straight=amplifier.gate_switch_width == 0, cells=cells)
     for line in text.splitlines():
         start = next((key for key in changes if line.startswith(key)), None)
         if start is not None:
@@ -435,6 +442,9 @@ def enable_deck(amplifier, corner, stop=ENABLE_STOP, cells=None):
 
 def enable_figures(times, vectors, vlo):
     """The figures of one enable run from its waves."""
+    missing = [name for name in ("v(en)", "v(out)", "v(d)", "v(g)") if name not in vectors]
+    if missing:
+        raise BenchError(f"the enable run's waves lack {', '.join(missing)}")
     try:
         _, start = levels.rising(times, vectors["v(en)"], vlo / 2, "en")
     except levels.MeasureError as error:
@@ -467,34 +477,31 @@ def gate_deck(amplifier, corner, cells, periods=GATE_PERIODS):
     if periods <= MEASURED:
         raise BenchError(f"{periods} periods leave nothing ahead of the {MEASURED} read")
     period = 1 / F0
-    lines, found = [], False
-    for line in deck(amplifier, corner, title=f"classe_{amplifier.network} gate run", straight=True,
-                     cells=cells).splitlines():
-        if line.startswith(".tran "):
-            line = (f".tran {number(STEP)} {number(periods * period)} {number((periods - MEASURED) * period)}"
-                    f" {number(STEP)}")
-            found = True
-        lines.append(line)
-    if not found:
-        raise BenchError("the sizing deck lacks its .tran line")
-    return "\n".join(lines) + "\n"
+    tran = f".tran {number(STEP)} {number(periods * period)} {number((periods - MEASURED) * period)} {number(STEP)}"
+    return edited(deck(amplifier, corner, title=f"classe_{amplifier.network} gate run", straight=True, cells=cells),
+                  {".tran ": tran})
 
 
-def gate_low(amplifier, corner, folder, cells, periods=GATE_PERIODS):
-    """The gate's least voltage over the last MEASURED periods of a short run, moved by what its mean still
-    lacks of the preset, V.
+def settled_low(times, gate, preset):
+    """The gate's least voltage over the last MEASURED periods, moved by what its mean there still lacks of
+    preset, V.
 
     The gate's mean relaxes to the bias cell's output with the bias time constant, and the wave's
     shape hardly changes over that last step, so the least voltage moves with the mean. On three
     points of the pilot (run P4-pilot of the design study) 20 periods so moved came within 2.3 mV of
     the full bench's late window.
     """
-    times, vectors, _ = ngspice.run_deck(folder, "gate.cir", gate_deck(amplifier, corner, cells, periods),
-                                         columns=COLUMNS)
     try:
-        least, _ = levels.gate_levels(times, vectors["v(g)"])
-        times, gate = levels.samples(times, vectors["v(g)"])
+        least, _ = levels.gate_levels(times, gate)
+        times, gate = levels.samples(times, gate)
         mean = levels.last_periods(times, MEASURED).mean(gate)
     except levels.MeasureError as error:
         raise BenchError(f"gate levels: {error}") from None
-    return least + cells.presets[corner.name] - mean
+    return least + preset - mean
+
+
+def gate_low(amplifier, corner, folder, cells, periods=GATE_PERIODS):
+    """The settled least gate voltage of a short run of the sizing deck at a corner, V."""
+    times, vectors, _ = ngspice.run_deck(folder, "gate.cir", gate_deck(amplifier, corner, cells, periods),
+                                         columns=COLUMNS)
+    return settled_low(times, vectors["v(g)"], cells.presets[corner.name])

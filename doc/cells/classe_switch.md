@@ -24,7 +24,7 @@ The chosen point's switch carries 6.54 mA rms at `slow_hot` in the sizing bench 
 
 ## Shortfall at the corners
 
-The requirement is that with the gate at `vlo` and 10 mV from drain to source, the extracted switch conducts at most 5% less DC current than its schematic. `make wiring` rebuilds the cell, extracts it with `signoff extract signoff/classe_base.toml classe_switch` (`parasitics = "rc"`) and runs `python -m welgen.benches.wiring`, which simulates both netlists at every corner of the specification and writes the table below. It takes a few seconds. The table is of the 450 um switch, written on 2026-12-25 at about 07:32 UTC; the 520 um switch of the earlier point gave 4.02% at `fast_cold`.
+The requirement is that with the gate at `vlo` and 10 mV from drain to source, the extracted switch conducts at most 5% less DC current than its schematic. `make wiring` rebuilds the cell, extracts it with `signoff extract signoff/classe_base.toml classe_switch` (`parasitics = "rc"`) and runs `python -m welgen.benches.wiring`, which simulates both netlists at every corner of the specification and writes the table below. It takes a few seconds. The table is run W2, `make wiring` on the 450 um switch on 2026-12-25 at about 07:32 UTC (working tree committed as 3087a40); the 520 um switch of the earlier point gave 4.02% at `fast_cold`.
 
 | Corner | Process, temperature, vlo | Schematic (mA) | Extracted (mA) | Shortfall (%) |
 |---|---|---|---|---|
