@@ -15,16 +15,28 @@ DESIGNS = classe_base classe_bypass
 SOURCES = $(shell find welgen -name '*.py')
 GDS = $(foreach cell,$(CELLS),build/$(cell)/$(cell).gds)
 EXTRACTED = $(foreach cell,$(SPIRALS),build/$(cell)/$(cell).extracted.spice)
+NETLISTS = $(foreach design,$(DESIGNS),build/$(design)/$(design).spice)
 
-.PHONY: all extract setup import-check test check rules study sizing enable drive signoff clean
+.PHONY: all decks extract setup import-check test check rules study sizing enable drive signoff clean
 
-all: $(GDS) $(EXTRACTED)
+all: $(GDS) $(EXTRACTED) $(NETLISTS) decks
 
 define CELL_RULE
 build/$(1)/$(1).gds: $(INSTALLED)
 	$$(PYTHON) -m welgen.build $(1) build/$(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call CELL_RULE,$(cell))))
+
+# BLOCK NETLISTS from the cells, until the blocks are laid out
+define BLOCK_RULE
+build/$(1)/$(1).spice: $(INSTALLED)
+	$$(PYTHON) -m welgen.build $(1) build/$(1)
+endef
+$(foreach design,$(DESIGNS),$(eval $(call BLOCK_RULE,$(design))))
+
+# BENCH DECKS of the blocks under benches/, written from their cells (a test holds the committed ones)
+decks: $(INSTALLED)
+	$(PYTHON) -m welgen.benches.decks
 
 # OWN EXTRACTION of the cells that hold a spiral, which Magic cannot extract, at the corners of their design
 define EXTRACT_RULE
@@ -128,6 +140,24 @@ drive: $(INSTALLED)
 drive-extracted: all
 	signoff extract signoff/classe_base.toml classe_bias classe_rb classe_clamp classe_inv classe_cc
 	$(PYTHON) -m welgen.benches.drive --workers 6 --extracted --output doc/cells/gate_drive_extracted.md
+
+# BLOCK BENCHES at the corners and the five crossings, on the schematic (outside CI, a few minutes on 8 cores)
+.PHONY: crossings fault-figures
+crossings: all
+	$(PYTHON) -m welgen.benches.crossings --output doc/cells/block_crossings.md
+
+# the same in a copy of the project with each circuit fault planted
+CIRCUIT_FAULTS = switch_half_width c0_missing
+build/faults/%/figures.md: | $(INSTALLED)
+	rm -rf build/faults/$*
+	mkdir -p build/faults/$*/build
+	rsync -a --exclude /build --exclude /.git ./ build/faults/$*/
+	cp -al $(VENV) build/faults/$*/build/venv
+	cd build/faults/$* && patch -p1 < tests/faults/$*.patch && $(MAKE) all && \
+		$(PYTHON) -m welgen.benches.crossings --label "with $* planted" --output figures.md
+
+fault-figures: $(foreach fault,$(CIRCUIT_FAULTS),build/faults/$(fault)/figures.md)
+	for figures in $^; do cat $$figures; echo; done | sed '$$d' > doc/cells/block_faults.md
 
 # SIGN-OFF
 signoff: all

@@ -879,3 +879,65 @@ both designs is now drawn from.
        ``test_gate_levels_run_the_two_worst_estimates`` (both orders),
        ``test_envelope_time_period_count_at_its_limit``,
        ``test_edited_deck_needs_every_key``.
+
+Blocks on the schematic (issue 24)
+==================================
+
+Both blocks are written as netlists from their cells, and the rf, enable and
+powerdown benches run in ``signoff run`` on the schematic at the three
+corners, with the pae row over 5 mismatch samples and both circuit faults as
+``[[fault]]`` patches. The runs are named in ``doc/cells/blocks.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Row
+     - Finding
+     - Mend
+     - Test or run
+   * - S1
+     - The clamp rule rounded the 24.8 um that the 1.81 pF coupling MIM of
+       ``classe_bypass`` asks to 20 um, and its block drew 597 nA with en
+       low and the LO running at ``slow_hot`` (gate up to 0.54 V).
+     - The rule rounds up to the next even finger count. The base clamp
+       stays 40 um and the bypass clamp is 30 um: 34.8 nA at ``slow_hot``
+       and 85.9 nA at ``fast_hot_low``. The bypass point of run P6 gives
+       23.60% at ``slow_hot`` on the sizing bench with it, against the
+       reported 23.71%.
+     - Run B0, B1, B2; ``test_clamp_scales_with_the_coupling_mim`` (cases
+       just under and over a pair), strict xfail of
+       ``test_chosen_point_simulates_as_reported[classe_bypass]``.
+   * - S2
+     - The locked pae row carries ``samples = 5``, and signoff judges such a
+       row over the samples at the typical corner alone, so PAE at
+       ``slow_hot`` gated nothing.
+     - Each design has our own row ``pae_corners`` with the same limit at
+       the three corners. The locked row is unchanged.
+     - Run B1.
+   * - S3
+     - The rf deck's first gap between its windows was 1.25 times an
+       estimate of the bias time constant that leaves out the bias cell's
+       output resistance: 85 ns against 82.0 ns fitted on the bypass enable
+       run at ``slow_hot``.
+     - The margin is 1.6, so the gap is 44 periods (110 ns).
+     - Run B1; ``test_rf_windows_are_a_time_constant_apart``.
+   * - S4
+     - From the operating point the gate's mean still moved 0.63% over one
+       gap after 30 periods, inside the settling rule but close to it.
+     - The rf bench waits out one more gap before its first window.
+     - Run B1 (drifts in ``doc/cells/blocks.md``).
+   * - S5
+     - An operating point of the powerdown deck with its charge counters in
+       place has a singular matrix at each counter node.
+     - The rfin-low figure is the transient's own operating point, read
+       from the wave's first sample.
+     - ``test_powerdown_refuses_a_run_that_misses_its_operating_point``;
+       run B1 against run D8 (10.42 and 10.49 nA at typical).
+   * - S6
+     - In ``classe_base`` the half switch leaves Pout at -3.93 dBm at
+       ``slow_hot``, 0.07 dB over the pout row, so that row misses it.
+     - The fault names ``pae_corners``, which it takes to 19.82%. The
+       bypass fault names pout (-5.82 dBm). ``c0_missing`` is caught by no
+       row and is listed in ``signoff/pending`` with its figures.
+     - Runs B1 and F1.

@@ -21,10 +21,14 @@ COUPLING_PF = POINTS["classe_base"]["coupling"] * 1e12
 
 def test_clamp_scales_with_the_coupling_mim():
     # 60 um for the 4.38 pF of the first point; the point of run P6 has 2.83 pF, so
-    # 2.83 x 60 / 4.38 = 38.8 um, the nearest even count of 5 um fingers being 8 (40 um)
+    # 2.83 x 60 / 4.38 = 38.8 um, the next even count of 5 um fingers up being 8 (40 um),
+    # and the 1.81 pF of classe_bypass asks 24.8 um, drawn as 6 fingers (30 um)
     assert clamp(4.38).width == 60.0
     assert clamp(2.19).width == 30.0
     assert clamp(COUPLING_PF).width == 40.0
+    assert clamp(1.81).width == 30.0
+    assert clamp(1.46).width == 20.0                 # 20.0 um asked, a whole pair
+    assert clamp(1.47).width == 30.0                 # 20.1 um asked
     assert clamp(0.1).width == 10.0                  # never under one pair of fingers
 
 

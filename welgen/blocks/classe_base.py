@@ -7,6 +7,7 @@ from .. import tech
 from ..cell import Primitive, SizeError
 from ..study.spiral import for_point
 from ..primitives import CmimArray, GuardRing, MosArray, SpiralInductor
+from .block import Block, Instance
 from .gate_drive import ClasseBias, bias_resistor, clamp, ringed, whole_fingers
 from .inverter import ClasseInverter
 from .sizing import POINTS
@@ -158,3 +159,34 @@ SPIRALS = point_spirals(POINT, "classe")
 DRIVE = point_drive(POINT, "classe")
 
 CELLS = by_name([SWITCH] + MIMS + SPIRALS + DRIVE)
+
+
+def block_of(name, cells, prefix, network):
+    """The block's netlist: the switch, its feed and network, the coupling MIM and the gate drive.
+
+    The coupling MIM's bottom plate takes the LO, and its top plate the gate.
+    """
+    def cell(part):
+        return cells[f"{prefix}_{part}"]
+
+    instances = [Instance("Xsw", cell("switch"), ("d", "g", "vss")),
+                 Instance("Xl0", cell("l0"), ("vdd", "d", "vss"))]
+    if f"{prefix}_c0" in cells:
+        instances.append(Instance("Xc0", cell("c0"), ("d", "vss")))
+    instances += [Instance("Xc1", cell("c1"), ("d", "x")), Instance("Xc2", cell("c2"), ("x", "vss"))]
+    if network == "base":
+        instances += [Instance("Xl1", cell("l1"), ("x", "rfout", "vss")),
+                      Instance("Xc3", cell("c3"), ("rfout", "vss"))]
+    else:
+        instances += [Instance("Xc3", cell("c3"), ("x", "rfout")),
+                      Instance("Xl1", cell("l1"), ("rfout", "trap", "vss")),
+                      Instance("Xc4", cell("c4"), ("trap", "vss"))]
+    instances += [Instance("Xcc", cell("cc"), ("g", "rfin")),
+                  Instance("Xrb", cell("rb"), ("g", "bias", "vss")),
+                  Instance("Xbias", cell("bias"), ("en", "pd", "bias", "vss")),
+                  Instance("Xclamp", cell("clamp"), ("g", "pd", "vss")),
+                  Instance("Xinv", cell("inv"), ("en", "pd", "vlo", "vss"))]
+    return Block(name, tuple(instances))
+
+
+BLOCK = block_of("classe_base", CELLS, "classe", "base")

@@ -1,6 +1,6 @@
 """Cells of the bypass class-E amplifier, classe_bypass, with the trap L1 and C4 from rfout to ground."""
 
-from .classe_base import by_name, need, point_drive, point_mims, point_spirals, switch
+from .classe_base import block_of, by_name, need, point_drive, point_mims, point_spirals, switch
 from .sizing import POINTS
 
 POINT = POINTS["classe_bypass"]
@@ -18,3 +18,5 @@ SPIRALS = point_spirals(POINT, "bypass")
 DRIVE = point_drive(POINT, "bypass")
 
 CELLS = by_name([SWITCH] + MIMS + SPIRALS + DRIVE)
+
+BLOCK = block_of("classe_bypass", CELLS, "bypass", "bypass")

@@ -1,6 +1,7 @@
 """Gate drive of the class-E switch: bias cell, bias resistor and gate clamp."""
 
 import dataclasses
+import math
 
 import klayout.db as db
 
@@ -183,11 +184,16 @@ class ClasseClamp(Primitive):
 
 
 def clamp(coupling_pf, finger_width=5.0, name="classe_clamp"):
-    """The clamp for a coupling MIM, at the nearest even count of fingers."""
+    """The clamp for a coupling MIM, at the next even count of fingers up.
+
+    Rounding to the nearest count drew 20 um for the 1.81 pF of classe_bypass, which let its
+    gate reach 0.54 V with en low and the LO running at slow_hot and drew 597 nA (run B0 of
+    doc/ci_budget.md).
+    """
     need_length(name, "finger_width", finger_width)
     if not coupling_pf > 0:
         raise SizeError(f"{name}: a coupling MIM of {coupling_pf} pF needs no clamp")
-    fingers = 2 * max(1, round(CLAMP_UM_PER_PF * coupling_pf / finger_width / 2))
+    fingers = 2 * max(1, math.ceil(CLAMP_UM_PER_PF * coupling_pf / finger_width / 2 - 1e-9))
     return ClasseClamp(name=name, width=round(fingers * finger_width, 3), finger_width=finger_width)
 
 

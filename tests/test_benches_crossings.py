@@ -1,0 +1,70 @@
+import tomllib
+
+import pytest
+
+from welgen.benches import crossings
+from welgen.measure.rf import BenchError
+
+CONDITIONS = ("typical", "slow_hot")
+
+
+def figures(pae=23.0, margins=(0.2, 0.1, 0.3)):
+    common = {"soa_margin_v": 0.0}
+    found = {bench: {} for bench in crossings.BENCHES}
+    for condition in CONDITIONS:
+        found["rf"][condition] = dict(common, pout_dbm=-1.0, pae_pct=pae, de_pct=36.0, vswitch_peak_v=0.7,
+                                      soa_margin_v=margins[0])
+        found["enable"][condition] = dict(common, vswitch_peak_v=0.7, t90_ns=150.0, tau_ns=80.0,
+                                          soa_margin_v=margins[1])
+        found["powerdown"][condition] = dict(common, idd_na=35.0, soa_margin_v=margins[2])
+    return found
+
+
+def test_crossing_corners_take_their_familys_vlo_and_q():
+    entries = tomllib.loads(crossings.crossing_corners("signoff/classe_base.limits.toml"))["corner"]
+    by_name = {entry["name"]: entry for entry in entries}
+    assert sorted(by_name) == sorted(crossing[0] for crossing in crossings.CROSSINGS)
+    assert by_name["fast_hot_high"]["params"] == {"vlo": 1.32, "inductor_q": 8.8}
+    assert by_name["fast_hot_low"]["params"] == {"vlo": 1.08, "inductor_q": 4.5}
+    assert "res" not in by_name["fast_hot_low"]
+    assert (by_name["slow_bcs"]["process"], by_name["slow_bcs"]["cap"]) == ("ss", "bcs")
+
+
+def test_printed_reads_name_equals_number():
+    text = "xsw.xm1 VDS 1.0 V at 2 ns, rated 3 V\npout_dbm = -1.5\npae_pct = 23.2\n"
+    assert crossings.printed(text, "log") == {"pout_dbm": -1.5, "pae_pct": 23.2}
+
+
+@pytest.mark.parametrize("text", ["pout_dbm = x\n", "pout dbm = 1\n", "", "no figure here\n"])
+def test_printed_refuses_a_garbled_log(text):
+    with pytest.raises(BenchError):
+        crossings.printed(text, "log")
+
+
+@pytest.mark.parametrize("value, row, shown", [
+    (20.0, {"min": 20}, "20.00"),
+    (19.99, {"min": 20}, "**19.99** (miss)"),
+    (200.01, {"max": 200}, "**200.01** (miss)"),
+    (32.99, {"min": 33, "stretch": True}, "32.99 (under the stretch)"),
+    (0.5, None, "0.500"),
+])
+def test_judged_marks_a_value_just_past_its_row(value, row, shown):
+    assert crossings.judged(value, row) == shown
+
+
+@pytest.mark.parametrize("margins", [(0.2, 0.1, 0.3), (0.3, 0.2, 0.1), (0.1, 0.3, 0.2)])
+def test_table_takes_the_least_margin_of_the_benches(margins):
+    lines = crossings.table("classe_base", figures(margins=margins), CONDITIONS)
+    assert lines[2].startswith("| typical |") and lines[2].endswith("| 0.100 |")
+
+
+def test_table_marks_the_pae_row():
+    lines = crossings.table("classe_base", figures(pae=19.5), CONDITIONS)
+    assert "**19.50** (miss)" in lines[2]
+
+
+def test_table_refuses_a_missing_figure():
+    found = figures()
+    del found["enable"]["slow_hot"]["t90_ns"]
+    with pytest.raises(BenchError, match="no enable.t90_ns at slow_hot"):
+        crossings.table("classe_base", found, CONDITIONS)

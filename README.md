@@ -51,14 +51,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `welgen/primitives/` | `GuardRing` (substrate or n-well ties), `CmimArray`, `MosArray`, `CurrentMirror`, `RppdResistor`, `SpiralInductor` |
 | `welgen/extract.py` | own extraction of a cell that holds a spiral |
 | `models/inductor2.lib` | the spiral model that every simulation includes |
-| `welgen/blocks/` | cells of the amplifiers (`classe_switch`, the MIM arrays `classe_c0` to `classe_c3` and `classe_cc`, the spirals `classe_l0` and `classe_l1`, the gate drive `classe_bias`, `classe_rb`, `classe_clamp` and `classe_inv`), the cells of `classe_bypass` with the prefix `bypass_` (`classe_bypass.py`), and `sizing.py`, the chosen points that the sizing search writes |
+| `welgen/blocks/` | the block netlists written from their cells (`block`, `classe_base`, `classe_bypass`), the cells of the amplifiers (`classe_switch`, the MIM arrays `classe_c0` to `classe_c3` and `classe_cc`, the spirals `classe_l0` and `classe_l1`, the gate drive `classe_bias`, `classe_rb`, `classe_clamp` and `classe_inv`), the cells of `classe_bypass` with the prefix `bypass_` (`classe_bypass.py`), and `sizing.py`, the chosen points that the sizing search writes |
 | `welgen/checks/` | own layout checks (`guard_ring` for substrate and n-well rings, `latchup` for LU.b, which judges every point of N+ Activ and so is stricter than the kit's deck, `spacing` for the wide-line rules), which `make check` runs |
 | `welgen/study/` | design study of the class-E: design equations, loss budget, periodic steady-state solver, peak-voltage fit, ngspice study benches and the spiral model |
 | `welgen/sizing/` | the slow-corner sizing search (`search`), its ngspice bench of the amplifier (`bench`), and its corner checks, report and enable runs (`report`) |
-| `welgen/benches/` | testbenches (`drive`, the gate drive testbench; `wiring`, the switch's extracted DC current against its schematic) and what they share (`ngspice`, which runs a deck with the kit's init file and reads its waves; `spec`, the corners of the specification) |
-| `welgen/measure/` | figures taken from the waves of the benches, which import no bench (`rf`, Pout as the 400 MHz component, Pin, Pdc, PAE, drain efficiency, the drain peak and turn-on voltage, settling and the enable time constant; `gate`, the figures of the gate drive testbench; `devices`, every MOS device's worst voltages against the limits of its model card) |
+| `welgen/benches/` | testbenches (`decks`, which writes the blocks' rf, enable and powerdown decks; `crossings`, those benches at the corners and crossings; `drive`, the gate drive testbench; `wiring`, the switch's extracted DC current against its schematic) and what they share (`ngspice`, which runs a deck with the kit's init file and reads its waves; `spec`, the corners of the specification) |
+| `welgen/measure/` | figures taken from the waves of the benches, which import no bench (`block`, the post script of the blocks' benches; `rf`, Pout as the 400 MHz component, Pin, Pdc, PAE, drain efficiency, the drain peak and turn-on voltage, settling and the enable time constant; `gate`, the figures of the gate drive testbench; `devices`, every MOS device's worst voltages against the limits of its model card) |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks: the blocks' benches under `benches/classe_base/` and `benches/classe_bypass/`, which `make decks` writes, and the timing bench |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, CI budget, notes on cells (`doc/cells/`), design study (`doc/study/`) |
 
@@ -71,6 +71,21 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 While it draws, each primitive records the shapes of its ports as data (net, metal and box, in the cell's database units). `ports_of(cell)` returns them, and `place(parent, cell, trans)` places a cell and returns its ports moved into the parent. The pins and labels of a top cell and the PIN shapes of its LEF are written from the same record, so the two views cannot disagree. A port with no shape in a cell, such as the bulk of a bare `MosArray`, has nothing recorded, and its LEF is refused.
 
 The kit rules that the generators draw to are in `tech.RULES` under the kit's DRC rule names. `tests/test_tech_rules.py` holds every one of them, and the MOS and MIM constants of `tech.py`, against the technology file of the kit's PCell library, and a deliberately wrong copy of M1.e in `tests/cases/` must fail that comparison.
+
+### Example
+
+One primitive is drawn and its three views written from the venv, and one bench of a design is run on its schematic:
+
+```
+build/venv/bin/python -P -c '
+from welgen.primitives import CmimArray
+cap = CmimArray(name="demo_c", unit_width=20.0, unit_length=20.0, columns=2, rows=2)
+print(cap.capacitance_pf(), "pF in", cap.write("build/demo_c"))'
+make all
+signoff sim signoff/classe_base.toml rf --corner slow_hot --schematic --samples 0
+```
+
+The first command writes `build/demo_c/demo_c.spice`, `.gds` and `.lef`. The last one prints every figure of the rf bench at `slow_hot` and judges the rows that take them. `tests/test_readme.py` runs the first command.
 
 ## Ports of classe_base
 
@@ -112,11 +127,13 @@ The kit rules that the generators draw to are in `tech.RULES` under the kit's DR
 | `bypass_l1` | L1 of the trap, `inductor2` of 12 turns, w = 2.35 um, s = 2.1 um, d = 125.58 um, 35.48 nH, with a substrate tie | `la`, `lb`, `vss` |
 | `bypass_bias` | gate bias as `classe_bias`, with the point's feed of 18.1 kOhm (4 segments of 17.315 um) and replica of 4 fingers of 0.5 um | `en`, `pd`, `bias`, `vss` |
 | `bypass_rb` | bias resistor from the gate to `bias`, 3 `rppd` segments, 22.87 kOhm | `a`, `b`, `vss` |
-| `bypass_clamp` | gate clamp, `sg13_lv_nmos` of 20 um (4 fingers of 5 um), L = 0.13 um, gate on `pd` | `g`, `pd`, `vss` |
+| `bypass_clamp` | gate clamp, `sg13_lv_nmos` of 30 um (6 fingers of 5 um), L = 0.13 um, gate on `pd` | `g`, `pd`, `vss` |
 | `bypass_inv` | enable inverter on `vlo`, drawn as `classe_inv` | `en`, `pd`, `vlo`, `vss` |
 
-The cells are drawn from the `classe_base` and `classe_bypass` points of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (sections Search with the drawn gate drive, The gate's low level at every corner and Corner checks and the chosen points of `doc/study/classe.md`). Each point holds every check that the sizing can judge at the three corners and the five crossings on the schematic of the sizing bench (run P6 of the study note): `classe_base` at 23.04% PAE at `slow_hot` and 22.89% at least, `classe_bypass` at 23.71% and 23.46%. Mismatch, the block's own benches and extraction are not in these figures, so the cells stay provisional until the blocks are signed off. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again: three seeds of each network with the `cma` package, 1000 runs each, with the drawn gate drive of each point, the LO straight to the coupling MIM, and the network's element values free between bounds from the circuit. Run P4 of the study note ran the searches in 89 minutes on 8 cores, and run P6 the corner checks in 17 minutes. `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).
+The cells are drawn from the `classe_base` and `classe_bypass` points of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (sections Search with the drawn gate drive, The gate's low level at every corner and Corner checks and the chosen points of `doc/study/classe.md`). Each point holds every check that the sizing can judge at the three corners and the five crossings on the schematic of the sizing bench (run P6 of the study note): `classe_base` at 23.04% PAE at `slow_hot` and 22.89% at least, `classe_bypass` at 23.71% and 23.46% with its clamp then at 20 um (30 um now, section The bypass clamp of `doc/cells/blocks.md`). The blocks' own benches hold every row on the schematic (`doc/cells/blocks.md`), but extraction is not in these figures, so the cells stay provisional until the blocks are signed off. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again: three seeds of each network with the `cma` package, 1000 runs each, with the drawn gate drive of each point, the LO straight to the coupling MIM, and the network's element values free between bounds from the circuit. Run P4 of the study note ran the searches in 89 minutes on 8 cores, and run P6 the corner checks in 17 minutes. `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).
 
 `make drive` runs the gate drive testbench (`welgen.benches.drive`) at the three corners and the five crossings, in every state of the interface and in the LO stops outside it, and the sizing bench with the ideal and the drawn drive, and writes `doc/cells/gate_drive_runs.md` (about 5 minutes on 6 workers). It fails when a device goes past the limits of its model card within the interface, or when the power-down current passes 100 nA. `make drive-extracted` runs it on the extracted gate drive cells.
+
+`make all` also writes the netlists of both blocks from their cells (`build/classe_base/classe_base.spice` and `build/classe_bypass/classe_bypass.spice`) and the decks of their rf, enable and powerdown benches. `signoff run` holds every binding row on those schematics at the three corners, with the pae row over 5 mismatch samples at typical, and plants `switch_half_width` and `c0_missing`. The blocks are not laid out yet. `make crossings` runs the three benches of both blocks at the corners and the five crossings (about 2 minutes on 8 cores) and writes `doc/cells/block_crossings.md`, and `make fault-figures` does the same in a copy of the project with each circuit fault planted (`doc/cells/block_faults.md`). The benches and their figures are described in `doc/cells/blocks.md`.
 
 Magic cannot extract the spirals, so `make all` also writes the own extracted netlist of each spiral cell (`make extract`, `build/<cell>/<cell>.extracted.spice`), which `signoff/classe_base.toml` names for sign-off. It is Magic's netlist of the cell without its spiral, written by `signoff extract`, with the spiral's instance, the resistance of its leads and its capacitance from the kit's Magic coefficients added. The spirals, their model and the extraction are described in `doc/cells/spirals.md`.

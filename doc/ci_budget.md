@@ -85,6 +85,20 @@ These changes are ordered by what they cost in accuracy:
 - Circuit faults at the typical corner only, which takes the RF bench from 14 to 10 runs per design.
 - Fewer transistor instances. Because the device models dominate (R3), merging the fingers pays off and thinning the RC network does not. One ng = 60 instance ran in about 1 s with Pout 0.9% below the extracted cell (R1, R2). A reduced switch model with the extracted wiring R and C lumped at its ports has not been run.
 
+## Block benches
+
+The rf, enable and powerdown benches of both blocks run in sign-off on the schematic (`doc/cells/blocks.md`), with the switch as one instance of 48 (base) or 30 (bypass) fingers. Run T1 timed one run of each bench at `slow_hot` with `taskset -c 7 signoff sim signoff/DESIGN.toml BENCH --corner slow_hot --samples 0` on the idle 8-core machine on 2026-12-25 at 09:28 UTC, which includes signoff's own work and the post script.
+
+| Bench | Simulated | classe_base (s) | classe_bypass (s) | `minutes` |
+|---|---|---|---|---|
+| rf | 138 periods (345 ns) | 8.4 | 7.4 | 2 |
+| enable | 424 periods (1.06 us) in `classe_base`, 425 in `classe_bypass` | 22.1 | 21.7 | 3 |
+| powerdown | 60 periods | 11.0 | 5.6 | 2 |
+
+Each design runs the rf bench 8 times (three corners and five samples), the enable and powerdown benches 3 times each, and each circuit fault rebuilds every cell with `make -B all` and runs the rf bench at the three corners. That is about 2.7 core-minutes of bench simulation per design before the faults (T1 times), against the 11 core-minutes that the budget above set for the switch alone. In run B1 (`signoff run` of both designs at once on 8 cores) the spec check took 51 s and the faults check 70 s of each design's 2 minutes.
+
+The extracted block will run its switch finger by finger, which R1 puts at about 35 times the schematic's time. If a whole run slowed by that factor, the enable bench alone would take about 13 minutes, so the next issue must measure it again and choose between the extracted switch and a reduced one.
+
 ## CI step times
 
 The times below are the step times that `.ci/run` printed at its end in run CI-1: commit bc8b55a on a clean clone, run on 2026-12-24 under `taskset -c 0,1` (two cores of the same machine) with an empty HOME. At this commit the sign-off step holds DRC, LVS, extraction and LEF of `classe_switch` and `classe_c0`, and the `guard_ring_cut` fault of each design. No bench runs yet.

@@ -1,0 +1,102 @@
+# Blocks on the schematic
+
+Both amplifiers are written as block netlists from their cells, and `signoff run` holds every binding row on them at the three corners. The blocks are not laid out yet, so each row passes as the item ROW/schematic and stays in `signoff/pending` as a row without a layout.
+
+## Netlists
+
+`welgen.blocks.block.Block` writes a block's subcircuit from instances of its cells. It holds no device of its own, and the cells' own files hold their subcircuits, so `make` writes `build/classe_base/classe_base.spice` and `build/classe_bypass/classe_bypass.spice` beside the cells. The ports are those of the README's port table (`rfin en vlo rfout vdd vss`).
+
+| Instance | Cell (base) | Cell (bypass) | Nets (base) | Nets (bypass) |
+|---|---|---|---|---|
+| `Xsw` | `classe_switch` | `bypass_switch` | d g vss | d g vss |
+| `Xl0` | `classe_l0` | `bypass_l0` | vdd d vss | vdd d vss |
+| `Xc0` | `classe_c0` | `bypass_c0` | d vss | d vss |
+| `Xc1` | `classe_c1` | `bypass_c1` | d x | d x |
+| `Xc2` | `classe_c2` | `bypass_c2` | x vss | x vss |
+| `Xl1` | `classe_l1` | `bypass_l1` | x rfout vss | rfout trap vss |
+| `Xc3` | `classe_c3` | `bypass_c3` | rfout vss | x rfout |
+| `Xc4` | | `bypass_c4` | | trap vss |
+| `Xcc` | `classe_cc` | `bypass_cc` | g rfin | g rfin |
+| `Xrb` | `classe_rb` | `bypass_rb` | g bias vss | g bias vss |
+| `Xbias` | `classe_bias` | `bypass_bias` | en pd bias vss | en pd bias vss |
+| `Xclamp` | `classe_clamp` | `bypass_clamp` | g pd vss | g pd vss |
+| `Xinv` | `classe_inv` | `bypass_inv` | en pd vlo vss | en pd vlo vss |
+
+The spirals run through `models/inductor2.lib`, as everywhere else.
+
+## Benches
+
+`make decks` (part of `make all`) writes the decks under `benches/classe_base/` and `benches/classe_bypass/` from the cells with `welgen.benches.decks`, and a test holds the committed decks to the generator. Each deck instantiates the block as `Xdut`, drives `rfin` from a 50 ohm generator and loads `rfout` with 50 ohm. The post script `welgen.measure.block` reads the run's waves and prints the figures. It uses the same Pout, Pdc, envelope and time-constant code as the sizing bench (`welgen.measure.rf`), and it exits with an error when a run is void, so that the row fails.
+
+| Bench | Schedule | Figures |
+|---|---|---|
+| `rf` | en high from the operating point, the LO from 50 ohm, 30 periods and one gap to settle, then two windows of 10 periods a gap apart (a gap of 44 periods in both designs) | `pout_dbm` (400 MHz component), `h2_dbc`, `h3_dbc`, `pin_uw` (the generator), `pin_rfin_uw`, `pdc_uw` (vdd, en and vlo), `pae_pct`, `de_pct`, `vswitch_peak_v`, `turn_on_v`, the drifts, each device's margin to its card and `switch_vdb_v` |
+| `enable` | the LO from 5 ns, en rising at 20 ns and falling at 720 ns (722.5 ns in `classe_bypass`), the LO stopping 16 periods later, 300 ns more | `t90_ns`, `vswitch_peak_v` over the whole run, `tau_ns` (fitted to the gate's mean), the drifts, the device margins |
+| `powerdown` | en low, the operating point (rfin low), then the LO running for 60 periods with a charge counter on each pin | `idd_na` (the larger sum of magnitudes), each run's sum and pins, `gate_high_v`, the device margins |
+
+The gap is 1.6 times the estimated bias time constant at the slowest corner (bias resistor at its corner times the coupling MIM at its largest corner and the switch's gate), rounded up to whole periods. That estimate leaves out the bias cell's output resistance. It is 67.6 ns (base) and 67.9 ns (bypass) at `slow_hot`, where the enable runs fit 81.2 and 82.6 ns (B1), so the gap of 110 ns is 1.33 times the slower fit. en stays high for six gaps and two windows.
+
+The generator of the rf bench starts at the LO's mean for the operating point (a 1 ps step of `0.4 vlo` in series), so the coupling MIM starts at the charge that the LO leaves on it in steady state. From that start the gate's mean still moved by 0.63% over one gap after 30 periods, so the first gap is waited out as well. The settling rule then holds at every corner, crossing and sample, with at most 0.28% of drift.
+
+The powerdown bench's rfin-low figure is the operating point at the start of its transient, where the generator is at 0 V.
+
+## Runs
+
+| Run | What | Where |
+|---|---|---|
+| B0 | the first `signoff sim` of the bypass powerdown bench, with the clamp at 20 um: 597 nA at `slow_hot` (571 nA of it from vdd, gate up to 0.54 V) | this note |
+| B1 | `signoff run signoff/classe_base.toml` and `signoff/classe_bypass.toml`, with the bypass clamp at 30 um and the gap of 44 periods | `build/signoff/*/spec/table.md` |
+| B2 | `make crossings`: `signoff sim` of the three benches at the corners and the five crossings, both designs | `doc/cells/block_crossings.md` |
+| F1 | `make fault-figures`: B2 in a copy of the project with each circuit fault planted | `doc/cells/block_faults.md` |
+
+All were made on 2026-12-25 on the 8-core machine of `doc/ci_budget.md`, with signoff 1.6c and ngspice-45.
+
+## Results
+
+Every binding row holds on both schematics at the three corners (B1) and at the five crossings (B2). The tables of B2 are in `doc/cells/block_crossings.md`, and at the corners they agree with B1 to the digits below.
+
+| Figure | classe_base typical | slow_hot | fast_cold | classe_bypass typical | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|
+| Pout (dBm) | 1.10 | -1.65 | 3.37 | -1.07 | -3.60 | 0.869 |
+| PAE (%) | 35.39 | 23.25 | 47.49 | 35.51 | 23.68 | 47.04 |
+| Drain efficiency (%) | 46.88 | 36.02 | 58.04 | 46.98 | 35.67 | 58.38 |
+| Steady peak (V) | 0.834 | 0.654 | 1.04 | 0.812 | 0.643 | 1.02 |
+| t90 (ns) | 109.0 | 169.0 | 68.9 | 106.2 | 173.7 | 63.7 |
+| Power-down (nA) | 10.42 | 36.40 | 10.97 | 6.14 | 34.78 | 7.22 |
+| H2, H3 (dBc) | -14.7, -14.3 | -14.5, -15.0 | -14.3, -13.8 | -16.1, -13.6 | -14.6, -13.9 | -18.4, -13.8 |
+
+Over the 5 mismatch samples at typical the PAE is 35.39 to 35.50% in `classe_base` and 35.40 to 35.67% in `classe_bypass` (B1). The locked `pae` row with its samples is judged over those samples alone, so each design also carries our own row `pae_corners` with the same limit at the three corners.
+
+Our own rows `device_margin_rf`, `device_margin_enable` and `device_margin_powerdown` hold the least margin of every MOS device to its card (`soa_margin_v`, the switch's drain to bulk aside) at zero or more, so a device past its card fails the sign-off. The least margin is 0.053 V, the bypass clamp's gate to drain at `fast_hot_high` in the enable and powerdown benches (1.548 V against 1.6 V), and 0.089 V in `classe_base` there (B2). The switch's drain to bulk, printed apart as `switch_vdb_v`, reaches 1.04 V at `fast_cold`.
+
+The harmonics are printed only. The L1 and C3 match filters little, so H2 and H3 sit 14 to 18 dB under the fundamental, and no row bounds them.
+
+## The bypass clamp
+
+In run B0 the bypass powerdown bench drew 597 nA at `slow_hot` with the LO running. The clamp was 20 um for the 1.81 pF coupling MIM, because the rule (60 um per 4.38 pF) rounded 24.8 um to the nearest even finger count. The rule now rounds up, which leaves the base clamp at 40 um and draws the bypass clamp at 30 um. The bypass powerdown figure is then 34.8 nA at `slow_hot` and 85.9 nA at `fast_hot_low`, 14 nA under the row. The bypass point was chosen in run P6 with the 20 um clamp, and with 30 um it gives 23.60% at `slow_hot` on the sizing bench against the reported 23.71%.
+
+## Second simulations and hand calculations
+
+| Figure | This bench | Second simulation | Source of the second |
+|---|---|---|---|
+| Power-down, base (nA) | 10.42, 36.40, 10.97, 70.67 at typical, slow_hot, fast_cold, fast_hot_low | 10.49, 36.35, 10.98, 70.74 | the gate drive testbench, run D8 of `doc/cells/gate_drive.md` |
+| t90, base (ns) | 109.0, 169.0, 68.9 at typical, slow_hot, fast_cold | 111.5, 169.0, 69.0 | the enable runs of the sizing checks, run P6 (en 10 ns after the LO starts, the sizing bench's netlist) |
+| t90, bypass (ns) | 106.2, 173.7, 63.7 | 101.2, 161.2, 61.2 | run P6, with the 20 um clamp |
+| Pout, PAE at slow_hot, base | -1.65 dBm, 23.25% | -1.68 dBm, 23.04% | the sizing checks, run P6 |
+
+The review run of the stand-in `classe_base` gave 182.5, 107.5 and 57.5 ns at `slow_hot`, typical and `fast_cold`, for another design point, so its values are not ours. Its ordering over the corners is the same. It takes the first whole period whose peak reaches 90%, where our figure is the crossing time within that period, so the two readings differ by less than one period (2.5 ns).
+
+The post script's figures are held against hand calculations in `tests/test_measure_block.py`: Pout as the fundamental of a 0 to 1 V rectangular wave at duty 0.4 (5.642 dBm), the harmonics of a square wave (H3 at -9.54 dBc, no H2), t90 of an RC envelope (tau ln 10), Pin, Pdc, PAE and drain efficiency of known waves, and the powerdown sum with either run the larger.
+
+## Circuit faults
+
+Both faults are `[[fault]]` patches (`tests/faults/`) that change the sizing points, so the cells and the block netlist move together. The full tables at every corner and crossing are in `doc/cells/block_faults.md` (run F1).
+
+| Fault | Design | Row | Where | Faulty | Clean | Clean margin |
+|---|---|---|---|---|---|---|
+| `switch_half_width` | `classe_base` | `pae_corners` | slow_hot | 19.82% | 23.25% | 3.25 points |
+| `switch_half_width` | `classe_bypass` | `pout` | slow_hot | -5.81 dBm | -3.60 dBm | 0.40 dB |
+| `c0_missing` | `classe_base` | none | | PAE at least 22.58% at the corners (22.04% at slow_bcs) | 23.25% | |
+| `c0_missing` | `classe_bypass` | none | | PAE at least 23.61% at the corners | 23.68% | |
+
+In `classe_base` the half switch is caught at `slow_hot` by 0.18 points of PAE, and its Pout of -3.93 dBm misses the pout row by 0.07 dB. `c0_missing` is caught by no row in either design and stays a listed miss in `signoff/pending`. It costs `classe_base` at most 1.91 points of PAE (`fast_cold`) and 0.15 dB of Pout, and raises its peak by at most 0.04 V. In `classe_bypass` it moves PAE by at most 0.32 points. t90 moves by at most one period and the power-down current by at most 0.17 nA.
