@@ -101,3 +101,12 @@ def test_probe_names():
     assert decks.probe("rfout") == "rfout"
     assert decks.probe("g") == "xdut.g"
     assert math.isclose(decks.PERIOD, 2.5e-9)
+
+
+@pytest.mark.parametrize("name", sorted(DESIGNS))
+def test_the_gap_row_bounds_the_fitted_time_constant_by_the_decks_gap(name):
+    import tomllib
+    rows = {row["name"]: row for row in tomllib.loads(Path("signoff", f"{name}.toml").read_text())["spec"]}
+    gap = DESIGNS[name].gap(corners(name)) / F0
+    assert rows["rf_window_gap"]["figure"] == "enable.tau_ns"
+    assert rows["rf_window_gap"]["max"] == pytest.approx(gap * 1e9)

@@ -114,6 +114,24 @@ def test_rf_windows_are_the_first_and_last_periods():
         block.rf_figures(times, rf_waves(times), VDD, VLO, [SWITCH])
 
 
+@pytest.mark.parametrize("held, fails", [(1, False), (2, True)])
+def test_rf_needs_a_turn_on_edge_in_nine_of_ten_periods(held, fails):
+    # the gate rises through its middle once a period; held low for whole periods it does not
+    times = clock(100, 150)
+    waves = rf_waves(times)
+    phase = 2 * math.pi * F0 * times
+    waves["v(xdut.g)"] = 0.8 + 0.5 * np.sin(phase - 0.3)
+    # the same periods of both windows, so that the gate's mean agrees between them
+    for first in (100, 150 - MEASURED):
+        hold = (times >= (first + 3) * PERIOD) & (times < (first + 3 + held) * PERIOD)
+        waves["v(xdut.g)"][hold] = 0.3
+    if fails:
+        with pytest.raises(BenchError, match="8 turn-on edges"):
+            block.rf_figures(times, waves, VDD, VLO, [SWITCH])
+    else:
+        block.rf_figures(times, waves, VDD, VLO, [SWITCH])
+
+
 def test_rf_refuses_a_garbled_wave():
     times = clock(100, 150)
     waves = rf_waves(times)

@@ -34,7 +34,7 @@ The spirals run through `models/inductor2.lib`, as everywhere else.
 | `enable` | the LO from 5 ns, en rising at 20 ns and falling at 720 ns (722.5 ns in `classe_bypass`), the LO stopping 16 periods later, 300 ns more | `t90_ns`, `vswitch_peak_v` over the whole run, `tau_ns` (fitted to the gate's mean), the drifts, the device margins |
 | `powerdown` | en low, the operating point (rfin low), then the LO running for 60 periods with a charge counter on each pin | `idd_na` (the larger sum of magnitudes), each run's sum and pins, `gate_high_v`, the device margins |
 
-The gap is 1.6 times the estimated bias time constant at the slowest corner (bias resistor at its corner times the coupling MIM at its largest corner and the switch's gate), rounded up to whole periods. That estimate leaves out the bias cell's output resistance. It is 67.6 ns (base) and 67.9 ns (bypass) at `slow_hot`, where the enable runs fit 81.2 and 82.6 ns (B1), so the gap of 110 ns is 1.33 times the slower fit. en stays high for six gaps and two windows.
+The gap is 1.6 times the estimated bias time constant at the slowest corner (bias resistor at its corner times the coupling MIM at its largest corner and the switch's gate), rounded up to whole periods. That estimate leaves out the bias cell's output resistance. It is 67.6 ns (base) and 67.9 ns (bypass) at `slow_hot`, where the enable runs fit 81.2 and 82.6 ns (B1), so the gap of 110 ns is 1.33 times the slower fit. Our own row `rf_window_gap` holds the fitted time constant of every enable run (`enable.tau_ns`) at 110 ns or less, and a test holds its limit to the deck's gap. en stays high for six gaps and two windows.
 
 The generator of the rf bench starts at the LO's mean for the operating point (a 1 ps step of `0.4 vlo` in series), so the coupling MIM starts at the charge that the LO leaves on it in steady state. From that start the gate's mean still moved by 0.63% over one gap after 30 periods, so the first gap is waited out as well. The settling rule then holds at every corner, crossing and sample, with at most 0.28% of drift.
 
@@ -67,7 +67,7 @@ Every binding row holds on both schematics at the three corners (B1) and at the 
 
 Over the 5 mismatch samples at typical the PAE is 35.39 to 35.50% in `classe_base` and 35.40 to 35.67% in `classe_bypass` (B1). The locked `pae` row with its samples is judged over those samples alone, so each design also carries our own row `pae_corners` with the same limit at the three corners.
 
-Our own rows `device_margin_rf`, `device_margin_enable` and `device_margin_powerdown` hold the least margin of every MOS device to its card (`soa_margin_v`, the switch's drain to bulk aside) at zero or more, so a device past its card fails the sign-off. The least margin is 0.053 V, the bypass clamp's gate to drain at `fast_hot_high` in the enable and powerdown benches (1.548 V against 1.6 V), and 0.089 V in `classe_base` there (B2). The switch's drain to bulk, printed apart as `switch_vdb_v`, reaches 1.04 V at `fast_cold`.
+Our own rows `device_margin_rf`, `device_margin_enable` and `device_margin_powerdown` hold the least margin of every MOS device to its card (`soa_margin_v`, the switch's drain to bulk aside) at zero or more, so a device past its card fails the sign-off. They were added after B1, from the same benches, and first judged in run CI-14 of `doc/ci_budget.md`. The least margin is 0.053 V, the bypass clamp's gate to drain at `fast_hot_high` in the enable and powerdown benches (1.548 V against 1.6 V), and 0.089 V in `classe_base` there (B2). The switch's drain to bulk, printed apart as `switch_vdb_v`, reaches 1.04 V at `fast_cold`.
 
 The harmonics are printed only. The L1 and C3 match filters little, so H2 and H3 sit 14 to 18 dB under the fundamental, and no row bounds them.
 
