@@ -918,8 +918,8 @@ corners, with the pae row over 5 mismatch samples and both circuit faults as
    * - S3
      - The rf deck's first gap between its windows was 1.25 times an
        estimate of the bias time constant that leaves out the bias cell's
-       output resistance: 85 ns against 82.0 ns fitted on the bypass enable
-       run at ``slow_hot``.
+       output resistance: 85 ns against 82.6 ns fitted on the bypass enable
+       run at ``slow_hot`` (B1).
      - The margin is 1.6, so the gap is 44 periods (110 ns).
      - Run B1; ``test_rf_windows_are_a_time_constant_apart``.
    * - S4
@@ -938,6 +938,6 @@ corners, with the pae row over 5 mismatch samples and both circuit faults as
      - In ``classe_base`` the half switch leaves Pout at -3.93 dBm at
        ``slow_hot``, 0.07 dB over the pout row, so that row misses it.
      - The fault names ``pae_corners``, which it takes to 19.82%. The
-       bypass fault names pout (-5.82 dBm). ``c0_missing`` is caught by no
+       bypass fault names pout (-5.81 dBm). ``c0_missing`` is caught by no
        row and is listed in ``signoff/pending`` with its figures.
      - Runs B1 and F1.

@@ -40,8 +40,8 @@ def test_rf_windows_are_a_time_constant_apart(name):
     _, stop, start, _ = tran("\n".join(text))
     gap = design.gap(corners(name))
     assert gap * (1 / F0) >= decks.TAU_MARGIN * design.time_constant(corners(name))
-    # 1.21 times the estimate was fitted on the enable run of classe_bypass at slow_hot (run B1)
-    assert gap * (1 / F0) >= 1.25 * design.time_constant(corners(name))
+    # 1.22 times the estimate was fitted on the enable run of classe_bypass at slow_hot (run B1)
+    assert gap * (1 / F0) >= 1.3 * design.time_constant(corners(name))
     assert round(start * F0) == decks.SETTLE + gap
     assert round(stop * F0) == decks.SETTLE + 2 * gap + 2 * MEASURED
 

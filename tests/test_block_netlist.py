@@ -73,6 +73,21 @@ def test_devices_reach_inner_nets_by_path():
     assert found["xinv.xm2"].s == "vlo"
 
 
+class Inner:
+    """A cell whose device sits on a net of its own."""
+
+    name = "inner"
+    ports = ("a", "vss")
+
+    def spice(self):
+        return ".subckt inner a vss\nXM1 a n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n.ends inner\n"
+
+
+def test_devices_name_a_cells_inner_net_by_its_instance():
+    found = Block("b", (Instance("Xone", Inner(), ("out", "vss")),), ports=("out", "vss")).devices()
+    assert [(device.name, device.d, device.g, device.s) for device in found] == [("xone.xm1", "out", "xone.n1", "vss")]
+
+
 def test_block_refuses_a_wrong_net_count():
     switch = classe_base.CELLS["classe_switch"]
     with pytest.raises(CellError, match="gives 2 nets to the 3 ports"):

@@ -35,11 +35,11 @@ def rf_waves(times, amplitude=0.3, early_scale=1.0, gate_shift=0.0, first=None):
         "v(xdut.g)": gate,
         "v(rfout)": output,
         "v(gen)": rectangle(times, VLO, 0.4),
-        "v(rfin)": rectangle(times, VLO, 0.4),
+        "v(rfin)": rectangle(times, 0.5 * VLO, 0.4),
         "i(vdd)": np.full_like(times, -4e-3),
         "i(vgen)": -rectangle(times, 1e-3, 0.4),
         "i(ven)": np.full_like(times, -20e-6),
-        "i(vlo)": np.full_like(times, -1e-9),
+        "i(vlo)": np.full_like(times, -50e-6),
         "v(xdut.pd)": np.zeros_like(times),
     }
 
@@ -56,6 +56,10 @@ def test_rf_pout_of_a_rectangular_wave_is_its_fundamental():
     hand = 10 * math.log10(amplitude ** 2 / 100 / 1e-3)
     assert hand == pytest.approx(5.642, abs=1e-3)
     assert figures["pout_dbm"] == pytest.approx(hand, abs=0.01)
+    # the n-th harmonic goes as sin(n pi D) / n: H2 at sin(0.8 pi) / (2 sin(0.4 pi)), -10.2 dBc
+    # (the sampled edges take the duty about 0.001 short, 0.05 dB on H2; H4 would be -12.0 dBc)
+    assert figures["h2_dbc"] == pytest.approx(20 * math.log10(math.sin(0.8 * math.pi) / (2 * math.sin(0.4 * math.pi))),
+                                              abs=0.1)
 
 
 def test_rf_harmonics_of_a_square_wave():
@@ -72,9 +76,11 @@ def test_rf_powers_and_efficiencies_by_hand():
     times = clock(100, 150)
     figures, _ = block.rf_figures(times, rf_waves(times), VDD, VLO, [SWITCH])
     pout = 0.3 ** 2 / 100
+    # the generator delivers 1 mA at 1.2 V for 0.4 of a period, and rfin sees half that voltage
     pin = 0.4 * VLO * 1e-3
-    pdc = VDD * 4e-3 + VLO * 20e-6 + VLO * 1e-9
+    pdc = VDD * 4e-3 + VLO * 20e-6 + VLO * 50e-6
     assert figures["pin_uw"] == pytest.approx(1e6 * pin, rel=2e-3)
+    assert figures["pin_rfin_uw"] == pytest.approx(0.5e6 * pin, rel=2e-3)
     assert figures["pdc_uw"] == pytest.approx(1e6 * pdc, rel=1e-6)
     assert figures["pae_pct"] == pytest.approx(100 * (pout - pin) / pdc, rel=5e-3)
     assert figures["de_pct"] == pytest.approx(100 * pout / pdc, rel=1e-4)
@@ -96,7 +102,7 @@ def test_rf_output_power_settling_rule_at_one_percent(scale, void):
         block.rf_figures(times, waves, VDD, VLO, [SWITCH])
 
 
-@pytest.mark.parametrize("shift, void", [(-0.00799, False), (-0.00801, True), (0.00801, True)])
+@pytest.mark.parametrize("shift, void", [(-0.00799, False), (-0.00801, True), (0.00799, False), (0.00801, True)])
 def test_rf_gate_mean_settling_rule_at_one_percent(shift, void):
     times = clock(100, 150)
     waves = rf_waves(times, gate_shift=shift)
@@ -172,13 +178,14 @@ TAU_GATE = 30e-9
 RISE = 8 * PERIOD
 
 
-def enable_waves(times, fall, tau_out=TAU_OUT):
+def enable_waves(times, fall, tau_out=TAU_OUT, tau_gate=TAU_GATE, gate_start=0.0):
     after = np.clip(times - RISE, 0, None)
     high = (times >= RISE) & (times < fall)
     en = np.where(high, VLO, 0.0)
     envelope = np.where(times >= RISE, 1 - np.exp(-after / tau_out), 0.0) * np.where(times < fall, 1.0, 0.0)
     output = 0.4 * envelope * np.sin(2 * math.pi * F0 * times)
-    gate = 0.8 * np.where(times >= RISE, 1 - np.exp(-after / TAU_GATE), 0.0) + 0.3 * np.sin(2 * math.pi * F0 * times)
+    settling = np.where(times >= RISE, 1 - np.exp(-after / tau_gate), 0.0)
+    gate = gate_start + (0.8 - gate_start) * settling + 0.3 * np.sin(2 * math.pi * F0 * times)
     return {"v(en)": en, "v(rfout)": output, "v(xdut.g)": gate,
             "v(xdut.d)": 0.5 + 0.45 * envelope * np.cos(2 * math.pi * F0 * times), "v(xdut.pd)": VLO - en}
 
@@ -194,6 +201,108 @@ def test_enable_t90_of_an_rc_envelope():
     assert figures["tau_ns"] == pytest.approx(1e9 * TAU_GATE, rel=0.02)
     assert figures["en_high_ns"] == pytest.approx(1e9 * (250 * PERIOD - RISE), abs=0.01)
     assert figures["vswitch_peak_v"] == pytest.approx(0.95, abs=1e-3)
+
+
+# en falls at period 250, which the figures read 2.5 ps later, so their late window starts at period
+# 240. The steps below are placed there, and with a gate time constant of 12.5 periods the early
+# window ends 3 periods ahead of it.
+FALL = 250 * PERIOD
+LATE = 250 - MEASURED
+TAU_STEP = 12.5 * PERIOD
+
+
+@pytest.mark.parametrize("ratio, void", [(1 - 0.00495, False), (1 - 0.00505, True)])
+def test_enable_output_power_rule_between_windows_a_time_constant_apart(ratio, void):
+    # the output's peak steps up by 0.5% between the windows: 0.99% or 1.01% in power, while the
+    # envelope's own check of its last 20 periods sees 0.5%
+    times = clock(0, 300)
+    waves = enable_waves(times, FALL, tau_gate=TAU_STEP)
+    waves["v(rfout)"] = waves["v(rfout)"] * np.where(times < LATE * PERIOD, ratio, 1.0)
+    if void:
+        with pytest.raises(block.VoidRun, match="output power moves 1.0"):
+            block.enable_figures(times, waves, VLO, [SWITCH])
+    else:
+        figures, _ = block.enable_figures(times, waves, VLO, [SWITCH])
+        assert figures["pout_drift_pct"] == pytest.approx(100 * (1 - ratio ** 2), abs=0.002)
+
+
+@pytest.mark.parametrize("shift, void", [(-0.00792, False), (-0.00808, True)])
+def test_enable_gate_mean_rule_between_windows_a_time_constant_apart(shift, void):
+    # the gate starts 1.2 V under its final 0.8 V, so the fit's settled tail allows 12 mV, and a step
+    # of 7.92 or 8.08 mV is 0.99% or 1.01% of the final mean
+    times = clock(0, 300)
+    waves = enable_waves(times, FALL, tau_gate=TAU_STEP, gate_start=-0.4)
+    waves["v(xdut.g)"] = waves["v(xdut.g)"] + np.where(times < LATE * PERIOD, shift, 0.0)
+    if void:
+        with pytest.raises(block.VoidRun, match="gate's mean 1.0"):
+            block.enable_figures(times, waves, VLO, [SWITCH])
+    else:
+        block.enable_figures(times, waves, VLO, [SWITCH])
+
+
+def test_enable_windows_are_a_fitted_time_constant_apart():
+    # the output's peak creeps up by 0.042% a period: 1.09% in power over the 13 periods of the fitted
+    # time constant, where windows 10 periods apart would see 0.84%
+    times = clock(0, 300)
+    waves = enable_waves(times, FALL, tau_gate=TAU_STEP)
+    creep = 1 + 0.00042 * np.clip(times * F0 - 150, 0, None)
+    waves["v(rfout)"] = waves["v(rfout)"] * creep
+    with pytest.raises(block.VoidRun, match="over 13 periods"):
+        block.enable_figures(times, waves, VLO, [SWITCH])
+
+
+def test_enable_is_void_when_en_is_too_short_for_two_windows():
+    # the gate's 100 ns time constant asks 40 periods between the windows, and en is high for 46
+    times = clock(0, 200)
+    waves = enable_waves(times, 54 * PERIOD, tau_out=5e-9, tau_gate=100e-9)
+    gate = waves["v(xdut.g)"]
+    waves["v(xdut.g)"] = np.where(times < 54 * PERIOD, gate, gate[np.searchsorted(times, 54 * PERIOD) - 1])
+    with pytest.raises((block.VoidRun, BenchError), match="too short|not settled"):
+        block.enable_figures(times, waves, VLO, [SWITCH])
+
+
+def test_enable_peaks_are_over_the_whole_run():
+    # a drain spike 50 ns after en falls, and the clamp's gate to drain with it
+    times = clock(0, 300)
+    fall = 250 * PERIOD
+    waves = enable_waves(times, fall)
+    spike = np.abs(times - (fall + 50e-9)) < STEP / 2
+    waves["v(xdut.d)"] = np.where(spike, 1.9, waves["v(xdut.d)"])
+    waves["v(xdut.g)"] = np.where(spike, -0.35, waves["v(xdut.g)"])
+    figures, rows = block.enable_figures(times, waves, VLO, [SWITCH, CLAMP])
+    assert figures["vswitch_peak_v"] == pytest.approx(1.9)
+    worst = {(row.device, row.quantity): row for row in rows}
+    assert worst[("xclamp.xm1", "VGD")].time == pytest.approx(fall + 50e-9, abs=STEP)
+
+
+def test_enable_t90_runs_from_en_at_half_vlo():
+    # en ramping up over 8 ns crosses half vlo 4 ns later than a step does, and the output is the same
+    times = clock(0, 300)
+    stepped = enable_waves(times, FALL)
+    ramped = enable_waves(times, FALL)
+    ramp = 8e-9
+    ramped["v(en)"] = np.where(times < FALL, VLO * np.clip((times - RISE + STEP) / ramp, 0, 1), 0.0)
+    early, _ = block.enable_figures(times, stepped, VLO, [SWITCH])
+    late, _ = block.enable_figures(times, ramped, VLO, [SWITCH])
+    assert early["t90_ns"] - late["t90_ns"] == pytest.approx(1e9 * ramp / 2, abs=1e9 * STEP)
+
+
+@pytest.mark.parametrize("text", [None, "time v(en)\n0 0\n1e-12 nan\n"])
+def test_enable_command_fails_on_a_missing_or_garbled_wave(tmp_path, capsys, text):
+    if text is not None:
+        (tmp_path / "wave.txt").write_text(text)
+    assert block.main(["enable", "classe_base", "--folder", str(tmp_path), "--vlo", "1.2"]) == 1
+    assert "enable:" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value", ["abc", "0", "-1.2"])
+def test_command_fails_on_a_garbled_corner_value(tmp_path, capsys, monkeypatch, value):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.5")
+    monkeypatch.setenv("SIGNOFF_VLO", value)
+    times = clock(100, 150)
+    write(tmp_path, times, rf_waves(times), block.bench_devices(block.design_block("classe_base")))
+    assert block.main(["rf", "classe_base", "--folder", str(tmp_path)]) == 1
+    assert "SIGNOFF_VLO" in capsys.readouterr().err
 
 
 def test_enable_is_void_when_en_falls_before_the_output_settles():

@@ -23,7 +23,7 @@ COLUMNS = (
     ("vswitch_peak_v", "rf", "vswitch_peak", "Peak (V)"),
     ("vswitch_peak_v", "enable", "vswitch_peak_transient", "Peak while enabling (V)"),
     ("t90_ns", "enable", "enable_time", "t90 (ns)"),
-    ("tau_ns", "enable", None, "Bias time constant (ns)"),
+    ("tau_ns", "enable", "rf_window_gap", "Bias time constant (ns)"),
     ("idd_na", "powerdown", "powerdown_current", "Power-down (nA)"),
 )
 PRINTED = re.compile(r"^(\w+) = (\S+)$")

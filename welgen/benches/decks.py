@@ -27,7 +27,8 @@ LEAK_OPTIONS = ".options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-8 klu"
 SETTLE = 30                   # periods
 # The estimate of the bias time constant (bias resistor at its corner times the coupling MIM at its
 # largest corner and the switch's gate) leaves out the bias cell's output resistance, and the enable
-# runs fitted 1.19 (classe_base) and 1.21 (classe_bypass) times it at slow_hot, so the margin keeps
+# runs fitted 1.20 (classe_base) and 1.22 (classe_bypass) times it at slow_hot (run B1 of
+# doc/cells/blocks.md), so the margin keeps
 # the windows more than a fitted time constant apart.
 TAU_MARGIN = 1.6
 

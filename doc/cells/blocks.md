@@ -36,7 +36,7 @@ The spirals run through `models/inductor2.lib`, as everywhere else.
 
 The gap is 1.6 times the estimated bias time constant at the slowest corner (bias resistor at its corner times the coupling MIM at its largest corner and the switch's gate), rounded up to whole periods. That estimate leaves out the bias cell's output resistance. It is 67.6 ns (base) and 67.9 ns (bypass) at `slow_hot`, where the enable runs fit 81.2 and 82.6 ns (B1), so the gap of 110 ns is 1.33 times the slower fit. Our own row `rf_window_gap` holds the fitted time constant of every enable run (`enable.tau_ns`) at 110 ns or less, and a test holds its limit to the deck's gap. en stays high for six gaps and two windows.
 
-The generator of the rf bench starts at the LO's mean for the operating point (a 1 ps step of `0.4 vlo` in series), so the coupling MIM starts at the charge that the LO leaves on it in steady state. From that start the gate's mean still moved by 0.63% over one gap after 30 periods, so the first gap is waited out as well. The settling rule then holds at every corner, crossing and sample, with at most 0.28% of drift.
+The generator of the rf bench starts at the LO's mean for the operating point (a 1 ps step of `0.4 vlo` in series), so the coupling MIM starts at the charge that the LO leaves on it in steady state. From that start the gate's mean still moved by 0.63% over one gap after 30 periods, so the first gap is waited out as well. The settling rule then holds at every corner, crossing and sample, with at most 0.28% of drift (the largest `pout_drift_pct` or `gate_drift_pct` that the runs of B1 and B2 printed).
 
 The powerdown bench's rfin-low figure is the operating point at the start of its transient, where the generator is at 0 V.
 
@@ -48,6 +48,7 @@ The powerdown bench's rfin-low figure is the operating point at the start of its
 | B1 | `signoff run signoff/classe_base.toml` and `signoff/classe_bypass.toml`, with the bypass clamp at 30 um and the gap of 44 periods | `build/signoff/*/spec/table.md` |
 | B2 | `make crossings`: `signoff sim` of the three benches at the corners and the five crossings, both designs | `doc/cells/block_crossings.md` |
 | F1 | `make fault-figures`: B2 in a copy of the project with each circuit fault planted | `doc/cells/block_faults.md` |
+| B3 | `test_chosen_point_simulates_as_reported[classe_bypass]` of `tests/test_classe_blocks.py`, the sizing bench at the bypass point of run P6 with the 30 um clamp: 23.60% at `slow_hot` | this note |
 
 All were made on 2026-12-25 on the 8-core machine of `doc/ci_budget.md`, with signoff 1.6c and ngspice-45.
 
@@ -73,7 +74,7 @@ The harmonics are printed only. The L1 and C3 match filters little, so H2 and H3
 
 ## The bypass clamp
 
-In run B0 the bypass powerdown bench drew 597 nA at `slow_hot` with the LO running. The clamp was 20 um for the 1.81 pF coupling MIM, because the rule (60 um per 4.38 pF) rounded 24.8 um to the nearest even finger count. The rule now rounds up, which leaves the base clamp at 40 um and draws the bypass clamp at 30 um. The bypass powerdown figure is then 34.8 nA at `slow_hot` and 85.9 nA at `fast_hot_low`, 14 nA under the row. The bypass point was chosen in run P6 with the 20 um clamp, and with 30 um it gives 23.60% at `slow_hot` on the sizing bench against the reported 23.71%.
+In run B0 the bypass powerdown bench drew 597 nA at `slow_hot` with the LO running. The clamp was 20 um for the 1.81 pF coupling MIM, because the rule (60 um per 4.38 pF) rounded 24.8 um to the nearest even finger count. The rule now rounds up, which leaves the base clamp at 40 um and draws the bypass clamp at 30 um. The bypass powerdown figure is then 34.8 nA at `slow_hot` and 85.9 nA at `fast_hot_low`, 14 nA under the row. The bypass point was chosen in run P6 with the 20 um clamp, and with 30 um it gives 23.60% at `slow_hot` on the sizing bench against the reported 23.71% (B3).
 
 ## Second simulations and hand calculations
 
@@ -99,4 +100,4 @@ Both faults are `[[fault]]` patches (`tests/faults/`) that change the sizing poi
 | `c0_missing` | `classe_base` | none | | PAE at least 22.58% at the corners (22.04% at slow_bcs) | 23.25% | |
 | `c0_missing` | `classe_bypass` | none | | PAE at least 23.61% at the corners | 23.68% | |
 
-In `classe_base` the half switch is caught at `slow_hot` by 0.18 points of PAE, and its Pout of -3.93 dBm misses the pout row by 0.07 dB. `c0_missing` is caught by no row in either design and stays a listed miss in `signoff/pending`. It costs `classe_base` at most 1.91 points of PAE (`fast_cold`) and 0.15 dB of Pout, and raises its peak by at most 0.04 V. In `classe_bypass` it moves PAE by at most 0.32 points. t90 moves by at most one period and the power-down current by at most 0.17 nA.
+In `classe_base` the half switch is caught at `slow_hot` by 0.18 points of PAE. Its Pout of -3.93 dBm still meets the pout row by 0.07 dB, so that row cannot catch it. `c0_missing` is caught by no row in either design and stays a listed miss in `signoff/pending`. It costs `classe_base` at most 1.91 points of PAE (`fast_cold`) and 0.15 dB of Pout, and raises its peak by at most 0.04 V. In `classe_bypass` it moves PAE by at most 0.32 points. t90 moves by at most one period and the power-down current by at most 0.17 nA.
