@@ -226,7 +226,7 @@ def test_enable_output_power_rule_between_windows_a_time_constant_apart(ratio, v
         assert figures["pout_drift_pct"] == pytest.approx(100 * (1 - ratio ** 2), abs=0.002)
 
 
-@pytest.mark.parametrize("shift, void", [(-0.00792, False), (-0.00808, True)])
+@pytest.mark.parametrize("shift, void", [(-0.00792, False), (-0.00808, True), (0.00792, False), (0.00808, True)])
 def test_enable_gate_mean_rule_between_windows_a_time_constant_apart(shift, void):
     # the gate starts 1.2 V under its final 0.8 V, so the fit's settled tail allows 12 mV, and a step
     # of 7.92 or 8.08 mV is 0.99% or 1.01% of the final mean
@@ -295,14 +295,16 @@ def test_enable_command_fails_on_a_missing_or_garbled_wave(tmp_path, capsys, tex
     assert "enable:" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("variable", ["SIGNOFF_VDD", "SIGNOFF_VLO"])
 @pytest.mark.parametrize("value", ["abc", "0", "-1.2"])
-def test_command_fails_on_a_garbled_corner_value(tmp_path, capsys, monkeypatch, value):
+def test_command_fails_on_a_garbled_corner_value(tmp_path, capsys, monkeypatch, variable, value):
     monkeypatch.setenv("SIGNOFF_VDD", "0.5")
-    monkeypatch.setenv("SIGNOFF_VLO", value)
+    monkeypatch.setenv("SIGNOFF_VLO", "1.2")
+    monkeypatch.setenv(variable, value)
     times = clock(100, 150)
     write(tmp_path, times, rf_waves(times), block.bench_devices(block.design_block("classe_base")))
     assert block.main(["rf", "classe_base", "--folder", str(tmp_path)]) == 1
-    assert "SIGNOFF_VLO" in capsys.readouterr().err
+    assert variable in capsys.readouterr().err
 
 
 def test_enable_is_void_when_en_falls_before_the_output_settles():
