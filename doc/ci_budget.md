@@ -135,8 +135,8 @@ Run CI-12 is the same job at commit 4554071, with the sizing search's refusal to
 
 Run CI-13 is the same job at commit 3087a40, after the sizing again of issue 23 (every cell of both designs drawn at the points of run P6), on a clean clone under `taskset -c 6,7` with an empty HOME on 2026-12-25 from 08:04 UTC, while two sizing searches of our own strategy ran on the other six cores. Its step times were install 11 s, build 18 s, test 142 s, signoff 104 s and 276 s in all. The sizing searches (run P4, 89 minutes on 8 cores), their corner checks (run P6, 17 minutes), `make drive` (4 minutes 38 s) and `make drive-extracted` (17 minutes 58 s) are not part of CI.
 
-Run CI-14 is the same job at commit a3f161e, with both blocks' rf, enable and powerdown benches on the schematic in sign-off (three corners, five samples of the pae row and both circuit faults), on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25, started at 09:38 UTC. Its step times were install 6 s, build 17 s, test 160 s, signoff 387 s and 570 s in all. In each design's sign-off the spec check took 184 s (`classe_base`) and 166 s (`classe_bypass`), and the faults check 204 s and 213 s, with the two designs sharing the two cores.
+Run CI-14 is the same job at commit a3f161e, with both blocks' rf, enable and powerdown benches on the schematic in sign-off (three corners, five samples of the pae row and both circuit faults), on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25, started at 09:36 UTC. Its step times were install 6 s, build 17 s, test 160 s, signoff 387 s and 570 s in all. In each design's sign-off the spec check took 184 s (`classe_base`) and 166 s (`classe_bypass`), and the faults check 204 s and 213 s, with the two designs sharing the two cores.
 
-Run CI-15 is the same job at commit 209c4b4, with our own row `rf_window_gap` added, on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25, started at 09:50 UTC. Its step times were install 8 s, build 19 s, test 164 s, signoff 368 s and 559 s in all.
+Run CI-15 is the same job at commit 209c4b4, with our own row `rf_window_gap` added, on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25, started at 09:49 UTC. Its step times were install 8 s, build 19 s, test 164 s, signoff 368 s and 559 s in all.
 
-Run CI-16 is the same job at commit b2b25c3, after the closing review's tests of the post script, on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25, started at 10:17 UTC. Its step times were install 9 s, build 20 s, test 145 s, signoff 372 s and 546 s in all.
+Run CI-16 is the same job at commit b2b25c3, after the closing review's tests of the post script, on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25, started at 10:12 UTC. Its step times were install 9 s, build 20 s, test 145 s, signoff 372 s and 546 s in all.
