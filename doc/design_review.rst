@@ -926,7 +926,7 @@ corners, with the pae row over 5 mismatch samples and both circuit faults as
      - From the operating point the gate's mean still moved 0.63% over one
        gap after 30 periods, inside the settling rule but close to it.
      - The rf bench waits out one more gap before its first window.
-     - Run B1 (drifts in ``doc/cells/blocks.md``).
+     - Runs B0 and B1 (drifts in ``doc/cells/blocks.md``).
    * - S5
      - An operating point of the powerdown deck with its charge counters in
        place has a singular matrix at each counter node.

@@ -68,3 +68,18 @@ def test_table_refuses_a_missing_figure():
     del found["enable"]["slow_hot"]["t90_ns"]
     with pytest.raises(BenchError, match="no enable.t90_ns at slow_hot"):
         crossings.table("classe_base", found, CONDITIONS)
+
+
+def test_run_bench_refuses_a_run_without_its_post_log(tmp_path, monkeypatch):
+    import subprocess
+
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 1, "", "error"))
+    with pytest.raises(BenchError, match="left no run"):
+        crossings.run_bench("config.toml", "classe_base", "rf")
+    run = tmp_path / "build" / "signoff" / "classe_base.sim.rf" / "spec" / "rf" / "typical"
+    run.mkdir(parents=True)
+    with pytest.raises(BenchError, match="no post.log"):
+        crossings.run_bench("config.toml", "classe_base", "rf")
+    (run / "post.log").write_text("pout_dbm = -1.5\n")
+    assert crossings.run_bench("config.toml", "classe_base", "rf") == {"typical": {"pout_dbm": -1.5}}

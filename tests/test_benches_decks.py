@@ -90,10 +90,12 @@ def test_lo_pulse_is_high_for_the_duty_at_half_height():
     pulse = decks.lo_pulse().split("(")[1].rstrip(")").split()
     rise, fall, top, period = (float(word) for word in pulse[3:7])
     assert (top + (rise + fall) / 2) / period == pytest.approx(0.4)
-    corners_ = decks.lo_corners(2, 3)
-    times = [float(point.split()[0]) for point in corners_]
-    assert times == sorted(times)
+    # the enable deck's LO holds the same duty at half height, its level written as {vlo}
+    corners_ = decks.lo_corners(decks.periodic(2, 3, 0.4), "{vlo}")
+    times = [time for time, _ in corners_]
+    assert times == sorted(times) and [value for _, value in corners_][2:4] == ["{vlo}", "{vlo}"]
     assert (times[3] + times[4]) / 2 - (times[1] + times[2]) / 2 == pytest.approx(0.4 / F0)
+    assert "{vlo}" in decks.pwl("Vgen", "gen", corners_)[1]
 
 
 def test_probe_names():
@@ -110,3 +112,10 @@ def test_the_gap_row_bounds_the_fitted_time_constant_by_the_decks_gap(name):
     gap = DESIGNS[name].gap(corners(name)) / F0
     assert rows["rf_window_gap"]["figure"] == "enable.tau_ns"
     assert rows["rf_window_gap"]["max"] == pytest.approx(gap * 1e9)
+
+
+def test_check_finds_a_missing_deck(tmp_path, capsys):
+    assert decks.main(["--folder", str(tmp_path)]) == 0
+    (tmp_path / "classe_bypass" / "powerdown.sp").unlink()
+    assert decks.main(["--check", "--folder", str(tmp_path)]) == 1
+    assert "powerdown.sp" in capsys.readouterr().err

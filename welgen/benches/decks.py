@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from . import spec
+from .drive import lo_corners, periodic, pwl
 from .ngspice import number
 from ..blocks import classe_base, classe_bypass
 from ..measure.block import (COUNTER, ENABLE_COLUMNS, POWERDOWN_COLUMNS, RF_COLUMNS, SOURCES, bench_devices,
@@ -89,22 +90,6 @@ def lo_pulse(delay=0.0):
     return (f"pulse(0 {{vlo}} {number(delay)} {number(EDGE)} {number(EDGE)} {number(ON)} {number(PERIOD)})")
 
 
-def lo_corners(first, last):
-    """Corners of a piecewise-linear LO running from period first to period last, high at {vlo}."""
-    points = ["0 0"]
-    for index in range(first, last):
-        rise = index * PERIOD
-        points += [f"{number(rise)} 0", f"{number(rise + EDGE)} {{vlo}}", f"{number(rise + EDGE + ON)} {{vlo}}",
-                   f"{number(rise + 2 * EDGE + ON)} 0"]
-    return points
-
-
-def pwl(name, plus, minus, points):
-    lines = [f"{name} {plus} {minus} pwl("]
-    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
-    return lines + ["+ )"]
-
-
 def control(waves, file="wave.txt", before=(), after=()):
     return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
             *before, "run", "linearize " + " ".join(waves), f"wrdata {file} " + " ".join(waves), *after,
@@ -112,8 +97,6 @@ def control(waves, file="wave.txt", before=(), after=()):
 
 
 # BENCHES
-
-
 
 def rf_deck(design, corners):
     """en high, the coupling MIM at its steady charge, the LO running; two windows a gap apart.
@@ -136,8 +119,6 @@ def rf_deck(design, corners):
     return lines + control(columns(design, RF_COLUMNS))
 
 
-
-
 def enable_schedule(design, corners):
     """Periods of en rising, en falling, the LO stopping and the run's end."""
     high = math.ceil(SETTLE_TAUS * TAU_MARGIN * design.time_constant(corners) * F0) + 2 * MEASURED
@@ -148,14 +129,14 @@ def enable_schedule(design, corners):
 
 def enable_deck(design, corners):
     rise, fall, lo_stop, end = enable_schedule(design, corners)
-    en = ["0 0", f"{number(rise * PERIOD)} 0", f"{number(rise * PERIOD + EDGE)} {{vlo}}",
-          f"{number(fall * PERIOD)} {{vlo}}", f"{number(fall * PERIOD + EDGE)} 0"]
+    en = [(0.0, 0.0), (rise * PERIOD, 0.0), (rise * PERIOD + EDGE, "{vlo}"), (fall * PERIOD, "{vlo}"),
+          (fall * PERIOD + EDGE, 0.0)]
     lines = heading(design, "enable") + dut(design) + [
         "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vlo vlo 0 {vlo}",
         "", f"* EN RISES AT {rise} PERIODS AND FALLS AT {fall}",
-        *pwl("Ven", "en", "0", en),
+        *pwl("Ven", "en", en),
         "", f"* LO FROM 50 OHM, RUNNING FROM {LO_START} TO {lo_stop} PERIODS",
-        *pwl("Vgen", "gen", "0", lo_corners(LO_START, lo_stop)),
+        *pwl("Vgen", "gen", lo_corners(periodic(LO_START, lo_stop, DUTY), "{vlo}")),
         f"Rgen gen rfin {number(RLOAD)}",
         "", OPTIONS,
         f".tran {number(STEP)} {number(end * PERIOD)} 0 {number(STEP)}"]

@@ -279,8 +279,9 @@ def lo_corners(pulses, high):
 
 
 def pwl(name, plus, corners):
-    """A voltage source from (time, volt) corners, written eight pairs a line."""
-    pairs = [f"{number(time)} {number(value)}" for time, value in corners]
+    """A voltage source from (time, volt) corners, written eight pairs a line; a volt given as text, such as
+    {vlo}, is written as it stands."""
+    pairs = [f"{number(time)} {value if isinstance(value, str) else number(value)}" for time, value in corners]
     lines = [f"{name} {plus} 0 pwl("]
     lines += ["+ " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
     lines.append("+ )")

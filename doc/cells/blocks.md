@@ -36,7 +36,7 @@ The spirals run through `models/inductor2.lib`, as everywhere else.
 
 The gap is 1.6 times the estimated bias time constant at the slowest corner (bias resistor at its corner times the coupling MIM at its largest corner and the switch's gate), rounded up to whole periods. That estimate leaves out the bias cell's output resistance. It is 67.6 ns (base) and 67.9 ns (bypass) at `slow_hot`, where the enable runs fit 81.2 and 82.6 ns (B1), so the gap of 110 ns is 1.33 times the slower fit. Our own row `rf_window_gap` holds the fitted time constant of every enable run (`enable.tau_ns`) at 110 ns or less, and a test holds its limit to the deck's gap. en stays high for six gaps and two windows.
 
-The generator of the rf bench starts at the LO's mean for the operating point (a 1 ps step of `0.4 vlo` in series), so the coupling MIM starts at the charge that the LO leaves on it in steady state. From that start the gate's mean still moved by 0.63% over one gap after 30 periods, so the first gap is waited out as well. The settling rule then holds at every corner, crossing and sample, with at most 0.28% of drift (the largest `pout_drift_pct` or `gate_drift_pct` that the runs of B1 and B2 printed).
+The generator of the rf bench starts at the LO's mean for the operating point (a 1 ps step of `0.4 vlo` in series), so the coupling MIM starts at the charge that the LO leaves on it in steady state. From that start the gate's mean still moved by 0.63% over one gap after 30 periods (B0), so the first gap is waited out as well. The settling rule then holds at every corner, crossing and sample, with at most 0.28% of drift (the largest `pout_drift_pct` or `gate_drift_pct` that the runs of B1 and B2 printed).
 
 The powerdown bench's rfin-low figure is the operating point at the start of its transient, where the generator is at 0 V.
 
@@ -44,7 +44,7 @@ The powerdown bench's rfin-low figure is the operating point at the start of its
 
 | Run | What | Where |
 |---|---|---|
-| B0 | the first `signoff sim` of the bypass powerdown bench, with the clamp at 20 um: 597 nA at `slow_hot` (571 nA of it from vdd, gate up to 0.54 V) | this note |
+| B0 | the first `signoff sim` runs of the benches: the rf bench of `classe_base` with 30 periods to settle and one gap of 34 periods, whose gate's mean moved 0.63 to 0.65% between the windows at the three corners, and the bypass powerdown bench with the clamp at 20 um, 597 nA at `slow_hot` (571 nA of it from vdd, gate up to 0.54 V) | this note |
 | B1 | `signoff run signoff/classe_base.toml` and `signoff/classe_bypass.toml`, with the bypass clamp at 30 um and the gap of 44 periods | `build/signoff/*/spec/table.md` |
 | B2 | `make crossings`: `signoff sim` of the three benches at the corners and the five crossings, both designs | `doc/cells/block_crossings.md` |
 | F1 | `make fault-figures`: B2 in a copy of the project with each circuit fault planted | `doc/cells/block_faults.md` |
