@@ -23,11 +23,24 @@ def figures(pae=23.0, margins=(0.2, 0.1, 0.3)):
 def test_crossing_corners_take_their_familys_vlo_and_q():
     entries = tomllib.loads(crossings.crossing_corners("signoff/classe_base.limits.toml"))["corner"]
     by_name = {entry["name"]: entry for entry in entries}
-    assert sorted(by_name) == sorted(crossing[0] for crossing in crossings.CROSSINGS)
+    assert sorted(by_name) == sorted(crossing[0] for crossing in crossings.BLOCK_CROSSINGS)
     assert by_name["fast_hot_high"]["params"] == {"vlo": 1.32, "inductor_q": 8.8}
     assert by_name["fast_hot_low"]["params"] == {"vlo": 1.08, "inductor_q": 4.5}
+    assert by_name["fast_wcs"]["params"] == {"vlo": 1.32, "inductor_q": 8.8}
     assert "res" not in by_name["fast_hot_low"]
     assert (by_name["slow_bcs"]["process"], by_name["slow_bcs"]["cap"]) == ("ss", "bcs")
+
+
+def test_blocks_cross_fast_hot_transistors_with_wcs_passives_at_both_supplies():
+    """The largest coupling MIM beside the leakiest switch, which the gate drive's five crossings leave out."""
+    entries = tomllib.loads(crossings.crossing_corners("signoff/classe_bypass.limits.toml"))["corner"]
+    by_name = {entry["name"]: entry for entry in entries}
+    assert {name: (entry["process"], entry["temp"], entry["res"], entry["cap"], entry["vdd"], entry["params"])
+            for name, entry in by_name.items() if name.startswith("fast_hot_wcs")} == {
+        "fast_hot_wcs_high": ("ff", 85, "wcs", "wcs", 0.55, {"vlo": 1.32, "inductor_q": 4.5}),
+        "fast_hot_wcs_low": ("ff", 85, "wcs", "wcs", 0.45, {"vlo": 1.08, "inductor_q": 4.5}),
+    }
+    assert len(by_name) == len(crossings.CROSSINGS) + 2
 
 
 def test_printed_reads_name_equals_number():

@@ -1,4 +1,4 @@
-"""The blocks' rf, enable and powerdown benches at the corners and the five crossings, outside CI:
+"""The blocks' rf, enable and powerdown benches at the corners and the seven crossings, outside CI:
 python -m welgen.benches.crossings [--output FILE] [--label TEXT] [DESIGN ...]"""
 
 import argparse
@@ -27,17 +27,25 @@ COLUMNS = (
     ("idd_na", "powerdown", "powerdown_current", "Power-down (nA)"),
 )
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
+# The blocks' crossings: the gate drive testbench's five, and fast, hot transistors with the passives
+# at wcs, which put the largest coupling MIM beside the leakiest switch. Each takes vlo from the
+# corner whose supply it shares and inductor_q from the one named last (name, MOS, supply,
+# temperature, res, cap, vlo's corner, inductor_q's corner).
+BLOCK_CROSSINGS = tuple((*crossing, crossing[-1]) for crossing in CROSSINGS) + (
+    ("fast_hot_wcs_high", "ff", 0.55, 85, "wcs", "wcs", "fast_cold", "slow_hot"),
+    ("fast_hot_wcs_low", "ff", 0.45, 85, "wcs", "wcs", "slow_hot", "slow_hot"),
+)
 
 
 def crossing_corners(limits):
-    """[[corner]] entries of the five crossings, each with vlo and inductor_q of its family."""
+    """[[corner]] entries of the blocks' crossings, each with vlo and inductor_q of its corners."""
     corners = spec.corners(limits)
     lines = []
-    for name, process, vdd, temp, res, cap, family in CROSSINGS:
-        base = corners[family]
+    for name, process, vdd, temp, res, cap, supply, passives in BLOCK_CROSSINGS:
+        vlo, quality = corners[supply].vlo, corners[passives].inductor_q
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         lines += [f'res = "{res}"', f'cap = "{cap}"'] if res != "typ" else []
-        lines.append(f"params = {{vlo = {base.vlo}, inductor_q = {base.inductor_q}}}")
+        lines.append(f"params = {{vlo = {vlo}, inductor_q = {quality}}}")
     return "\n".join(lines) + "\n"
 
 
@@ -127,7 +135,7 @@ def main(arguments=None):
     parser.add_argument("--output", type=Path, help="markdown file for the tables")
     parser.add_argument("--label", default="", help="words for the tables' heading, such as the fault planted")
     options = parser.parse_args(arguments)
-    order = ["typical", "slow_hot", "fast_cold"] + [crossing[0] for crossing in CROSSINGS]
+    order = ["typical", "slow_hot", "fast_cold"] + [crossing[0] for crossing in BLOCK_CROSSINGS]
     lines = []
     try:
         for design in options.designs:

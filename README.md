@@ -134,6 +134,6 @@ The cells are drawn from the `classe_base` and `classe_bypass` points of the siz
 
 `make drive` runs the gate drive testbench (`welgen.benches.drive`) at the three corners and the five crossings, in every state of the interface and in the LO stops outside it, and the sizing bench with the ideal and the drawn drive, and writes `doc/cells/gate_drive_runs.md` (about 5 minutes on 6 workers). It fails when a device goes past the limits of its model card within the interface, or when the power-down current passes 100 nA. `make drive-extracted` runs it on the extracted gate drive cells.
 
-`make all` also writes the netlists of both blocks from their cells (`build/classe_base/classe_base.spice` and `build/classe_bypass/classe_bypass.spice`) and the decks of their rf, enable and powerdown benches. `signoff run` holds every binding row on those schematics at the three corners, with the pae row over 5 mismatch samples at typical, and plants `switch_half_width` and `c0_missing`. The blocks are not laid out yet. `make crossings` runs the three benches of both blocks at the corners and the five crossings (a few minutes on 8 cores) and writes `doc/cells/block_crossings.md`, and `make fault-figures` does the same in a copy of the project with each circuit fault planted (`doc/cells/block_faults.md`). The benches and their figures are described in `doc/cells/blocks.md`.
+`make all` also writes the netlists of both blocks from their cells (`build/classe_base/classe_base.spice` and `build/classe_bypass/classe_bypass.spice`) and the decks of their rf, enable and powerdown benches. `signoff run` holds every binding row on those schematics at the three corners, with the pae row over 5 mismatch samples at typical, and plants `switch_half_width` and `c0_missing`. The blocks are not laid out yet. `make crossings` runs the three benches of both blocks at the corners and seven crossings, the five of the gate drive testbench and fast, hot transistors with the passives at wcs at both supplies (8.5 minutes on 8 cores in run B4 of `doc/cells/blocks.md`, beside other runs) and writes `doc/cells/block_crossings.md`, and `make fault-figures` does the same in a copy of the project with each circuit fault planted (`doc/cells/block_faults.md`). The benches and their figures are described in `doc/cells/blocks.md`.
 
 Magic cannot extract the spirals, so `make all` also writes the own extracted netlist of each spiral cell (`make extract`, `build/<cell>/<cell>.extracted.spice`), which `signoff/classe_base.toml` names for sign-off. It is Magic's netlist of the cell without its spiral, written by `signoff extract`, with the spiral's instance, the resistance of its leads and its capacitance from the kit's Magic coefficients added. The spirals, their model and the extraction are described in `doc/cells/spirals.md`.

@@ -48,6 +48,7 @@ The powerdown bench's rfin-low figure is the operating point at the start of its
 | B1 | `signoff run signoff/classe_base.toml` and `signoff/classe_bypass.toml`, with the bypass clamp at 30 um and the gap of 44 periods | `build/signoff/*/spec/table.md` |
 | B2 | `make crossings`: `signoff sim` of the three benches at the corners and the five crossings, both designs | `doc/cells/block_crossings.md` |
 | F1 | `make fault-figures`: B2 in a copy of the project with each circuit fault planted | `doc/cells/block_faults.md` |
+| B4 | `make crossings` with the seven crossings of `welgen.benches.crossings` (the five of B2 and fast, hot transistors with the passives at wcs at both supplies), the bypass clamp at 30 um: `classe_bypass` draws 126.99 nA at `fast_hot_wcs_high` and 105.58 nA at `fast_hot_wcs_low` with en low | `doc/cells/block_crossings.md` |
 | B3 | `test_chosen_point_simulates_as_reported[classe_bypass]` of `tests/test_classe_blocks.py`, the sizing bench at the bypass point of run P6 with the 30 um clamp: 23.60% at `slow_hot` | this note |
 
 All were made on 2026-12-25 on the 8-core machine of `doc/ci_budget.md`, with signoff 1.6c and ngspice-45.
