@@ -141,7 +141,7 @@ drive-extracted: all
 	signoff extract signoff/classe_base.toml classe_bias classe_rb classe_clamp classe_inv classe_cc
 	$(PYTHON) -m welgen.benches.drive --workers 6 --extracted --output doc/cells/gate_drive_extracted.md
 
-# BLOCK BENCHES at the corners and the seven crossings, on the schematic (outside CI, a few minutes on 8 cores)
+# BLOCK BENCHES at the corners and the seven crossings, on the schematic (outside CI, about 8 minutes on 8 cores)
 .PHONY: crossings fault-figures
 crossings: all
 	$(PYTHON) -m welgen.benches.crossings --output doc/cells/block_crossings.md

@@ -901,10 +901,10 @@ corners, with the pae row over 5 mismatch samples and both circuit faults as
        ``classe_bypass`` asks to 20 um, and its block drew 597 nA with en
        low and the LO running at ``slow_hot`` (gate up to 0.54 V).
      - The rule rounds up to the next even finger count. The base clamp
-       stays 40 um and the bypass clamp is 30 um: 34.8 nA at ``slow_hot``
-       and 85.9 nA at ``fast_hot_low``. The bypass point of run P6 gives
-       23.60% at ``slow_hot`` on the sizing bench with it, against the
-       reported 23.71%.
+       stays 40 um and the bypass clamp was 30 um (row S7): 34.8 nA at
+       ``slow_hot`` and 85.9 nA at ``fast_hot_low``. The bypass point of
+       run P6 gives 23.60% at ``slow_hot`` on the sizing bench with it,
+       against the reported 23.71%.
      - Run B0, B1, B2; ``test_clamp_scales_with_the_coupling_mim`` (cases
        just under and over a pair), strict xfail of
        ``test_chosen_point_simulates_as_reported[classe_bypass]``.
@@ -941,3 +941,8 @@ corners, with the pae row over 5 mismatch samples and both circuit faults as
        bypass fault names pout (-5.81 dBm). ``c0_missing`` is caught by no
        row and is listed in ``signoff/pending`` with its figures.
      - Runs B1 and F1.
+   * - S7
+     - At ff, 85 C with wcs passives ``classe_bypass`` drew 127 nA in
+       power-down. Its 30 um clamp let the gate reach 0.35 V.
+     - Every clamp is at least 40 um, and the block draws 38.4 nA.
+     - Runs B4 to B6; ``test_clamp_keeps_its_least_width``.

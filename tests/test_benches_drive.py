@@ -5,7 +5,8 @@ import pytest
 
 from welgen.benches import drive
 from welgen.blocks import classe_base
-from welgen.blocks.gate_drive import (ClasseBias, ClasseClamp, bias_resistor, clamp, renamed, rppd_length)
+from welgen.blocks.gate_drive import (CLAMP_LEAST_UM, ClasseBias, ClasseClamp, bias_resistor, clamp, renamed,
+                                     rppd_length)
 from welgen.blocks.inverter import ClasseInverter
 from welgen.cell import SizeError
 from welgen.blocks.sizing import POINTS
@@ -20,16 +21,25 @@ COUPLING_PF = POINTS["classe_base"]["coupling"] * 1e12
 # CELL SIZES
 
 def test_clamp_scales_with_the_coupling_mim():
-    # 60 um for the 4.38 pF of the first point; the point of run P6 has 2.83 pF, so
-    # 2.83 x 60 / 4.38 = 38.8 um, the next even count of 5 um fingers up being 8 (40 um),
-    # and the 1.81 pF of classe_bypass asks 24.8 um, drawn as 6 fingers (30 um)
+    # 60 um for the 4.38 pF of the first point; over 40 um the clamp follows the MIM at
+    # 60 / 4.38 um per pF, up to the next even count of 5 um fingers
     assert clamp(4.38).width == 60.0
-    assert clamp(2.19).width == 30.0
+    assert clamp(2.92).width == 40.0                 # 40.0 um asked
+    assert clamp(2.93).width == 50.0                 # 40.1 um asked, the next pair up
+    assert clamp(3.65).width == 50.0                 # 50.0 um asked
+    assert clamp(3.66).width == 60.0                 # 50.1 um asked
+
+
+def test_clamp_keeps_its_least_width():
+    # the 2.83 pF of classe_base asks 38.8 um and the 1.81 pF of classe_bypass 24.8 um; both
+    # are drawn at the least width, 8 fingers of 5 um
+    assert CLAMP_LEAST_UM == 40.0
     assert clamp(COUPLING_PF).width == 40.0
-    assert clamp(1.81).width == 30.0
-    assert clamp(1.46).width == 20.0                 # 20.0 um asked, a whole pair
-    assert clamp(1.47).width == 30.0                 # 20.1 um asked
-    assert clamp(0.1).width == 10.0                  # never under one pair of fingers
+    assert clamp(1.81).width == 40.0
+    assert clamp(0.1).width == 40.0
+    assert clamp(1.81, finger_width=3.0).width == 42.0   # 13.3 fingers asked, 14 drawn
+    assert clamp(1.81, finger_width=0.15).width == 40.2  # 268 fingers; a floor of 39.9 um draws 266
+    assert clamp(2.94, finger_width=0.15).width == 40.5  # 40.27 um asked, the next pair up
 
 
 def test_clamp_width_in_whole_fingers():
@@ -367,7 +377,7 @@ def test_point_drive_scales_with_the_point():
     cells = drive.point_drive(point_amplifier())
     assert cells["classe_rb"].ohm() == pytest.approx(20e3, rel=1e-3)
     assert cells["classe_clamp"] == clamp(2.19)
-    assert cells["classe_clamp"].width == 30.0
+    assert cells["classe_clamp"].width == 40.0
     bias = cells["classe_bias"]
     assert (bias.feed_length, bias.feed_segments, bias.replica_fingers) == (6.0, 3, 6)
     assert cells["classe_inv"] == ClasseInverter()
@@ -395,7 +405,7 @@ def test_gate_cells_of_a_point_from_known_bias_points(tmp_path):
     assert list(gate.instances) == ["Xrb g bias 0 classe_rb", "Xbias en pd bias 0 classe_bias",
                                     "Xclamp g pd 0 classe_clamp", "Xinv en pd vlo 0 classe_inv"]
     assert [text.split()[1] for text in gate.subcircuits] == ["classe_rb", "classe_bias", "classe_clamp", "classe_inv"]
-    assert "sg13_lv_nmos w=30u l=0.13u ng=6" in gate.subcircuits[2]
+    assert "sg13_lv_nmos w=40u l=0.13u ng=8" in gate.subcircuits[2]
     load = bench.gate_load(cells["classe_cc"].capacitance_pf() * 1e-12, cells["classe_switch"].width)
     expected = max((cells["classe_rb"].ohm(found[name].res) + point.resistance) * load
                    for name, point in points.items())

@@ -72,7 +72,7 @@ def test_spirals_follow_the_chosen_point(design, field):
 
 @pytest.mark.parametrize("design", sorted(DESIGNS))
 def test_gate_drive_follows_the_chosen_point(design):
-    from welgen.blocks.gate_drive import CLAMP_UM_PER_PF, ClasseBias, ClasseClamp
+    from welgen.blocks.gate_drive import CLAMP_LEAST_UM, CLAMP_UM_PER_PF, ClasseBias, ClasseClamp
     from welgen.blocks.inverter import ClasseInverter
 
     point = sizing.POINTS[design]
@@ -83,10 +83,10 @@ def test_gate_drive_follows_the_chosen_point(design):
     assert resistor.ohm() == pytest.approx(point["bias_resistor"], rel=1e-3)
     assert f".subckt {prefix}_rb " in resistor.spice()
 
-    # the clamp scales with the coupling MIM, up to the next even finger count
+    # the clamp scales with the coupling MIM from its least width, up to the next even finger count
     fingers = clamp.width / clamp.finger_width
     assert fingers == round(fingers) and round(fingers) % 2 == 0
-    wanted = CLAMP_UM_PER_PF * point["coupling"] * 1e12
+    wanted = max(CLAMP_UM_PER_PF * point["coupling"] * 1e12, CLAMP_LEAST_UM)
     assert wanted <= clamp.width < wanted + 2 * clamp.finger_width
     if point.get("feed_segments"):
         assert (bias.feed_segments, bias.replica_fingers) == (point["feed_segments"], point["replica_fingers"])
@@ -234,10 +234,10 @@ def test_a_cell_of_the_other_design_under_the_same_name_is_refused():
     from welgen.cell import CellError
 
     layout = tech.new_layout()
-    classe_base.CELLS["classe_clamp"].draw(layout, top=True)
-    assert classe_bypass.CELLS["bypass_clamp"].width != classe_base.CELLS["classe_clamp"].width
+    classe_base.CELLS["classe_rb"].draw(layout, top=True)
+    assert classe_bypass.CELLS["bypass_rb"].ohm() != classe_base.CELLS["classe_rb"].ohm()
     with pytest.raises(CellError, match="cannot be drawn under the same name"):
-        dataclasses.replace(classe_bypass.CELLS["bypass_clamp"], name="classe_clamp").draw(layout, top=True)
+        dataclasses.replace(classe_bypass.CELLS["bypass_rb"], name="classe_rb").draw(layout, top=True)
 
 
 # A NEW POINT
@@ -304,10 +304,11 @@ def chosen(name):
     return amplifier
 
 
-# The clamp of classe_bypass was widened from 20 to 30 um after run P6, because its block's powerdown
-# bench drew 597 nA at slow_hot, so its reported figures are those of the 20 um clamp.
-WIDENED_CLAMP = pytest.mark.xfail(strict=True, reason="bypass clamp widened after run P6: 23.60% against the"
-                                                     " reported 23.71% at slow_hot")
+# The clamp of classe_bypass was widened from 20 to 40 um after run P6, because its block's powerdown
+# bench drew 597 nA at slow_hot with 20 um and 127 nA at fast_hot_wcs_high with 30 um, so its
+# reported figures are those of the 20 um clamp.
+WIDENED_CLAMP = pytest.mark.xfail(strict=True, reason="bypass clamp widened after run P6: 23.50% against the"
+                                                     " reported 23.71% at slow_hot (run B7)")
 
 
 @pytest.mark.parametrize("name", [name if name != "classe_bypass" else pytest.param(name, marks=WIDENED_CLAMP)
@@ -365,11 +366,11 @@ def test_clamp_without_a_coupling_mim_raises(coupling_pf):
         clamp(coupling_pf, name="bypass_clamp")
 
 
-def test_clamp_of_a_small_coupling_mim_keeps_two_fingers():
+def test_clamp_of_a_small_coupling_mim_keeps_the_least_width():
     from welgen.blocks.gate_drive import clamp
 
     drawn = clamp(0.01, name="bypass_clamp")
-    assert (drawn.name, drawn.width, drawn.finger_width) == ("bypass_clamp", 10.0, 5.0)
+    assert (drawn.name, drawn.width, drawn.finger_width) == ("bypass_clamp", 40.0, 5.0)
 
 
 def test_two_cells_of_one_name_raise():

@@ -41,8 +41,8 @@ def crossing_corners(limits):
     """[[corner]] entries of the blocks' crossings, each with vlo and inductor_q of its corners."""
     corners = spec.corners(limits)
     lines = []
-    for name, process, vdd, temp, res, cap, supply, passives in BLOCK_CROSSINGS:
-        vlo, quality = corners[supply].vlo, corners[passives].inductor_q
+    for name, process, vdd, temp, res, cap, vlo_corner, quality_corner in BLOCK_CROSSINGS:
+        vlo, quality = corners[vlo_corner].vlo, corners[quality_corner].inductor_q
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         lines += [f'res = "{res}"', f'cap = "{cap}"'] if res != "typ" else []
         lines.append(f"params = {{vlo = {vlo}, inductor_q = {quality}}}")

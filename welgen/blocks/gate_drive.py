@@ -13,10 +13,13 @@ from .bias_layout import CLEAR, STUB, WIRE, edges, vias
 
 RING_CLEARANCE = 1000         # device extent to the ring, dbu
 
-# Clamp width per pF of coupling MIM. 60 um of sg13_lv_nmos held the power-down current of the
-# 4.38 pF point to about 15 nA at every corner and crossing (doc/cells/gate_drive.md), and the
-# LO reaches the gate through the MIM, so the clamp scales with it.
+# Clamp width per pF of coupling MIM, from the 60 um that held the 4.38 pF point to about 15 nA
+# with en low (doc/cells/gate_drive.md)
 CLAMP_UM_PER_PF = 60.0 / 4.38
+# The LO's 50 ohm source bounds the edge current through any coupling MIM, so the gate's peak with
+# en low follows the clamp's on-resistance and a small MIM still needs a wide clamp (runs B4 to B6
+# of doc/cells/blocks.md).
+CLAMP_LEAST_UM = 40.0
 
 
 def renamed(lines, nets):
@@ -184,16 +187,17 @@ class ClasseClamp(Primitive):
 
 
 def clamp(coupling_pf, finger_width=5.0, name="classe_clamp"):
-    """The clamp for a coupling MIM, at the next even count of fingers up.
+    """The clamp for a coupling MIM, at least CLAMP_LEAST_UM, at the next even count of fingers up.
 
     Rounding to the nearest count drew 20 um for the 1.81 pF of classe_bypass, which let its
     gate reach 0.54 V with en low and the LO running at slow_hot and drew 597 nA (run B0 of
-    doc/ci_budget.md).
+    doc/cells/blocks.md).
     """
     need_length(name, "finger_width", finger_width)
     if not coupling_pf > 0:
         raise SizeError(f"{name}: a coupling MIM of {coupling_pf} pF needs no clamp")
-    fingers = 2 * max(1, math.ceil(CLAMP_UM_PER_PF * coupling_pf / finger_width / 2 - 1e-9))
+    asked = max(CLAMP_UM_PER_PF * coupling_pf, CLAMP_LEAST_UM)
+    fingers = 2 * math.ceil(asked / finger_width / 2 - 1e-9)
     return ClasseClamp(name=name, width=round(fingers * finger_width, 3), finger_width=finger_width)
 
 

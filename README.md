@@ -127,13 +127,13 @@ The first command writes `build/demo_c/demo_c.spice`, `.gds` and `.lef`. The las
 | `bypass_l1` | L1 of the trap, `inductor2` of 12 turns, w = 2.35 um, s = 2.1 um, d = 125.58 um, 35.48 nH, with a substrate tie | `la`, `lb`, `vss` |
 | `bypass_bias` | gate bias as `classe_bias`, with the point's feed of 18.1 kOhm (4 segments of 17.315 um) and replica of 4 fingers of 0.5 um | `en`, `pd`, `bias`, `vss` |
 | `bypass_rb` | bias resistor from the gate to `bias`, 3 `rppd` segments, 22.87 kOhm | `a`, `b`, `vss` |
-| `bypass_clamp` | gate clamp, `sg13_lv_nmos` of 30 um (6 fingers of 5 um), L = 0.13 um, gate on `pd` | `g`, `pd`, `vss` |
+| `bypass_clamp` | gate clamp, `sg13_lv_nmos` of 40 um (8 fingers of 5 um), L = 0.13 um, gate on `pd` | `g`, `pd`, `vss` |
 | `bypass_inv` | enable inverter on `vlo`, drawn as `classe_inv` | `en`, `pd`, `vlo`, `vss` |
 
-The cells are drawn from the `classe_base` and `classe_bypass` points of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (sections Search with the drawn gate drive, The gate's low level at every corner and Corner checks and the chosen points of `doc/study/classe.md`). Each point holds every check that the sizing can judge at the three corners and the five crossings on the schematic of the sizing bench (run P6 of the study note): `classe_base` at 23.04% PAE at `slow_hot` and 22.89% at least, `classe_bypass` at 23.71% and 23.46% with its clamp then at 20 um (30 um now, section The bypass clamp of `doc/cells/blocks.md`). The blocks' own benches hold every row on the schematic (`doc/cells/blocks.md`), but extraction is not in these figures, so the cells stay provisional until the blocks are signed off. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again: three seeds of each network with the `cma` package, 1000 runs each, with the drawn gate drive of each point, the LO straight to the coupling MIM, and the network's element values free between bounds from the circuit. Run P4 of the study note ran the searches in 89 minutes on 8 cores, and run P6 the corner checks in 17 minutes. `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).
+The cells are drawn from the `classe_base` and `classe_bypass` points of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (sections Search with the drawn gate drive, The gate's low level at every corner and Corner checks and the chosen points of `doc/study/classe.md`). Each point holds every check that the sizing can judge at the three corners and the five crossings on the schematic of the sizing bench (run P6 of the study note): `classe_base` at 23.04% PAE at `slow_hot` and 22.89% at least, `classe_bypass` at 23.71% and 23.46% with its clamp then at 20 um (40 um now, section The bypass clamp of `doc/cells/blocks.md`). The blocks' own benches hold every row on the schematic (`doc/cells/blocks.md`), but extraction is not in these figures, so the cells stay provisional until the blocks are signed off. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again: three seeds of each network with the `cma` package, 1000 runs each, with the drawn gate drive of each point, the LO straight to the coupling MIM, and the network's element values free between bounds from the circuit. Run P4 of the study note ran the searches in 89 minutes on 8 cores, and run P6 the corner checks in 17 minutes. `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).
 
 `make drive` runs the gate drive testbench (`welgen.benches.drive`) at the three corners and the five crossings, in every state of the interface and in the LO stops outside it, and the sizing bench with the ideal and the drawn drive, and writes `doc/cells/gate_drive_runs.md` (about 5 minutes on 6 workers). It fails when a device goes past the limits of its model card within the interface, or when the power-down current passes 100 nA. `make drive-extracted` runs it on the extracted gate drive cells.
 
-`make all` also writes the netlists of both blocks from their cells (`build/classe_base/classe_base.spice` and `build/classe_bypass/classe_bypass.spice`) and the decks of their rf, enable and powerdown benches. `signoff run` holds every binding row on those schematics at the three corners, with the pae row over 5 mismatch samples at typical, and plants `switch_half_width` and `c0_missing`. The blocks are not laid out yet. `make crossings` runs the three benches of both blocks at the corners and seven crossings, the five of the gate drive testbench and fast, hot transistors with the passives at wcs at both supplies (8.5 minutes on 8 cores in run B4 of `doc/cells/blocks.md`, beside other runs) and writes `doc/cells/block_crossings.md`, and `make fault-figures` does the same in a copy of the project with each circuit fault planted (`doc/cells/block_faults.md`). The benches and their figures are described in `doc/cells/blocks.md`.
+`make all` also writes the netlists of both blocks from their cells (`build/classe_base/classe_base.spice` and `build/classe_bypass/classe_bypass.spice`) and the decks of their rf, enable and powerdown benches. `signoff run` holds every binding row on those schematics at the three corners, with the pae row over 5 mismatch samples at typical, and plants `switch_half_width` and `c0_missing`. The blocks are not laid out yet. `make crossings` runs the three benches of both blocks at the corners and seven crossings, the five of the gate drive testbench and fast, hot transistors with the passives at wcs at both supplies (about 8 minutes on 8 cores, runs B4 and B6 of `doc/cells/blocks.md`) and writes `doc/cells/block_crossings.md`, and `make fault-figures` does the same in a copy of the project with each circuit fault planted (`doc/cells/block_faults.md`). The benches and their figures are described in `doc/cells/blocks.md`.
 
 Magic cannot extract the spirals, so `make all` also writes the own extracted netlist of each spiral cell (`make extract`, `build/<cell>/<cell>.extracted.spice`), which `signoff/classe_base.toml` names for sign-off. It is Magic's netlist of the cell without its spiral, written by `signoff extract`, with the spiral's instance, the resistance of its leads and its capacitance from the kit's Magic coefficients added. The spirals, their model and the extraction are described in `doc/cells/spirals.md`.

@@ -140,3 +140,5 @@ Run CI-14 is the same job at commit a3f161e, with both blocks' rf, enable and po
 Run CI-15 is the same job at commit 209c4b4, with our own row `rf_window_gap` added, on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25, started at 09:49 UTC. Its step times were install 8 s, build 19 s, test 164 s, signoff 368 s and 559 s in all.
 
 Run CI-16 is the same job at commit b2b25c3, after the closing review's tests of the post script, on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25, started at 10:12 UTC. Its step times were install 9 s, build 20 s, test 145 s, signoff 372 s and 546 s in all.
+
+Run CI-18 is the same job at commit 56c4687, the first version of the commit that brought the 40 um bypass clamp (amended after a review), on a clean clone under `taskset -c 0,1` with an empty HOME on 2026-12-25, started at 20:41 UTC on the 8-core machine that started this session, while other runs of ours used the other six cores. Its step times were install 18 s, build 38 s, test 493 s, signoff 965 s and 1514 s in all, against 567 s at a7ea02a in the previous session. The job is the same but for two test cases, so the machine is slower. The rf bench of `classe_base` at `slow_hot` took 16.4 s on a core of its own (8.4 s in run T1), and `make test` took 478 s with no other run on the machine. At this speed the job uses 25 of its 60 minutes with both blocks on the schematic.

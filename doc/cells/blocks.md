@@ -36,7 +36,7 @@ The spirals run through `models/inductor2.lib`, as everywhere else.
 
 The gap is 1.6 times the estimated bias time constant at the slowest corner (bias resistor at its corner times the coupling MIM at its largest corner and the switch's gate), rounded up to whole periods. That estimate leaves out the bias cell's output resistance. It is 67.6 ns (base) and 67.9 ns (bypass) at `slow_hot`, where the enable runs fit 81.2 and 82.6 ns (B1), so the gap of 110 ns is 1.33 times the slower fit. Our own row `rf_window_gap` holds the fitted time constant of every enable run (`enable.tau_ns`) at 110 ns or less, and a test holds its limit to the deck's gap. en stays high for six gaps and two windows.
 
-The generator of the rf bench starts at the LO's mean for the operating point (a 1 ps step of `0.4 vlo` in series), so the coupling MIM starts at the charge that the LO leaves on it in steady state. From that start the gate's mean still moved by 0.63% over one gap after 30 periods (B0), so the first gap is waited out as well. The settling rule then holds at every corner, crossing and sample, with at most 0.28% of drift (the largest `pout_drift_pct` or `gate_drift_pct` that the runs of B1 and B2 printed).
+The generator of the rf bench starts at the LO's mean for the operating point (a 1 ps step of `0.4 vlo` in series), so the coupling MIM starts at the charge that the LO leaves on it in steady state. From that start the gate's mean still moved by 0.63% over one gap after 30 periods (B0), so the first gap is waited out as well. The settling rule then holds at every corner, crossing and sample, with at most 0.28% of drift (the largest `pout_drift_pct` or `gate_drift_pct` that the runs of B1, B2, B6 and B9 printed).
 
 The powerdown bench's rfin-low figure is the operating point at the start of its transient, where the generator is at 0 V.
 
@@ -46,36 +46,59 @@ The powerdown bench's rfin-low figure is the operating point at the start of its
 |---|---|---|
 | B0 | the first `signoff sim` runs of the benches: the rf bench of `classe_base` with 30 periods to settle and one gap of 34 periods, whose gate's mean moved 0.63 to 0.65% between the windows at the three corners, and the bypass powerdown bench with the clamp at 20 um, 597 nA at `slow_hot` (571 nA of it from vdd, gate up to 0.54 V) | this note |
 | B1 | `signoff run signoff/classe_base.toml` and `signoff/classe_bypass.toml`, with the bypass clamp at 30 um and the gap of 44 periods | `build/signoff/*/spec/table.md` |
-| B2 | `make crossings`: `signoff sim` of the three benches at the corners and the five crossings, both designs | `doc/cells/block_crossings.md` |
-| F1 | `make fault-figures`: B2 in a copy of the project with each circuit fault planted | `doc/cells/block_faults.md` |
-| B4 | `make crossings` with the seven crossings of `welgen.benches.crossings` (the five of B2 and fast, hot transistors with the passives at wcs at both supplies), the bypass clamp at 30 um: `classe_bypass` draws 126.99 nA at `fast_hot_wcs_high` and 105.58 nA at `fast_hot_wcs_low` with en low | `doc/cells/block_crossings.md` |
+| B2 | `make crossings`: `signoff sim` of the three benches at the corners and the five crossings, both designs | `doc/cells/block_crossings.md` at a7ea02a |
+| F1 | `make fault-figures`: B2 in a copy of the project with each circuit fault planted | `doc/cells/block_faults.md` at a7ea02a |
 | B3 | `test_chosen_point_simulates_as_reported[classe_bypass]` of `tests/test_classe_blocks.py`, the sizing bench at the bypass point of run P6 with the 30 um clamp: 23.60% at `slow_hot` | this note |
+| B4 | `make crossings` with the seven crossings of `welgen.benches.crossings` (the five of B2 and fast, hot transistors with the passives at wcs at both supplies), the bypass clamp at 30 um: `classe_bypass` draws 126.99 nA at `fast_hot_wcs_high` and 105.58 nA at `fast_hot_wcs_low` with en low (8 min 32 s on 8 cores, beside the runs of B5) | `doc/cells/block_crossings.md` at 7fe5873 |
+| B5 | `signoff sim` of the three benches of `classe_bypass` at the corners and the seven crossings, with the clamp's netlist at 40, 50 and 60 um (and of `classe_base` with 50 and 60 um, which gave at most 46.36 and 37.65 nA with en low and 23.17 and 23.10% at `slow_hot`) | section The bypass clamp |
+| B6 | `make crossings` with the clamp rule's least width of 40 um, both designs (8 min 9 s on 8 cores, beside the extraction runs of B8) | `doc/cells/block_crossings.md` |
+| B7 | B3 with the 40 um clamp: 23.50% at `slow_hot` | this note |
+| B8 | `signoff extract` of every cell of both blocks but the spirals, then their powerdown benches at the corners and the seven crossings and the bypass rf bench at `slow_hot` with those netlists (the spirals from their schematics; `patience = 5` for the base runs, which passed the bench's 2 minutes on the loaded machine): with en low at most 34.30 nA in `classe_bypass` and 72.27 nA in `classe_base`, both at `fast_hot_wcs_high`, and least device margins 0.083 and 0.064 V there; bypass Pout -3.68 dBm and PAE 24.22% at `slow_hot` | this note |
+| B9 | `signoff run signoff/classe_bypass.toml` with the 40 um clamp | `build/signoff/classe_bypass/spec/table.md` |
+| B10 | `signoff sim` of the powerdown bench with the 5 fixed-seed mismatch samples at `fast_hot_wcs_high`, `fast_hot_wcs_low`, `fast_hot_high` and `fast_hot_low` on both schematics, and at `fast_hot_wcs_high` with the base cells extracted as in B8: `classe_base` gives 85.09 to 101.39 nA at `fast_hot_wcs_high` on the schematic (two samples over the row, 100.66 and 101.39 nA) and 72.62 to 74.68 nA with its cells extracted; `classe_bypass` at most 42.91 nA | this note |
+| B11 | ngspice operating point of one `sg13_lv_nmos` of 40 um (8 fingers), L = 0.13 um, from the kit's `mos_ff` section at 85 C, with 1.32 V on its gate and 50 mV from drain to source: 16.34 ohm | this note |
+| F2 | `make fault-figures` with the 40 um bypass clamp: B6 with each circuit fault planted | `doc/cells/block_faults.md` |
 
 All were made on 2026-12-25 on the 8-core machine of `doc/ci_budget.md`, with signoff 1.6c and ngspice-45.
 
 ## Results
 
-Every binding row holds on both schematics at the three corners (B1) and at the five crossings (B2). The tables of B2 are in `doc/cells/block_crossings.md`, and at the corners they agree with B1 to the digits below.
+Every binding row holds on both schematics at the three corners (B1 for `classe_base`, B9 for `classe_bypass`) and at the seven crossings (B6). The tables of B6 are in `doc/cells/block_crossings.md`, and at the corners they agree with B1 and B9 to the digits below.
 
 | Figure | classe_base typical | slow_hot | fast_cold | classe_bypass typical | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
-| Pout (dBm) | 1.10 | -1.65 | 3.37 | -1.07 | -3.60 | 0.869 |
-| PAE (%) | 35.39 | 23.25 | 47.49 | 35.51 | 23.68 | 47.04 |
-| Drain efficiency (%) | 46.88 | 36.02 | 58.04 | 46.98 | 35.67 | 58.38 |
+| Pout (dBm) | 1.10 | -1.65 | 3.37 | -1.08 | -3.61 | 0.867 |
+| PAE (%) | 35.39 | 23.25 | 47.49 | 35.43 | 23.57 | 46.97 |
+| Drain efficiency (%) | 46.88 | 36.02 | 58.04 | 46.96 | 35.65 | 58.37 |
 | Steady peak (V) | 0.834 | 0.654 | 1.04 | 0.812 | 0.643 | 1.02 |
-| t90 (ns) | 109.0 | 169.0 | 68.9 | 106.2 | 173.7 | 63.7 |
-| Power-down (nA) | 10.42 | 36.40 | 10.97 | 6.14 | 34.78 | 7.22 |
+| t90 (ns) | 109.0 | 169.0 | 68.9 | 108.7 | 173.7 | 63.7 |
+| Power-down (nA) | 10.42 | 36.40 | 10.97 | 3.67 | 8.64 | 7.99 |
 | H2, H3 (dBc) | -14.7, -14.3 | -14.5, -15.0 | -14.3, -13.8 | -16.1, -13.6 | -14.6, -13.9 | -18.4, -13.8 |
 
-Over the 5 mismatch samples at typical the PAE is 35.39 to 35.50% in `classe_base` and 35.40 to 35.67% in `classe_bypass` (B1). The locked `pae` row with its samples is judged over those samples alone, so each design also carries our own row `pae_corners` with the same limit at the three corners.
+Over the 5 mismatch samples at typical the PAE is 35.39 to 35.50% in `classe_base` (B1) and 35.32 to 35.59% in `classe_bypass` (B9). The locked `pae` row with its samples is judged over those samples alone, so each design also carries our own row `pae_corners` with the same limit at the three corners.
 
-Our own rows `device_margin_rf`, `device_margin_enable` and `device_margin_powerdown` hold the least margin of every MOS device to its card (`soa_margin_v`, the switch's drain to bulk aside) at zero or more, so a device past its card fails the sign-off. They were added after B1, from the same benches, and first judged in run CI-14 of `doc/ci_budget.md`. The least margin is 0.053 V, the bypass clamp's gate to drain at `fast_hot_high` in the enable and powerdown benches (1.548 V against 1.6 V), and 0.089 V in `classe_base` there (B2). The switch's drain to bulk, printed apart as `switch_vdb_v`, reaches 1.04 V at `fast_cold`.
+Our own rows `device_margin_rf`, `device_margin_enable` and `device_margin_powerdown` hold the least margin of every MOS device to its card (`soa_margin_v`, the switch's drain to bulk aside) at zero or more, so a device past its card fails the sign-off. They were added after B1, from the same benches, and first judged in run CI-14 of `doc/ci_budget.md`. The least margin is 0.078 V, the bypass inverter's gate to drain as en rises at `fast_hot_high` (1.522 V against 1.6 V), and 0.081 V in `classe_base`, its clamp's gate to drain at `fast_hot_wcs_high` (B6). The switch's drain to bulk, printed apart as `switch_vdb_v`, reaches 1.04 V at `fast_cold`.
 
 The harmonics are printed only. The L1 and C3 match filters little, so H2 and H3 sit 14 to 18 dB under the fundamental, and no row bounds them.
 
 ## The bypass clamp
 
-In run B0 the bypass powerdown bench drew 597 nA at `slow_hot` with the LO running. The clamp was 20 um for the 1.81 pF coupling MIM, because the rule (60 um per 4.38 pF) rounded 24.8 um to the nearest even finger count. The rule now rounds up, which leaves the base clamp at 40 um and draws the bypass clamp at 30 um. The bypass powerdown figure is then 34.8 nA at `slow_hot` and 85.9 nA at `fast_hot_low`, 14 nA under the row. The bypass point was chosen in run P6 with the 20 um clamp, and with 30 um it gives 23.60% at `slow_hot` on the sizing bench against the reported 23.71% (B3).
+In run B0 the bypass powerdown bench drew 597 nA at `slow_hot` with the LO running and a 20 um clamp, which the rule (60 um per 4.38 pF) had rounded from 24.8 um to the nearest even finger count. The rule now rounds up and draws every clamp at least 40 um (`CLAMP_LEAST_UM` in `welgen/blocks/gate_drive.py`). The LO's 50 ohm source bounds the edge current through the coupling MIM under vlo / 50 ohm for any MIM, so the gate's peak with en low follows the clamp's on-resistance more than the MIM. At `fast_hot_wcs_high` the 40 um clamps of both blocks hold their gates to 0.274 V (bypass, 1.81 pF) and 0.291 V (base, 2.83 pF), as `gate_high_v` in the powerdown runs of B6.
+
+With 30 um `classe_bypass` drew 126.99 nA at `fast_hot_wcs_high` and 105.58 nA at `fast_hot_wcs_low` (B4), where the passives at wcs put the largest coupling MIM beside the leakiest switch. Runs B5 took the bypass clamp to 40, 50 and 60 um at the corners and the seven crossings:
+
+| Bypass clamp | Power-down at `fast_hot_wcs_high` | Gate's peak there | Pout at `slow_hot` | PAE at `slow_hot` | Least device margin | Run |
+|---|---|---|---|---|---|---|
+| 30 um | 126.99 nA | 0.351 V | -3.60 dBm | 23.68% | 0.040 V, the clamp at `fast_hot_wcs_high` (en low) | B4 |
+| 40 um | 38.41 nA | 0.274 V | -3.61 dBm | 23.57% | 0.078 V, the inverter at `fast_hot_high` (en rising) | B5, B6 |
+| 50 um | 29.21 nA | 0.226 V | -3.62 dBm | 23.46% | 0.047 V, the inverter at `fast_hot_high` (en rising) | B5 |
+| 60 um | 29.32 nA | 0.192 V | -3.62 dBm | 23.35% | 0.025 V, the inverter at `fast_hot_high` (en rising) | B5 |
+
+The gate's peaks agree with that reading. An operating point of the clamp at ff and 85 C with 1.32 V on its gate and 50 mV across gives 654 ohm um over its width (B11), so the peaks ask 16.1 to 17.6 mA through the bypass clamp at every width in the table and 17.8 mA through the base clamp (0.291 V at 40 um). That is about two thirds of vlo / 50 ohm (26.4 mA), because the 50 ps edge is shorter than 50 ohm times the coupling MIM (90 ps for 1.81 pF, 141 ps for 2.83 pF).
+
+From 40 to 60 um the current from vdd at `fast_hot_wcs_high` falls from 19.8 to 4.3 nA, while the clamp's gate draws 17.1 to 24.2 nA from vlo, so the sum stops falling at 50 um. A wider clamp also takes the inverter's gate to drain closer to its card as en rises (1.522 V at 40 um, 1.575 V at 60 um), and at `fast_hot_high`, where 30 um left the listed least margin of 0.053 V, it leaves 0.078 V at 40 um but 0.047 V at 50 um. The bypass clamp is therefore drawn at the least width, 40 um. Its largest power-down current is then 38.41 nA, at `fast_hot_wcs_high` (B6), and 34.30 nA with its cells as `signoff extract` writes them (B8). The base clamp's 2.83 pF asks 38.8 um, so it stays 40 um. `classe_base` draws at most 90.33 nA, at `fast_hot_wcs_high` (B6), the nearest of either block to the row, and 72.27 nA with its cells extracted (B8). Over the 5 mismatch samples there it reaches 101.39 nA on the schematic, two samples over the row, and 74.68 nA with its cells extracted (B10), a listed miss. A 50 um base clamp gave at most 46.36 nA and 23.17% at `slow_hot` in B5, but the base clamp is not changed here.
+
+The bypass point was chosen in run P6 with the 20 um clamp. With 40 um it gives 23.50% at `slow_hot` on the sizing bench against the reported 23.71% (B7). The sizing search draws its gate drive with the same rule, so a new `make sizing` would simulate a clamp of at least 40 um for every candidate, where P6 had the rule of its time.
 
 ## Second simulations and hand calculations
 
@@ -83,7 +106,7 @@ In run B0 the bypass powerdown bench drew 597 nA at `slow_hot` with the LO runni
 |---|---|---|---|
 | Power-down, base (nA) | 10.42, 36.40, 10.97, 70.67 at typical, slow_hot, fast_cold, fast_hot_low | 10.49, 36.35, 10.98, 70.74 | the gate drive testbench, run D8 of `doc/cells/gate_drive.md` |
 | t90, base (ns) | 109.0, 169.0, 68.9 at typical, slow_hot, fast_cold | 111.5, 169.0, 69.0 | the enable runs of the sizing checks, run P6 (en 10 ns after the LO starts, the sizing bench's netlist) |
-| t90, bypass (ns) | 106.2, 173.7, 63.7 | 101.2, 161.2, 61.2 | run P6, with the 20 um clamp |
+| t90, bypass (ns) | 108.7, 173.7, 63.7 (B9) | 101.2, 161.2, 61.2 | run P6, with the 20 um clamp |
 | Pout, PAE at slow_hot, base | -1.65 dBm, 23.25% | -1.68 dBm, 23.04% | the sizing checks, run P6 |
 
 The review run of the stand-in `classe_base` gave 182.5, 107.5 and 57.5 ns at `slow_hot`, typical and `fast_cold`, for another design point, so its values are not ours. Its ordering over the corners is the same. It takes the first whole period whose peak reaches 90%, where our figure is the crossing time within that period, so the two readings differ by less than one period (2.5 ns).
@@ -92,13 +115,13 @@ The post script's figures are held against hand calculations in `tests/test_meas
 
 ## Circuit faults
 
-Both faults are `[[fault]]` patches (`tests/faults/`) that change the sizing points, so the cells and the block netlist move together. The full tables at every corner and crossing are in `doc/cells/block_faults.md` (run F1).
+Both faults are `[[fault]]` patches (`tests/faults/`) that change the sizing points, so the cells and the block netlist move together. The full tables at every corner and crossing are in `doc/cells/block_faults.md` (run F2).
 
 | Fault | Design | Row | Where | Faulty | Clean | Clean margin |
 |---|---|---|---|---|---|---|
 | `switch_half_width` | `classe_base` | `pae_corners` | slow_hot | 19.82% | 23.25% | 3.25 points |
-| `switch_half_width` | `classe_bypass` | `pout` | slow_hot | -5.81 dBm | -3.60 dBm | 0.40 dB |
+| `switch_half_width` | `classe_bypass` | `pout` | slow_hot | -5.83 dBm | -3.61 dBm | 0.39 dB |
 | `c0_missing` | `classe_base` | none | | PAE at least 22.58% at the corners (22.04% at slow_bcs) | 23.25% | |
-| `c0_missing` | `classe_bypass` | none | | PAE at least 23.61% at the corners | 23.68% | |
+| `c0_missing` | `classe_bypass` | none | | PAE at least 23.50% at the corners | 23.57% | |
 
-In `classe_base` the half switch is caught at `slow_hot` by 0.18 points of PAE. Its Pout of -3.93 dBm still meets the pout row by 0.07 dB, so that row cannot catch it. `c0_missing` is caught by no row in either design and stays a listed miss in `signoff/pending`. It costs `classe_base` at most 1.91 points of PAE (`fast_cold`) and 0.15 dB of Pout, and raises its peak by at most 0.04 V. In `classe_bypass` it moves PAE by at most 0.32 points. t90 moves by at most one period and the power-down current by at most 0.17 nA.
+In `classe_base` the half switch is caught at `slow_hot` by 0.18 points of PAE. Its Pout of -3.93 dBm still meets the pout row by 0.07 dB, so that row cannot catch it. `c0_missing` is caught by no row in either design and stays a listed miss in `signoff/pending`. It costs `classe_base` at most 1.91 points of PAE (`fast_cold`) and 0.15 dB of Pout, and raises its peak by at most 0.04 V. In `classe_bypass` it moves PAE by at most 0.31 points. In either design t90 moves by at most 2.57 ns, about one period, and the power-down current by at most 0.21 nA, both in `classe_base` at `fast_hot_wcs_high`.

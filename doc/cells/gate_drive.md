@@ -29,7 +29,7 @@ Within this interface every MOS device stays within the limits of its model card
 | `classe_clamp` | `sg13_lv_nmos` of 8 fingers of 5 um (40 um), L = 0.13 um, drain on the gate, gate on `pd`, in a closed substrate ring | `g`, `pd`, `vss` |
 | `classe_inv` | `sg13_lv_nmos` of 2 fingers of 0.5 um in a closed substrate ring on `vss`, and `sg13_lv_pmos` of 2 fingers of 1 um in an n-well with its own n-tie ring on `vlo`, both L = 0.13 um, gates on `en` and drains on `pd`. 15.64 x 10.6 um | `en`, `pd`, `vlo`, `vss` |
 
-The sizes are drawn for the present `classe_switch` (520 um) and `classe_cc` (4.38 pF). `classe_rb` takes the bias resistor of the sizing point, and the clamp's width scales with the coupling MIM at 13.7 um per pF, rounded up to an even count of 5 um fingers (`welgen/blocks/gate_drive.py`), so the next sizing run can move both.
+The sizes are drawn for the present `classe_switch` (520 um) and `classe_cc` (4.38 pF). `classe_rb` takes the bias resistor of the sizing point, and the clamp's width scales with the coupling MIM at 13.7 um per pF from a least width of 40 um, rounded up to an even count of 5 um fingers (`welgen/blocks/gate_drive.py`; the least width from runs B4 and B5 of `doc/cells/blocks.md`), so the next sizing run can move both.
 
 ## Bias
 
