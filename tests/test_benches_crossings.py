@@ -43,6 +43,24 @@ def test_blocks_cross_fast_hot_transistors_with_wcs_passives_at_both_supplies():
     assert len(by_name) == len(crossings.CROSSINGS) + 2
 
 
+def test_crossing_names_are_their_own():
+    names = [crossing[0] for crossing in crossings.BLOCK_CROSSINGS]
+    assert len(set(names)) == len(names)
+    assert not set(names) & {"typical", "slow_hot", "fast_cold"}
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace('name = "fast_cold"', 'name = "fast_cold_renamed"'),
+    lambda text: text.replace("inductor_q = 4.5", 'inductor_q = "high"'),
+    lambda text: text.replace("vlo = 1.32", "volts = 1.32"),
+])
+def test_crossing_corners_refuse_a_missing_or_garbled_corner(tmp_path, edit):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(edit(open("signoff/classe_bypass.limits.toml").read()))
+    with pytest.raises(BenchError):
+        crossings.crossing_corners(limits)
+
+
 def test_printed_reads_name_equals_number():
     text = "xsw.xm1 VDS 1.0 V at 2 ns, rated 3 V\npout_dbm = -1.5\npae_pct = 23.2\n"
     assert crossings.printed(text, "log") == {"pout_dbm": -1.5, "pae_pct": 23.2}
