@@ -91,14 +91,14 @@ The first command writes `build/demo_c/demo_c.spice`, `.gds` and `.lef`. The las
 
 | Port | Direction | Level | Description |
 |---|---|---|---|
-| `rfin` | input | 0 to `vlo` | LO drive, a square wave at 400 MHz with duty cycle 0.4 (0.38 to 0.42) |
+| `rfin` | input | 0 to `vlo` | LO drive from a 50 ohm source with 50 ps edges (0 to 100%), a square wave at 400 MHz with duty cycle 0.4 (0.38 to 0.42) |
 | `en` | input | `vlo` high | enable, and the supply of the gate bias cell |
 | `vlo` | supply | 1.2 V | the transmitter's always-on logic supply; it feeds only the enable inverter `classe_inv` |
 | `rfout` | output | | RF output into a 50 ohm load |
 | `vdd` | supply | 0.5 V | drain supply |
 | `vss` | ground | 0 V | substrate and ground |
 
-`vlo` is 1.2 V nominal (1.08 to 1.32 V over the corners). The LO must run whenever `en` is high. It starts before `en` rises and stops only after `en` falls. A stop or a held level of the LO with `en` high drives the gate clamp and the switch past the limits of their model cards (section Interface of `doc/cells/gate_drive.md`). The complement of `en` (`pd`) is made inside the block and drives the gate clamp and the bias cell's keeper.
+The rows are held with that source. Slower LO edges lower Pout, and classe_bypass fails the pout row at slow_hot with a logic buffer on vlo driving rfin; faster edges raise the power-down current with the LO running. `vlo` is 1.2 V nominal (1.08 to 1.32 V over the corners). The LO must run whenever `en` is high. It starts before `en` rises and stops only after `en` falls. A stop or a held level of the LO with `en` high drives the gate clamp and the switch past the limits of their model cards (section Interface of `doc/cells/gate_drive.md`). The complement of `en` (`pd`) is made inside the block and drives the gate clamp and the bias cell's keeper.
 
 ## Cells
 
