@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 
 def example():
     text = Path("README.md").read_text()
@@ -23,17 +25,53 @@ def test_the_readmes_example_writes_three_views(tmp_path):
     assert ".subckt demo_c top bottom" in (tmp_path / "build" / "demo_c" / "demo_c.spice").read_text()
 
 
-def test_the_readmes_lo_source_is_the_decks():
-    from welgen.benches import decks
-    text = Path("README.md").read_text()
-    row = re.search(r"^\| `rfin` \|.*\|$", text, re.MULTILINE).group(0)
+def lo_source(text):
+    """Ohms, edge (ps), frequency (MHz) and duty that the rfin row of the README's port table names."""
+    rows = re.findall(r"^\| `rfin` \|.*\|$", text, re.MULTILINE)
+    assert len(rows) == 1, "the port table needs one rfin row"
     found = re.search(r"from a (\d+) ohm source with (\d+) ps edges \(0 to 100%\), a square wave at (\d+) MHz "
-                      r"with duty cycle ([\d.]+) ", row)
-    assert found, row
-    ohms, edge_ps, mhz, duty = found.groups()
-    assert float(ohms) == decks.RLOAD
-    assert float(edge_ps) * 1e-12 == decks.EDGE
-    assert round(float(mhz) * 1e6 * decks.PERIOD, 9) == 1
-    assert float(duty) == decks.DUTY
-    for deck in sorted(Path("benches").glob("classe_*/*.sp")):
-        assert f"Rgen gen rfin {ohms}\n" in deck.read_text(), deck
+                      r"with duty cycle ([\d.]+) ", rows[0])
+    assert found, rows[0]
+    return tuple(float(value) for value in found.groups())
+
+
+def check_lo_source(text):
+    """The rfin row names the source that the decks are written with."""
+    from welgen.benches import decks
+    ohms, edge_ps, mhz, duty = lo_source(text)
+    assert ohms == decks.RLOAD
+    assert edge_ps * 1e-12 == decks.EDGE
+    assert round(mhz * 1e6 * decks.PERIOD, 9) == 1
+    assert duty == decks.DUTY
+    return ohms
+
+
+def test_the_readmes_lo_source_is_the_decks():
+    ohms = check_lo_source(Path("README.md").read_text())
+    written = sorted(Path("benches").glob("classe_*/*.sp"))
+    assert [f"{deck.parent.name}/{deck.stem}" for deck in written] == [
+        f"{design}/{bench}" for design in ("classe_base", "classe_bypass") for bench in ("enable", "powerdown", "rf")]
+    for deck in written:
+        assert f"Rgen gen rfin {ohms:g}\n" in deck.read_text(), deck
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("with 50 ps edges", "with 51 ps edges"),
+    lambda text: text.replace("from a 50 ohm source", "from a 49 ohm source"),
+    lambda text: text.replace("duty cycle 0.4 (", "duty cycle 0.41 ("),
+    lambda text: text.replace("at 400 MHz", "at 401 MHz"),
+])
+def test_a_lo_source_just_off_the_decks_fails(edit):
+    with pytest.raises(AssertionError):
+        check_lo_source(edit(Path("README.md").read_text()))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("| `rfin` |", "| `lo` |"),
+    lambda text: text.replace("from a 50 ohm source with 50 ps edges (0 to 100%), ", ""),
+    lambda text: text.replace("with 50 ps edges", "with fast edges"),
+    lambda text: text + "\n| `rfin` | input | 0 to `vlo` | LO drive |\n",
+])
+def test_a_missing_or_garbled_lo_source_fails(edit):
+    with pytest.raises(AssertionError):
+        lo_source(edit(Path("README.md").read_text()))
