@@ -114,3 +114,57 @@ def test_run_bench_refuses_a_run_without_its_post_log(tmp_path, monkeypatch):
         crossings.run_bench("config.toml", "classe_base", "rf")
     (run / "post.log").write_text("pout_dbm = -1.5\n")
     assert crossings.run_bench("config.toml", "classe_base", "rf") == {"typical": {"pout_dbm": -1.5}}
+
+
+# DUTY EDGES
+
+def duty_figures(pout=-3.5):
+    return {"pout_dbm": pout, "pae_pct": 23.0, "de_pct": 35.0, "vswitch_peak_v": 0.7, "soa_margin_v": 0.2}
+
+
+def test_duty_edges_are_the_readmes_range():
+    from test_readme import lo_range
+
+    assert lo_range(open("README.md").read()) == crossings.DUTY_EDGES
+
+
+def test_duty_runs_split_the_runs_by_duty(monkeypatch):
+    asked = []
+
+    def runs(config, design, bench, at=()):
+        asked.append((bench, tuple(at)))
+        return {f"{condition}_duty_{duty}": duty_figures(pout) for condition in CONDITIONS
+                for duty, pout in (("0.38", -4.1), ("0.42", -3.9))}
+
+    monkeypatch.setattr(crossings, "run_bench", runs)
+    by_duty = crossings.duty_runs("config.toml", "classe_bypass")
+    assert asked == [("rf", ("duty=0.38,0.42",))]
+    assert by_duty[0.38]["slow_hot"]["pout_dbm"] == -4.1 and by_duty[0.42]["typical"]["pout_dbm"] == -3.9
+
+
+def test_duty_runs_refuse_a_run_of_no_duty_edge(monkeypatch):
+    monkeypatch.setattr(crossings, "run_bench", lambda *args, **kwargs: {
+        "slow_hot_duty_0.38": duty_figures(), "slow_hot_duty_0.42": duty_figures(), "slow_hot": duty_figures()})
+    with pytest.raises(BenchError, match="no duty edge"):
+        crossings.duty_runs("config.toml", "classe_bypass")
+
+
+@pytest.mark.parametrize("pout, shown", [(-4.0, "| -4.00 |"), (-4.01, "| **-4.01** (miss) |")])
+def test_duty_table_marks_the_pout_row_just_past_its_limit(pout, shown):
+    rf = {condition: duty_figures() for condition in CONDITIONS}
+    by_duty = {0.38: {condition: duty_figures(pout) for condition in CONDITIONS},
+               0.42: {condition: duty_figures() for condition in CONDITIONS}}
+    lines = crossings.duty_table("classe_bypass", rf, by_duty, CONDITIONS)
+    assert [line.split(" | ")[:2] for line in lines[2:5]] == [["| typical", "0.38"], ["| typical", "0.40"],
+                                                               ["| typical", "0.42"]]
+    assert shown in lines[2] and "miss" not in lines[3] + lines[4]
+
+
+def test_duty_table_refuses_a_missing_figure():
+    rf = {condition: duty_figures() for condition in CONDITIONS}
+    by_duty = {0.38: {condition: duty_figures() for condition in CONDITIONS}, 0.42: {"typical": duty_figures()}}
+    with pytest.raises(BenchError, match="no rf figures at slow_hot, duty 0.42"):
+        crossings.duty_table("classe_bypass", rf, by_duty, CONDITIONS)
+    del by_duty[0.38]["typical"]["pout_dbm"]
+    with pytest.raises(BenchError, match="no rf figures at typical, duty 0.38"):
+        crossings.duty_table("classe_bypass", rf, by_duty, CONDITIONS)

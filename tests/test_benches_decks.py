@@ -98,6 +98,18 @@ def test_lo_pulse_is_high_for_the_duty_at_half_height():
     assert "{vlo}" in decks.pwl("Vgen", "gen", corners_)[1]
 
 
+@pytest.mark.parametrize("duty", [0.38, 0.4, 0.42])
+def test_rf_deck_holds_its_duty_parameter_at_half_height(duty):
+    """The rf deck's flat top and the generator's starting mean, evaluated at a duty that signoff sim --at sets."""
+    text = Path("benches/classe_bypass/rf.sp").read_text()
+    assert re.search(r"^\.param duty=0\.4$", text, re.MULTILINE)
+    pulse = re.search(r"^Vgen lo 0 pulse\((.*)\)$", text, re.MULTILINE).group(1).split()
+    rise, fall, period = float(pulse[3]), float(pulse[4]), float(pulse[6])
+    top = eval(pulse[5].strip("{}"), {"duty": duty})
+    assert (top + (rise + fall) / 2) / period == pytest.approx(duty)
+    assert "Vmean gen lo pwl(0 {duty*vlo} " in text
+
+
 def test_probe_names():
     assert decks.probe("vss") == "0"
     assert decks.probe("rfout") == "rfout"

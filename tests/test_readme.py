@@ -35,6 +35,15 @@ def lo_source(text):
     return tuple(float(value) for value in found.groups())
 
 
+def lo_range(text):
+    """The ends of the duty range that the rfin row names."""
+    rows = re.findall(r"^\| `rfin` \|.*\|$", text, re.MULTILINE)
+    assert len(rows) == 1, "the port table needs one rfin row"
+    found = re.search(r"with duty cycle [\d.]+ \(([\d.]+) to ([\d.]+)\)", rows[0])
+    assert found, rows[0]
+    return tuple(float(value) for value in found.groups())
+
+
 def check_lo_source(text):
     """The rfin row names the source that the decks are written with."""
     from welgen.benches import decks
@@ -75,3 +84,21 @@ def test_a_lo_source_just_off_the_decks_fails(edit):
 def test_a_missing_or_garbled_lo_source_fails(edit):
     with pytest.raises(AssertionError):
         lo_source(edit(Path("README.md").read_text()))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("| `rfin` |", "| `lo` |"),
+    lambda text: text.replace(" (0.38 to 0.42)", ""),
+    lambda text: text.replace("(0.38 to 0.42)", "(0.38 to x)"),
+    lambda text: text + "\n| `rfin` | input | 0 to `vlo` | LO drive |\n",
+])
+def test_a_missing_or_garbled_duty_range_fails(edit):
+    with pytest.raises(AssertionError):
+        lo_range(edit(Path("README.md").read_text()))
+
+
+def test_a_duty_range_just_off_the_crossings_fails():
+    from welgen.benches import crossings
+
+    text = Path("README.md").read_text().replace("(0.38 to 0.42)", "(0.38 to 0.43)")
+    assert lo_range(text) != crossings.DUTY_EDGES

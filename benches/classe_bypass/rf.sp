@@ -9,9 +9,10 @@ Vdd vdd 0 {vdd}
 Vlo vlo 0 {vlo}
 Ven en 0 {vlo}
 
-* LO FROM 50 OHM, AT ITS MEAN FOR THE OPERATING POINT
-Vgen lo 0 pulse(0 {vlo} 0 5e-11 5e-11 9.5e-10 2.5e-09)
-Vmean gen lo pwl(0 {0.4*vlo} 1e-12 0)
+* LO FROM 50 OHM, AT ITS MEAN FOR THE OPERATING POINT (signoff sim --at duty=... moves the duty)
+.param duty=0.4
+Vgen lo 0 pulse(0 {vlo} 0 5e-11 5e-11 {duty*2.5e-09-5e-11} 2.5e-09)
+Vmean gen lo pwl(0 {duty*vlo} 1e-12 0)
 Rgen gen rfin 50
 
 * 74 PERIODS TO SETTLE, THEN 10 MEASURED, 44 APART, AND 10 MORE

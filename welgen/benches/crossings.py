@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import spec
 from .drive import CROSSINGS
+from ..study.networks import DUTY
 from ..measure.rf import BenchError
 
 FOLDER = Path("build", "crossings")
@@ -26,6 +27,9 @@ COLUMNS = (
     ("tau_ns", "enable", "rf_window_gap", "Bias time constant (ns)"),
     ("idd_na", "powerdown", "powerdown_current", "Power-down (nA)"),
 )
+# the rf bench again at the ends of the README's LO duty range
+DUTY_EDGES = (0.38, 0.42)
+DUTY_COLUMNS = COLUMNS[:4]
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 # The blocks' crossings: the gate drive testbench's five, and fast, hot transistors with the passives
 # at wcs, which put the largest coupling MIM beside the leakiest switch. Each takes vlo from the
@@ -78,9 +82,11 @@ def printed(text, source):
     return figures
 
 
-def run_bench(config, design, bench):
-    """Every condition's figures of one bench, by condition."""
-    done = subprocess.run(["signoff", "sim", str(config), bench, "--samples", "0"], capture_output=True, text=True)
+def run_bench(config, design, bench, at=()):
+    """Every condition's figures of one bench, by condition (or by condition_NAME_VALUE with at)."""
+    command = ["signoff", "sim", str(config), bench, "--samples", "0"]
+    command += ["--at", ",".join(at)] if at else []
+    done = subprocess.run(command, capture_output=True, text=True)
     runs = Path("build", "signoff", f"{design}.sim.{bench}", "spec", bench)
     found = {}
     for folder in sorted(runs.iterdir()) if runs.is_dir() else []:
@@ -129,6 +135,34 @@ def table(design, figures, conditions):
     return lines
 
 
+def duty_runs(config, design):
+    """The rf bench's figures at each duty edge, by condition and duty."""
+    found = run_bench(config, design, "rf", at=["duty=" + ",".join(f"{duty:g}" for duty in DUTY_EDGES)])
+    by_duty = {}
+    for duty in DUTY_EDGES:
+        suffix = f"_duty_{duty:g}"
+        by_duty[duty] = {name[:-len(suffix)]: values for name, values in found.items() if name.endswith(suffix)}
+    if sum(len(runs) for runs in by_duty.values()) != len(found):
+        raise BenchError(f"{design}: rf runs of no duty edge: {sorted(found)}")
+    return by_duty
+
+
+def duty_table(design, rf, by_duty, conditions):
+    """Markdown rows of the rf bench at the duty edges and at the decks' own duty, for each condition."""
+    rows = limits_of(design)
+    lines = ["| Condition | LO duty | " + " | ".join(column[3] for column in DUTY_COLUMNS) + " | Least device margin (V) |",
+             "|---|---|" + "---|" * (len(DUTY_COLUMNS) + 1)]
+    for condition in conditions:
+        for duty, runs in sorted({**by_duty, DUTY: rf}.items()):
+            figures = runs.get(condition, {})
+            if any(name not in figures for name in [column[0] for column in DUTY_COLUMNS] + ["soa_margin_v"]):
+                raise BenchError(f"{design}: no rf figures at {condition}, duty {duty:g}")
+            cells = [judged(figures[name], rows.get(row)) for name, _, row, _ in DUTY_COLUMNS]
+            cells.append(judged(figures["soa_margin_v"], {"min": 0.0}))
+            lines.append(f"| {condition} | {duty:.2f} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m welgen.benches.crossings")
     parser.add_argument("designs", nargs="*", default=list(DESIGNS))
@@ -141,8 +175,12 @@ def main(arguments=None):
         for design in options.designs:
             config = configuration(design)
             figures = {bench: run_bench(config, design, bench) for bench in BENCHES}
-            lines += ["", f"## {design}{' ' + options.label if options.label else ''}", ""]
+            by_duty = duty_runs(config, design)
+            title = f"{design}{' ' + options.label if options.label else ''}"
+            lines += ["", f"## {title}", ""]
             lines += table(design, figures, order)
+            lines += ["", f"### {title}, rf bench at the LO's duty edges", ""]
+            lines += duty_table(design, figures["rf"], by_duty, order)
     except (BenchError, OSError, KeyError) as error:
         print(f"FAIL: {error}", file=sys.stderr)
         return 1

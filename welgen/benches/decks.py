@@ -86,8 +86,9 @@ def dut(design):
     return [f"Xdut rfin en vlo rfout vdd 0 {design.name}", f"Rload rfout 0 {number(RLOAD)}"]
 
 
-def lo_pulse(delay=0.0):
-    return (f"pulse(0 {{vlo}} {number(delay)} {number(EDGE)} {number(EDGE)} {number(ON)} {number(PERIOD)})")
+def lo_pulse(delay=0.0, flat_top=None):
+    top = number(ON) if flat_top is None else flat_top
+    return f"pulse(0 {{vlo}} {number(delay)} {number(EDGE)} {number(EDGE)} {top} {number(PERIOD)})"
 
 
 def control(waves, file="wave.txt", before=(), after=()):
@@ -109,9 +110,10 @@ def rf_deck(design, corners):
     early = (SETTLE + gap) * PERIOD
     lines = heading(design, "rf") + dut(design) + [
         "", "* SUPPLIES", "Vdd vdd 0 {vdd}", "Vlo vlo 0 {vlo}", "Ven en 0 {vlo}",
-        "", "* LO FROM 50 OHM, AT ITS MEAN FOR THE OPERATING POINT",
-        f"Vgen lo 0 {lo_pulse()}",
-        f"Vmean gen lo pwl(0 {{{number(DUTY)}*vlo}} {number(STEP / 5)} 0)",
+        "", "* LO FROM 50 OHM, AT ITS MEAN FOR THE OPERATING POINT (signoff sim --at duty=... moves the duty)",
+        f".param duty={number(DUTY)}",
+        f"Vgen lo 0 {lo_pulse(flat_top=f'{{duty*{number(PERIOD)}-{number(EDGE)}}}')}",
+        f"Vmean gen lo pwl(0 {{duty*vlo}} {number(STEP / 5)} 0)",
         f"Rgen gen rfin {number(RLOAD)}",
         "", f"* {SETTLE + gap} PERIODS TO SETTLE, THEN {MEASURED} MEASURED, {gap} APART, AND {MEASURED} MORE",
         OPTIONS,

@@ -36,6 +36,8 @@ The spirals run through `models/inductor2.lib`, as everywhere else.
 
 The gap is 1.6 times the estimated bias time constant at the slowest corner (bias resistor at its corner times the coupling MIM at its largest corner and the switch's gate), rounded up to whole periods. That estimate leaves out the bias cell's output resistance. It is 67.6 ns (base) and 67.9 ns (bypass) at `slow_hot`, where the enable runs fit 81.2 and 82.6 ns (B1), so the gap of 110 ns is 1.33 times the slower fit. Our own row `rf_window_gap` holds the fitted time constant of every enable run (`enable.tau_ns`) at 110 ns or less, and a test holds its limit to the deck's gap. en stays high for six gaps and two windows.
 
+The rf deck takes the LO's duty as a parameter, `duty` (0.4 in the deck), and draws the pulse's flat top as `duty` periods less one edge, so that the duty holds at half swing. `make crossings` runs the rf bench again at the ends of the README's range, 0.38 and 0.42, with `signoff sim ... --at duty=0.38,0.42`, and prints those runs in a second table for each design. In the runs of B12 at `slow_bcs` and `fast_cold` the generator's wave stays over half of vlo for 0.380 and 0.420 of a period, read from the crossings of 64 pulses in each wave.
+
 The generator of the rf bench starts at the LO's mean for the operating point (a 1 ps step of `0.4 vlo` in series), so the coupling MIM starts at the charge that the LO leaves on it in steady state. From that start the gate's mean still moved by 0.63% over one gap after 30 periods (B0), so the first gap is waited out as well. The settling rule then holds at every corner, crossing and sample, with at most 0.28% of drift (the largest `pout_drift_pct` or `gate_drift_pct` that the runs of B1, B2, B6 and B9 printed).
 
 The powerdown bench's rfin-low figure is the operating point at the start of its transient, where the generator is at 0 V.
@@ -58,12 +60,16 @@ The powerdown bench's rfin-low figure is the operating point at the start of its
 | B10 | `signoff sim` of the powerdown bench with the 5 fixed-seed mismatch samples at `fast_hot_wcs_high`, `fast_hot_wcs_low`, `fast_hot_high` and `fast_hot_low` on both schematics, and at `fast_hot_wcs_high` with the base cells extracted as in B8: `classe_base` gives 85.09 to 101.39 nA at `fast_hot_wcs_high` on the schematic (two samples over the row, 100.66 and 101.39 nA) and 72.62 to 74.68 nA with its cells extracted; `classe_bypass` at most 42.91 nA | this note |
 | B11 | ngspice operating point of one `sg13_lv_nmos` of 40 um (8 fingers), L = 0.13 um, from the kit's `mos_ff` section at 85 C, with 1.32 V on its gate and 50 mV from drain to source: 16.34 ohm | this note |
 | F2 | `make fault-figures` with the 40 um bypass clamp: B6 with each circuit fault planted | `doc/cells/block_faults.md` |
+| B12 | `make crossings` with the rf bench also at the LO's duty edges (0.38 and 0.42), both designs (5 min 56 s on 8 cores, beside other runs): `classe_bypass` gives -4.03 dBm at `slow_bcs` at duty 0.38 | `doc/cells/block_crossings.md` |
+| B13 | `signoff extract` of every cell of `classe_bypass` but the spirals, which take their own extracted netlists as `signoff run` does, then its rf bench at `slow_bcs` and `slow_hot` at duty 0.38, 0.40 and 0.42 with those netlists (`patience = 5`): -4.14, -3.99 and -3.87 dBm at `slow_bcs`, -3.87, -3.74 and -3.65 dBm at `slow_hot` | this note |
 
-All were made on 2026-12-25 on the 8-core machine of `doc/ci_budget.md`, with signoff 1.6c and ngspice-45.
+B0 to F2 were made on 2026-12-25 and B12 and B13 on 2026-12-26, all on the 8-core machine of `doc/ci_budget.md`, with signoff 1.6c and ngspice-45.
 
 ## Results
 
 Every binding row holds on both schematics at the three corners (B1 for `classe_base`, B9 for `classe_bypass`) and at the seven crossings (B6). The tables of B6 are in `doc/cells/block_crossings.md`, and at the corners they agree with B1 and B9 to the digits below.
+
+At the LO's duty edges (B12) `classe_base` holds every rf row at every condition, its least Pout being -1.90 dBm at `slow_bcs` at duty 0.38. `classe_bypass` misses the pout row there, with -4.03 dBm on the schematic and -4.14 dBm with its cells extracted (B13). Its point kept 0.35 dB of Pout over the row at `slow_hot` alone, and `slow_bcs` takes 0.25 dB of that, duty 0.38 another 0.18 dB and the extraction 0.11 dB more. This is a listed miss in `signoff/pending`.
 
 | Figure | classe_base typical | slow_hot | fast_cold | classe_bypass typical | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|
