@@ -946,3 +946,9 @@ corners, with the pae row over 5 mismatch samples and both circuit faults as
        power-down. Its 30 um clamp let the gate reach 0.35 V.
      - Every clamp is at least 40 um, and the block draws 38.4 nA.
      - Runs B4 to B6; ``test_clamp_keeps_its_least_width``.
+   * - S8
+     - ``classe_bypass`` gave -4.03 dBm at ``slow_bcs`` at LO duty 0.38
+       (-4.14 dBm with its cells extracted).
+     - The switch has four fingers more (340 um): -3.78 dBm, and -3.90 dBm
+       extracted.
+     - Runs B12 to B17; ``make crossings``.

@@ -22,7 +22,8 @@ def make_list(name):
 @pytest.mark.parametrize("design", sorted(DESIGNS))
 def test_switch_follows_the_chosen_point(design):
     switch = DESIGNS[design].SWITCH
-    assert switch.width == sizing.POINTS[design]["switch_width"]
+    added = getattr(DESIGNS[design], "ADDED_FINGERS", 0)
+    assert switch.width == sizing.POINTS[design]["switch_width"] + added * switch.finger_width
     assert DESIGNS[design].CELLS[f"{PREFIXES[design]}_switch"] is switch
     assert switch.spice().count("sg13_hv_nmos") == 1
     assert f"w={switch.width:g}u" in switch.spice()
@@ -260,13 +261,21 @@ def test_cells_follow_a_new_point(monkeypatch):
     point["l1"] = {"width": coil.width, "space": coil.space, "diameter": coil.diameter, "turns": coil.turns,
                    "henry": coil.inductance()}
     module = bypass_at(point, monkeypatch)
-    assert module.CELLS["bypass_switch"].width == 410.0
+    # 410 um is 40 fingers of 10.25 um, and the block draws four more
+    assert (module.CELLS["bypass_switch"].width, module.CELLS["bypass_switch"].finger_width) == (451.0, 10.25)
     assert module.CELLS["bypass_c3"].capacitance_pf() == pytest.approx(12.0, rel=5e-3)
     assert module.CELLS["bypass_c4"].capacitance_pf() == pytest.approx(2.2, rel=5e-3)
     assert module.CELLS["bypass_rb"].ohm() == pytest.approx(20e3, rel=1e-3)
     assert (module.CELLS["bypass_l1"].turns, module.CELLS["bypass_l1"].diameter) == (3, 200.0)
     assert module.CELLS["bypass_bias"].feed_segments == 3
     assert module.CELLS["bypass_clamp"].width > classe_bypass.CELLS["bypass_clamp"].width
+
+
+def test_bypass_switch_has_four_fingers_more_than_its_point():
+    assert classe_bypass.ADDED_FINGERS == 4
+    assert (classe_bypass.SWITCH.width, classe_bypass.SWITCH.finger_width) == (340.0, 10.0)
+    assert classe_bypass.SWITCH.array().fingers == 34
+    assert "w=340u l=0.45u ng=34" in classe_bypass.SWITCH.spice()
 
 
 def test_a_c0_of_nothing_leaves_the_drain_mim_out(monkeypatch):

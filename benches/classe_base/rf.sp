@@ -16,7 +16,7 @@ Vmean gen lo pwl(0 {duty*vlo} 1e-12 0)
 Rgen gen rfin 50
 
 * 74 PERIODS TO SETTLE, THEN 10 MEASURED, 44 APART, AND 10 MORE
-.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
+.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
 .tran 5e-12 3.45e-07 1.85e-07 5e-12
 
 .control

@@ -8,12 +8,12 @@ Rload rfout 0 50
 Vdd vdd 0 {vdd}
 Vlo vlo 0 {vlo}
 
-* EN RISES AT 8 PERIODS AND FALLS AT 289
+* EN RISES AT 8 PERIODS AND FALLS AT 298
 Ven en 0 pwl(
-+ 0 0 2e-08 0 2.005e-08 {vlo} 7.225e-07 {vlo} 7.2255e-07 0
++ 0 0 2e-08 0 2.005e-08 {vlo} 7.45e-07 {vlo} 7.4505e-07 0
 + )
 
-* LO FROM 50 OHM, RUNNING FROM 2 TO 305 PERIODS
+* LO FROM 50 OHM, RUNNING FROM 2 TO 314 PERIODS
 Vgen gen 0 pwl(
 + 0 0 5e-09 0 5.05e-09 {vlo} 6e-09 {vlo} 6.05e-09 0 7.5e-09 0 7.55e-09 {vlo} 8.5e-09 {vlo}
 + 8.55e-09 0 1e-08 0 1.005e-08 {vlo} 1.1e-08 {vlo} 1.105e-08 0 1.25e-08 0 1.255e-08 {vlo} 1.35e-08 {vlo}
@@ -166,12 +166,17 @@ Vgen gen 0 pwl(
 + 7.4355e-07 0 7.45e-07 0 7.4505e-07 {vlo} 7.46e-07 {vlo} 7.4605e-07 0 7.475e-07 0 7.4755e-07 {vlo} 7.485e-07 {vlo}
 + 7.4855e-07 0 7.5e-07 0 7.5005e-07 {vlo} 7.51e-07 {vlo} 7.5105e-07 0 7.525e-07 0 7.5255e-07 {vlo} 7.535e-07 {vlo}
 + 7.5355e-07 0 7.55e-07 0 7.5505e-07 {vlo} 7.56e-07 {vlo} 7.5605e-07 0 7.575e-07 0 7.5755e-07 {vlo} 7.585e-07 {vlo}
-+ 7.5855e-07 0 7.6e-07 0 7.6005e-07 {vlo} 7.61e-07 {vlo} 7.6105e-07 0
++ 7.5855e-07 0 7.6e-07 0 7.6005e-07 {vlo} 7.61e-07 {vlo} 7.6105e-07 0 7.625e-07 0 7.6255e-07 {vlo} 7.635e-07 {vlo}
++ 7.6355e-07 0 7.65e-07 0 7.6505e-07 {vlo} 7.66e-07 {vlo} 7.6605e-07 0 7.675e-07 0 7.6755e-07 {vlo} 7.685e-07 {vlo}
++ 7.6855e-07 0 7.7e-07 0 7.7005e-07 {vlo} 7.71e-07 {vlo} 7.7105e-07 0 7.725e-07 0 7.7255e-07 {vlo} 7.735e-07 {vlo}
++ 7.7355e-07 0 7.75e-07 0 7.7505e-07 {vlo} 7.76e-07 {vlo} 7.7605e-07 0 7.775e-07 0 7.7755e-07 {vlo} 7.785e-07 {vlo}
++ 7.7855e-07 0 7.8e-07 0 7.8005e-07 {vlo} 7.81e-07 {vlo} 7.8105e-07 0 7.825e-07 0 7.8255e-07 {vlo} 7.835e-07 {vlo}
++ 7.8355e-07 0
 + )
 Rgen gen rfin 50
 
 .options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
-.tran 5e-12 1.0625e-06 0 5e-12
+.tran 5e-12 1.085e-06 0 5e-12
 
 .control
 set num_threads=1

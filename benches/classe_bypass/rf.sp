@@ -15,9 +15,9 @@ Vgen lo 0 pulse(0 {vlo} 0 5e-11 5e-11 {duty*2.5e-09-5e-11} 2.5e-09)
 Vmean gen lo pwl(0 {duty*vlo} 1e-12 0)
 Rgen gen rfin 50
 
-* 74 PERIODS TO SETTLE, THEN 10 MEASURED, 44 APART, AND 10 MORE
-.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
-.tran 5e-12 3.45e-07 1.85e-07 5e-12
+* 75 PERIODS TO SETTLE, THEN 10 MEASURED, 45 APART, AND 10 MORE
+.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6
+.tran 5e-12 3.5e-07 1.875e-07 5e-12
 
 .control
 set num_threads=1

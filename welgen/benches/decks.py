@@ -20,6 +20,9 @@ FOLDER = Path("benches")
 PERIOD = 1 / F0
 ON = DUTY * PERIOD - EDGE     # s, the LO pulse's flat top, so that it is high for DUTY at half height
 OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 klu"
+# KLU stopped the rf bench with "timestep too small" on a drain piece of the extracted 340 um switch in
+# 18 of 30 runs, and Sparse 1.3 runs them, so the rf deck leaves klu out.
+RF_OPTIONS = ".options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6"
 LEAK_OPTIONS = ".options method=gear reltol=1e-5 abstol=1e-15 vntol=1e-8 klu"
 
 # RF: the network settles from the operating point for SETTLE periods and a gap, then two windows a
@@ -116,7 +119,7 @@ def rf_deck(design, corners):
         f"Vmean gen lo pwl(0 {{duty*vlo}} {number(STEP / 5)} 0)",
         f"Rgen gen rfin {number(RLOAD)}",
         "", f"* {SETTLE + gap} PERIODS TO SETTLE, THEN {MEASURED} MEASURED, {gap} APART, AND {MEASURED} MORE",
-        OPTIONS,
+        RF_OPTIONS,
         f".tran {number(STEP)} {number(periods * PERIOD)} {number(early)} {number(STEP)}"]
     return lines + control(columns(design, RF_COLUMNS))
 

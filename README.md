@@ -116,7 +116,7 @@ The rows are held with that source. Slower LO edges lower Pout, and classe_bypas
 | `classe_rb` | bias resistor from the gate to `bias`, 3 `rppd` segments, 14.71 kOhm | `a`, `b`, `vss` |
 | `classe_clamp` | gate clamp, `sg13_lv_nmos` of 40 um (8 fingers of 5 um), L = 0.13 um, gate on `pd`, in a closed substrate ring | `g`, `pd`, `vss` |
 | `classe_inv` | enable inverter on `vlo` that makes `pd` from `en`: `sg13_lv_nmos` of 2 x 0.5 um in a closed substrate ring on `vss` and `sg13_lv_pmos` of 2 x 1 um in an n-well with its own n-tie ring on `vlo`, both L = 0.13 um | `en`, `pd`, `vlo`, `vss` |
-| `bypass_switch` | the switch of `classe_bypass`, `sg13_hv_nmos`, L = 0.45 um, 30 fingers of 10 um (300 um), as `classe_switch` | `d`, `g`, `vss` |
+| `bypass_switch` | the switch of `classe_bypass`, `sg13_hv_nmos`, L = 0.45 um, 34 fingers of 10 um (340 um), four fingers more than its point (section The bypass switch of `doc/cells/blocks.md`), as `classe_switch` | `d`, `g`, `vss` |
 | `bypass_c0` | C0 on the drain, one `cap_cmim` unit of 13.175 um, 0.262 pF | `top`, `vss` |
 | `bypass_c1` | C1 from the drain to the tap, 4 x 4 units of 23.67 um, 13.5 pF | `top`, `bottom` |
 | `bypass_c2` | C2 from the tap to ground, 2 x 1 units of 18.84 um, 1.07 pF | `top`, `vss` |
@@ -130,10 +130,10 @@ The rows are held with that source. Slower LO edges lower Pout, and classe_bypas
 | `bypass_clamp` | gate clamp, `sg13_lv_nmos` of 40 um (8 fingers of 5 um), L = 0.13 um, gate on `pd` | `g`, `pd`, `vss` |
 | `bypass_inv` | enable inverter on `vlo`, drawn as `classe_inv` | `en`, `pd`, `vlo`, `vss` |
 
-The cells are drawn from the `classe_base` and `classe_bypass` points of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (sections Search with the drawn gate drive, The gate's low level at every corner and Corner checks and the chosen points of `doc/study/classe.md`). Each point holds every check that the sizing can judge at the three corners and the five crossings on the schematic of the sizing bench (run P6 of the study note): `classe_base` at 23.04% PAE at `slow_hot` and 22.89% at least, `classe_bypass` at 23.71% and 23.46% with its clamp then at 20 um (40 um now, section The bypass clamp of `doc/cells/blocks.md`). The blocks' own benches hold every row on the schematic (`doc/cells/blocks.md`), but extraction is not in these figures, so the cells stay provisional until the blocks are signed off. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again: three seeds of each network with the `cma` package, 1000 runs each, with the drawn gate drive of each point, the LO straight to the coupling MIM, and the network's element values free between bounds from the circuit. Run P4 of the study note ran the searches in 89 minutes on 8 cores, and run P6 the corner checks in 17 minutes. `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).
+The cells are drawn from the `classe_base` and `classe_bypass` points of the sizing search in `welgen/blocks/sizing.py`, which `make sizing` writes (sections Search with the drawn gate drive, The gate's low level at every corner and Corner checks and the chosen points of `doc/study/classe.md`). Each point holds every check that the sizing can judge at the three corners and the five crossings on the schematic of the sizing bench (run P6 of the study note): `classe_base` at 23.04% PAE at `slow_hot` and 22.89% at least, `classe_bypass` at 23.71% and 23.46% with its clamp then at 20 um and its switch at 300 um (40 um and 340 um now, sections The bypass clamp and The bypass switch of `doc/cells/blocks.md`). The blocks' own benches hold every row on the schematic (`doc/cells/blocks.md`), but extraction is not in these figures, so the cells stay provisional until the blocks are signed off. Each MIM array is the near-square array of equal units of at most 1 pF that comes closest to its value on the grid, from the kit's cap_cmim model (1.5 fF/um2 of area and 0.04 fF/um of edge). `make sizing` runs the searches, the corner checks and the report again: three seeds of each network with the `cma` package, 1000 runs each, with the drawn gate drive of each point, the LO straight to the coupling MIM, and the network's element values free between bounds from the circuit. Run P4 of the study note ran the searches in 89 minutes on 8 cores, and run P6 the corner checks in 17 minutes. `make enable` then runs the enable bench on the chosen points and writes `doc/study/enable.md` (about 30 s).
 
 `make drive` runs the gate drive testbench (`welgen.benches.drive`) at the three corners and the five crossings, in every state of the interface and in the LO stops outside it, and the sizing bench with the ideal and the drawn drive, and writes `doc/cells/gate_drive_runs.md` (about 5 minutes on 6 workers). It fails when a device goes past the limits of its model card within the interface, or when the power-down current passes 100 nA. `make drive-extracted` runs it on the extracted gate drive cells.
 
-`make all` also writes the netlists of both blocks from their cells (`build/classe_base/classe_base.spice` and `build/classe_bypass/classe_bypass.spice`) and the decks of their rf, enable and powerdown benches. `signoff run` holds every binding row on those schematics at the three corners, with the pae row over 5 mismatch samples at typical, and plants `switch_half_width` and `c0_missing`. The blocks are not laid out yet. `make crossings` runs the three benches of both blocks at the corners and seven crossings, the five of the gate drive testbench and fast, hot transistors with the passives at wcs at both supplies (about 8 minutes on 8 cores, runs B4 and B6 of `doc/cells/blocks.md`) and writes `doc/cells/block_crossings.md`, and `make fault-figures` does the same in a copy of the project with each circuit fault planted (`doc/cells/block_faults.md`). The benches and their figures are described in `doc/cells/blocks.md`.
+`make all` also writes the netlists of both blocks from their cells (`build/classe_base/classe_base.spice` and `build/classe_bypass/classe_bypass.spice`) and the decks of their rf, enable and powerdown benches. `signoff run` holds every binding row on those schematics at the three corners, with the pae row over 5 mismatch samples at typical, and plants `switch_half_width` and `c0_missing`. The blocks are not laid out yet. `make crossings` runs the three benches of both blocks at the corners and seven crossings, the five of the gate drive testbench and fast, hot transistors with the passives at wcs at both supplies, and the rf bench again at the LO's duty edges, 0.38 and 0.42 (about 8 minutes on 8 cores, runs B12 and B15 of `doc/cells/blocks.md`), and writes `doc/cells/block_crossings.md`, and `make fault-figures` does the same in a copy of the project with each circuit fault planted (`doc/cells/block_faults.md`). The benches and their figures are described in `doc/cells/blocks.md`.
 
 Magic cannot extract the spirals, so `make all` also writes the own extracted netlist of each spiral cell (`make extract`, `build/<cell>/<cell>.extracted.spice`), which `signoff/classe_base.toml` names for sign-off. It is Magic's netlist of the cell without its spiral, written by `signoff extract`, with the spiral's instance, the resistance of its leads and its capacitance from the kit's Magic coefficients added. The spirals, their model and the extraction are described in `doc/cells/spirals.md`.
