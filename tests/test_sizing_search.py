@@ -653,9 +653,10 @@ def test_cma_restarts_with_a_doubled_population():
     assert len(strategy.ask()[0]) == 2 * population
 
 
-# Our own strategy ends at -0.0194 after 400 runs from seed 2 with NumPy 2.4.6
-OWN_QUADRATIC = pytest.mark.xfail(np.__version__ == "2.4.6", strict=True,
-                                  reason="own strategy ends at -0.0194 with NumPy 2.4.6")
+# With NumPy 2.4.6 our own strategy ends at -0.0194 after 400 runs from seed 2 on one machine and at
+# -0.0047 on another (an AMD EPYC), so the mark is not strict.
+OWN_QUADRATIC = pytest.mark.xfail(np.__version__ == "2.4.6", strict=False,
+                                  reason="own strategy ends at -0.0194 with NumPy 2.4.6 on some machines")
 
 
 @pytest.mark.parametrize("strategy", [pytest.param(name, marks=OWN_QUADRATIC) if name == "own" else name
