@@ -951,4 +951,4 @@ corners, with the pae row over 5 mismatch samples and both circuit faults as
        (-4.14 dBm with its cells extracted).
      - The switch has four fingers more (340 um): -3.78 dBm, and -3.90 dBm
        extracted.
-     - Runs B12 to B17; ``make crossings``.
+     - Runs B12, B13, B15 to B17; ``make crossings``.

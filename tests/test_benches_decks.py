@@ -117,15 +117,29 @@ def test_probe_names():
     assert math.isclose(decks.PERIOD, 2.5e-9)
 
 
-@pytest.mark.parametrize("name", sorted(DESIGNS))
-def test_the_gap_row_bounds_the_fitted_time_constant_by_the_decks_gap(name):
+def gap_row(name):
     import tomllib
     rows = {row["name"]: row for row in tomllib.loads(Path("signoff", f"{name}.toml").read_text())["spec"]}
-    gap = DESIGNS[name].gap(corners(name)) / F0
     assert rows["rf_window_gap"]["figure"] == "enable.tau_ns"
-    # the bypass gap is 45 periods since its switch was widened, and its row keeps the 110 ns of 44
-    assert rows["rf_window_gap"]["max"] == 110
-    assert rows["rf_window_gap"]["max"] <= gap * 1e9 + 1e-6
+    return rows["rf_window_gap"]["max"], DESIGNS[name].gap(corners(name)) / F0
+
+
+# The bypass gap is 45 periods (112.5 ns) since its switch was widened, and its row keeps 110 ns
+GAP_ROW_UNDER_GAP = pytest.mark.xfail(strict=True, reason="the bypass row keeps 110 ns under its gap of 112.5 ns")
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=GAP_ROW_UNDER_GAP) if name == "classe_bypass" else name
+                                  for name in sorted(DESIGNS)])
+def test_the_gap_row_bounds_the_fitted_time_constant_by_the_decks_gap(name):
+    limit, gap = gap_row(name)
+    assert limit == pytest.approx(gap * 1e9)
+
+
+@pytest.mark.parametrize("name", sorted(DESIGNS))
+def test_the_gap_row_is_110_ns_and_within_the_decks_gap(name):
+    limit, gap = gap_row(name)
+    assert limit == 110
+    assert limit <= gap * 1e9 + 1e-6
 
 
 def test_check_finds_a_missing_deck(tmp_path, capsys):

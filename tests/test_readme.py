@@ -25,23 +25,24 @@ def test_the_readmes_example_writes_three_views(tmp_path):
     assert ".subckt demo_c top bottom" in (tmp_path / "build" / "demo_c" / "demo_c.spice").read_text()
 
 
-def lo_source(text):
-    """Ohms, edge (ps), frequency (MHz) and duty that the rfin row of the README's port table names."""
+def rfin_numbers(text, pattern):
+    """The numbers that pattern finds in the one rfin row of the README's port table."""
     rows = re.findall(r"^\| `rfin` \|.*\|$", text, re.MULTILINE)
     assert len(rows) == 1, "the port table needs one rfin row"
-    found = re.search(r"from a (\d+) ohm source with (\d+) ps edges \(0 to 100%\), a square wave at (\d+) MHz "
-                      r"with duty cycle ([\d.]+) ", rows[0])
+    found = re.search(pattern, rows[0])
     assert found, rows[0]
     return tuple(float(value) for value in found.groups())
+
+
+def lo_source(text):
+    """Ohms, edge (ps), frequency (MHz) and duty that the rfin row names."""
+    return rfin_numbers(text, r"from a (\d+) ohm source with (\d+) ps edges \(0 to 100%\), a square wave at (\d+) MHz "
+                              r"with duty cycle ([\d.]+) ")
 
 
 def lo_range(text):
     """The ends of the duty range that the rfin row names."""
-    rows = re.findall(r"^\| `rfin` \|.*\|$", text, re.MULTILINE)
-    assert len(rows) == 1, "the port table needs one rfin row"
-    found = re.search(r"with duty cycle [\d.]+ \(([\d.]+) to ([\d.]+)\)", rows[0])
-    assert found, rows[0]
-    return tuple(float(value) for value in found.groups())
+    return rfin_numbers(text, r"with duty cycle [\d.]+ \(([\d.]+) to ([\d.]+)\)")
 
 
 def check_lo_source(text):
@@ -75,26 +76,19 @@ def test_a_lo_source_just_off_the_decks_fails(edit):
         check_lo_source(edit(Path("README.md").read_text()))
 
 
-@pytest.mark.parametrize("edit", [
-    lambda text: text.replace("| `rfin` |", "| `lo` |"),
-    lambda text: text.replace("from a 50 ohm source with 50 ps edges (0 to 100%), ", ""),
-    lambda text: text.replace("with 50 ps edges", "with fast edges"),
-    lambda text: text + "\n| `rfin` | input | 0 to `vlo` | LO drive |\n",
+@pytest.mark.parametrize("reader, edit", [
+    (lo_source, lambda text: text.replace("| `rfin` |", "| `lo` |")),
+    (lo_source, lambda text: text.replace("from a 50 ohm source with 50 ps edges (0 to 100%), ", "")),
+    (lo_source, lambda text: text.replace("with 50 ps edges", "with fast edges")),
+    (lo_source, lambda text: text + "\n| `rfin` | input | 0 to `vlo` | LO drive |\n"),
+    (lo_range, lambda text: text.replace("| `rfin` |", "| `lo` |")),
+    (lo_range, lambda text: text.replace(" (0.38 to 0.42)", "")),
+    (lo_range, lambda text: text.replace("(0.38 to 0.42)", "(0.38 to x)")),
+    (lo_range, lambda text: text + "\n| `rfin` | input | 0 to `vlo` | LO drive |\n"),
 ])
-def test_a_missing_or_garbled_lo_source_fails(edit):
+def test_a_missing_or_garbled_lo_source_fails(reader, edit):
     with pytest.raises(AssertionError):
-        lo_source(edit(Path("README.md").read_text()))
-
-
-@pytest.mark.parametrize("edit", [
-    lambda text: text.replace("| `rfin` |", "| `lo` |"),
-    lambda text: text.replace(" (0.38 to 0.42)", ""),
-    lambda text: text.replace("(0.38 to 0.42)", "(0.38 to x)"),
-    lambda text: text + "\n| `rfin` | input | 0 to `vlo` | LO drive |\n",
-])
-def test_a_missing_or_garbled_duty_range_fails(edit):
-    with pytest.raises(AssertionError):
-        lo_range(edit(Path("README.md").read_text()))
+        reader(edit(Path("README.md").read_text()))
 
 
 def test_a_duty_range_just_off_the_crossings_fails():

@@ -34,7 +34,7 @@ The spirals run through `models/inductor2.lib`, as everywhere else.
 | `enable` | the LO from 5 ns, en rising at 20 ns and falling at 720 ns (745 ns in `classe_bypass`), the LO stopping 16 periods later, 300 ns more | `t90_ns`, `vswitch_peak_v` over the whole run, `tau_ns` (fitted to the gate's mean), the drifts, the device margins |
 | `powerdown` | en low, the operating point (rfin low), then the LO running for 60 periods with a charge counter on each pin | `idd_na` (the larger sum of magnitudes), each run's sum and pins, `gate_high_v`, the device margins |
 
-The gap is 1.6 times the estimated bias time constant at the slowest corner (bias resistor at its corner times the coupling MIM at its largest corner and the switch's gate), rounded up to whole periods. That estimate leaves out the bias cell's output resistance. It is 67.6 ns (base) and 70.3 ns (bypass) at `slow_hot`, where the enable runs fit 81.2 ns (B1) and 84.4 ns (B19), so the gaps of 110 and 112.5 ns are 1.35 and 1.33 times the fits. Our own row `rf_window_gap` holds the fitted time constant of every enable run (`enable.tau_ns`) at 110 ns or less, and a test holds its limit within the deck's gap. en stays high for six gaps and two windows.
+The gap is 1.6 times the estimated bias time constant at the slowest corner (bias resistor at its corner times the coupling MIM at its largest corner and the switch's gate), rounded up to whole periods. That estimate leaves out the bias cell's output resistance. It is 67.6 ns (base) and 70.3 ns (bypass) at `slow_hot`, where the enable runs fit 81.2 ns (B1) and 84.4 ns (B19), so the gaps of 110 and 112.5 ns are 1.35 and 1.33 times the fits. Our own row `rf_window_gap` holds the fitted time constant of every enable run (`enable.tau_ns`) at 110 ns or less. A test holds that limit to the deck's gap, which the bypass row, at 110 ns under its gap of 112.5 ns, no longer equals (a strict xfail, listed in `signoff/pending`). en stays high for six gaps and two windows.
 
 The rf deck takes the LO's duty as a parameter, `duty` (0.4 in the deck), and draws the pulse's flat top as `duty` periods less one edge, so that the duty holds at half swing. `make crossings` runs the rf bench again at the ends of the README's range, 0.38 and 0.42, with `signoff sim ... --at duty=0.38,0.42`, and prints those runs in a second table for each design. In the runs of B12 at `slow_bcs` and `fast_cold` the generator's wave stays over half of vlo for 0.380 and 0.420 of a period, read from the crossings of 64 pulses in each wave. The rf deck runs without KLU, which stopped 18 of 30 runs of the bypass rf bench with its cells extracted ("timestep too small" on a drain piece of the extracted switch) where Sparse 1.3 runs them all (B16). On the schematics both solvers give the tables of `make crossings` to the printed digits (B15).
 
@@ -115,7 +115,7 @@ The bypass point was chosen in run P6 with the 20 um clamp. With 40 um it gives 
 
 ## The bypass switch
 
-The switch of `classe_bypass` is drawn with four fingers more than its point, 340 um against 300 um (`ADDED_FINGERS` in `welgen/blocks/classe_bypass.py`). The point kept 0.35 dB of Pout over the row at `slow_hot`, and at `slow_bcs` at the LO's duty of 0.38 with its cells extracted the point's switch leaves the block at -4.14 dBm (B13). At the slow corners the gate swings little over the switch's threshold, so the switch's on-resistance sets much of the Pout, while the network, the coupling MIM and the gate drive stay at the point. A wider switch adds its own drain capacitance beside C0 (0.26 pF), so the listed fault `c0_missing` moves PAE less, 0.29 points at `fast_cold` at duty 0.40 against 0.31 with 300 um (F3 and F2). The switch is kept narrow enough to hold that within a tenth.
+The switch of `classe_bypass` is drawn with four fingers more than its point, 340 um against 300 um (`ADDED_FINGERS` in `welgen/blocks/classe_bypass.py`). The point was taken with 0.35 dB of Pout over the row at `slow_hot` (run P6 of the study note), and at `slow_bcs` at the LO's duty of 0.38 with its cells extracted the point's switch leaves the block at -4.14 dBm (B13). At the slow corners the gate swings little over the switch's threshold, so the switch's on-resistance sets much of the Pout, while the network, the coupling MIM and the gate drive stay at the point. A wider switch adds its own drain capacitance beside C0 (0.26 pF), so the listed fault `c0_missing` moves PAE less, 0.29 points at `fast_cold` at duty 0.40 against 0.31 with 300 um (F3 and F2). The switch is kept narrow enough to hold that within a tenth.
 
 Every row holds on the schematic at the corners, the seven crossings and both duty edges (B15), and the bias time constant stays within the rf bench's windows (at most 84.4 ns fitted against a gap of 112.5 ns). With the cells extracted (B16) the rf bench gives:
 
